@@ -1,0 +1,32 @@
+* lna915 bench fixture: supply, reference, 100 ohm port, mixer load and FCODE pins
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iref vdd iref_src 50u
+rref iref_src iref 1k
+
+* 100 ohm differential port, EMF on ep and en from the deck
+* The source resistors sit at 290 K so that .noise gives the noise figure directly.
+rsp ep inp 50 temp=16.85
+rsn en inn 50 temp=16.85
+
+* mixer load
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* FCODE pins
+.param fcode=7
+vf3 fp3 0 {vdd*floor(fcode/8)}
+vf2 fp2 0 {vdd*(floor(fcode/4)-2*floor(fcode/8))}
+vf1 fp1 0 {vdd*(floor(fcode/2)-2*floor(fcode/4))}
+vf0 fp0 0 {vdd*(fcode-2*floor(fcode/2))}
+rf3 fp3 fcode3 1k
+rf2 fp2 fcode2 1k
+rf1 fp1 fcode1 1k
+rf0 fp0 fcode0 1k
+
+* device under test
+xdut inp inn outp outn iref clk test fcode3 fcode2 fcode1 fcode0
++ qcode4 qcode3 qcode2 qcode1 qcode0 sdo done vdd 0 lna915
+csdo sdo 0 50f
+cdone done 0 50f

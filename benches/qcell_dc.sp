@@ -1,0 +1,29 @@
+* lna915 Q cell DC bench: differential current against tank voltage
+.include header.spice
+.include cells.spice
+
+.param qcode=8
+vsupply vdd 0 {vdd}
+iref vdd iref_src 50u
+rref iref_src iref 1k
+
+* tank nodes driven differentially around VDD
+vdiff vd 0 0
+btp tpsrc 0 v=v(vdd)+v(vd)/2
+btn tnsrc 0 v=v(vdd)-v(vd)/2
+vmp tpsrc tp 0
+vmn tnsrc tn 0
+
+* QSEL at CMOS levels
+vs4 s4 0 {vdd*floor(qcode/16)}
+vs3 s3 0 {vdd*(floor(qcode/8)-2*floor(qcode/16))}
+vs2 s2 0 {vdd*(floor(qcode/4)-2*floor(qcode/8))}
+vs1 s1 0 {vdd*(floor(qcode/2)-2*floor(qcode/4))}
+vs0 s0 0 {vdd*(qcode-2*floor(qcode/2))}
+
+* input stage at its bias; the tank inductors are left open, since the tank nodes are driven
+xind ap an gp gn sp sn tpl tnl vdd 0 inductors
+xcore gp gn sp sn tp tn vbin tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd 0 lna_core
+xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn vdd 0 q_dac
+xbias iref vbn vbin vdd 0 bias
+.end

@@ -1,0 +1,23 @@
+* lna915 lumped inductors, off core
+* Each series R sets the quality factor at 915 MHz, R = 2 pi f L / Q.
+
+.subckt inductors ap an gp gn sp sn tp tn vdd vss
+
+* gate, 24 nH at Q 10
+lgp ap xgp 24n
+rgp xgp gp 13.8
+lgn an xgn 24n
+rgn xgn gn 13.8
+
+* source, 3.6 nH at Q 10
+lsp sp xsp 3.6n
+rsp xsp vss 2.07
+lsn sn xsn 3.6n
+rsn xsn vss 2.07
+
+* tank, 3.0 nH at Q 8
+ltp vdd xtp 3.0n
+rtp xtp tp 2.16
+ltn vdd xtn 3.0n
+rtn xtn tn 2.16
+.ends inductors
