@@ -3,11 +3,11 @@
 
 .subckt inductors ap an gp gn sp sn tp tn vdd vss
 
-* gate, 24 nH at Q 10
-lgp ap xgp 24n
-rgp xgp gp 13.8
-lgn an xgn 24n
-rgn xgn gn 13.8
+* gate, 27 nH at Q 10
+lgp ap xgp 27n
+rgp xgp gp 15.5
+lgn an xgn 27n
+rgn xgn gn 15.5
 
 * source, 3.6 nH at Q 10
 lsp sp xsp 3.6n

@@ -1,0 +1,52 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. All were met on the schematic at tt unless the
+note says otherwise.
+
+## The input pair ran at 20 uA
+The first bias block left IREF on the reference diode's drain while the mirrors hung on a separate
+vbn net, so vbn floated near 0.17 V and the input devices carried 20 uA instead of 0.8 mA. We now
+take IREF through a 1 kohm rppd onto the diode-connected reference, whose gate is vbn.
+
+## The tank centred at 970 MHz
+With 6.7 pF of fixed MIM per side the peak sat at 970 MHz at FCODE 7, because the devices and wires
+add less than the 2 pF the plan allowed. The fixed MIM is now 4 x 1.98 pF per side, which puts the
+typical centre at FCODE 6 and keeps FCODE 0 above 915 MHz at wcs and FCODE 15 below it at bcs.
+
+## QSEL stayed at zero in every AC run
+The trim found no onset up to QCODE 31, since every QSEL bit sat at 0 V. In an operating point the
+outputs of d_cosim keep their initial values, so the logic's reset path from QCODE to QSEL is never
+evaluated before an AC or noise analysis. Each QSEL bit now leaves test_ctrl through an AOI22 that
+takes the buffered QCODE pin while TEST is low and the logic's code while it is high. The normal
+mode then holds its Q code without the logic, which is also what a tester expects of a static pin.
+
+## d_cosim dropped output changes
+With the d_cosim delay at 100 ps, QSEL stuck at wrong codes at ss and tt at 1.08 V and -40 C. The
+QCODE bits reach the bridge a few ps apart, and d_cosim loses the first of two output changes that
+fall inside its delay. The delay is now 1 ps, its lowest value.
+
+## d_cosim could not find its library
+Through libngspice, d_cosim looked for ./test_ctrl.so next to ngspice's own code models, because
+the process had not changed its working folder. The benches now change to their run folder, where
+the library is linked, before they load a deck.
+
+## The logic kept its state across a reset
+A second transient in one ngspice session started the logic where the first had left it, so QSEL
+read 0 after TEST rose. Verilator's model is not reinitialised by ngspice's reset. Each test-mode
+transient now runs in its own process, and the session seed gives it the same mismatch draw.
+
+## A reset redrew the mismatch
+ngspice's reset parses the deck again and draws every agauss() anew, so a trim search saw a new
+mismatch sample on every code. The runner issues setseed with the session's seed before each
+parse, which brings back the same draw.
+
+## The follower gain held at 0.81
+With its body on VSS the source follower lost too much to the body effect to reach 0.85 into
+0.5 pF at any width or length tried. Each follower now sits in its own isolated p-well tied to its
+source, with the well's junction to the deep n-well (the kit's isolbox) on the output.
+
+## Test-mode transients took five minutes each
+A 2 us transient of the whole circuit at a 20 ps step took about 5 CPU minutes, so the test bench
+alone would have taken over an hour across its corners and mismatch samples. The test transients
+now step at 50 ps (22 points a period at 915 MHz), start TEST at 20 ns, and end at the edge of the
+window each row is read in.
