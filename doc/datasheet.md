@@ -6,7 +6,7 @@ part by a negative-gm cell, so each die is trimmed once with two static codes: F
 tank and QCODE sets its Q. An oscillation test mode reports the Q code at which the tank starts to
 oscillate, which screens each die's tank quality on a production tester.
 
-All figures in this issue of the datasheet come from the schematic (kit devices with junction
+All figures in this edition of the datasheet come from the schematic (kit devices with junction
 areas and estimated wire loads). The drawn core and its extracted figures are not available yet.
 
 ## Operation
