@@ -1,0 +1,61 @@
+"""Generator of the results table in README.md, from a whole signoff run's values.csv.
+
+Usage: python3 doc/results_table.py build/signoff/lna/spec/values.csv
+It prints a Markdown table with the typical figure and the worst corner of each row.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def rows():
+    with open(ROOT / "signoff" / "lna.limits.toml", "rb") as handle:
+        locked = tomllib.load(handle)["spec"]
+    with open(ROOT / "signoff" / "lna.toml", "rb") as handle:
+        own = tomllib.load(handle).get("spec", [])
+    return locked + own
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts)
+
+
+def main(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append(record)
+
+    print("| Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows():
+        records = values.get(row["name"], [])
+        bench = row["figure"].split(".")[0]
+        unit = row.get("unit", "")
+        if not records:
+            print(f"| {row['name']} | {limit_text(row)} {unit} | not built | | | {bench} | |")
+            continue
+        numbers = [(float(r["value"]), r["where"], r["netlist"]) for r in records]
+        typical = [n for n in numbers if n[1] == "tt"]
+        if "min" in row:
+            worst = min(numbers)
+        else:
+            worst = max(numbers)
+        shown = f"{typical[0][0]:.4g}" if typical else ""
+        kind = ", ".join(sorted({"RTL" if n[2] == "configured" else n[2] for n in numbers}))
+        stretch = " (stretch)" if row.get("stretch") else ""
+        print(f"| {row['name']}{stretch} | {limit_text(row)} {unit} | {shown} | {worst[0]:.4g} "
+              f"| {worst[1]} | {bench} | {kind} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

@@ -50,3 +50,18 @@ A 2 us transient of the whole circuit at a 20 ps step took about 5 CPU minutes, 
 alone would have taken over an hour across its corners and mismatch samples. The test transients
 now step at 50 ps (22 points a period at 915 MHz), start TEST at 20 ns, and end at the edge of the
 window each row is read in.
+
+## The detector asserted with no signal under mismatch
+In the first whole sign-off run, mismatch sample 3 at tt raised DET 9 ns after TEST and held it
+high two codes below onset. The first detector set its threshold with an 18 mV offset at the input
+of a replica preamp, and that offset left only 4 mV between the hold node and its reference, less
+than the preamps' and the comparator's own offsets. A block run of env_det with the kit's mismatch
+models (seeds 1 to 8, outside the project's benches) asserted with no signal in 3 of 8 seeds.
+
+The detector now has two DC-coupled preamp stages with about 3.2 from the tank to the rectifier
+gates, AC coupling into the rectifier so that the preamps' offset does not reach it, and a replica
+rectifier whose gates sit at the bias split by +-45 mV. The comparator's mirror grew from 1u/0.5u to
+4u/2u, because with the small mirror the threshold still spread from 48 to 148 mVpp across seeds.
+The same block run now gives a threshold of 98 mVpp at tt, 80 to 130 mVpp at the other corners
+and at ff, 1.08 V, 105 C, and 89 to 135 mVpp at tt over the mismatch seeds run (1 to 3, 6 to 8
+and 11 to 13), all at the tank and within the 40 to 165 mVpp that the detector is allowed there.
