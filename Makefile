@@ -12,7 +12,7 @@ VLNGGEN ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen
 PYTHON ?= python3
 RUNS := $(BUILD)/run
 
-.PHONY: main test cosim logic clean
+.PHONY: main test cosim logic plots clean
 
 # the main job: trim and simulate the whole circuit at the typical corner
 main: cosim
@@ -52,3 +52,7 @@ logic:
 clean:
 	rm -rf $(BUILD)/test_ctrl.so $(BUILD)/test_ctrl.v $(BUILD)/test_ctrl_obj_dir \
 		$(BUILD)/test_ctrl_cosim.log $(LOGIC) $(RUNS)
+
+# datasheet plots, from schematic runs at tt
+plots: cosim
+	$(PYTHON) doc/plots.py

@@ -43,8 +43,9 @@ a finding exists in the project now.
      - Unit doublets at a fixed current density, switched in binary groups, with source degeneration.
        IIP3 is the lower of the intercepts read at -50 and -40 dBm, with the slope printed.
      - The qcell bench prints the small-signal and describing-function gm at 0.4 and 0.85 V peak
-       differential at every corner. The model bench with the IM3 slope and the 20% offset run is
-       not built yet.
+       differential. No row reads it, so the whole sign-off run skips it, and it has been run at tt
+       with signoff sim. The model bench with the IM3 slope and the 20% offset run is not built
+       yet.
      - partly
    * - R4
      - A code just past onset grows too slowly to be caught in its own step, and a model Q cell

@@ -25,14 +25,51 @@ each die's tank quality.
 ## Results
 
 Every figure below is from the schematic (kit devices with junction areas and estimated wire
-loads, no layout yet), after trim, from the command named in the last column. The corners are
+loads, no layout yet), after trim, from the bench named in its row. The corners are
 those of signoff/lna.limits.toml: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
 105 C) and ff_cold (1.32 V, -40 C).
 
-RESULTS_TABLE
+The table was made by doc/results_table.py from build/signoff/lna/spec/values.csv of the
+whole `signoff run signoff/lna.toml` in .ci/run, on the commit that rebuilt the envelope
+detector. Typical is tt; worst is the worst corner, or the worst of the 8 mismatch samples at tt for
+the rows that end in _mismatch. The stretch rows gate nothing.
+
+| Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
+|---|---|---|---|---|---|---|
+| gain_915 | >= 18 dB | 23.46 | 21.76 | ss_hot | rf | schematic |
+| gain_band | >= 15 dB | 21.71 | 19.69 | ss_hot | rf | schematic |
+| bandwidth | <= 45 MHz | 31.35 | 33.25 | ss_cold | rf | schematic |
+| s11 | <= -8 dB | -25.08 | -13.07 | ff_cold | rf | schematic |
+| noise_figure | <= 8 dB | 4.509 | 6.127 | ss_hot | rf | schematic |
+| noise_figure_stretch (stretch) | <= 6 dB | 4.509 | 6.127 | ss_hot | rf | schematic |
+| rejection_775 (stretch) | >= 18 dB | 19.6 | 18.53 | ss_cold | rf | schematic |
+| tank_margin | >= 4 codes | 7 | 6 | ff_cold | rf | schematic |
+| main_typical | >= 18 dB | 23.33 | 23.33 | tt | main | schematic |
+| main | >= 18 dB | 23.33 | 21.71 | ss_hot | main | schematic |
+| ringdown | >= 20 dB | 187.5 | 184.8 | ff_cold | main | schematic |
+| power | <= 18 mW | 7.706 | 7.706 | tt | main | schematic |
+| test_above_swing | >= 200 mVpp | 595.1 | 520.2 | ss_cold | test | schematic |
+| test_above_detect | >= 1  | 1 | 1 | ff_cold | test | schematic |
+| test_below_swing | <= 20 mVpp | 6.721 | 6.753 | ff_cold | test | schematic |
+| test_below_detect | <= 0  | 0 | 0 | tt | test | schematic |
+| test_above_swing_mismatch | >= 200 mVpp |  | 575.2 | tt sample 3 | test | schematic |
+| test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | schematic |
+| test_below_swing_mismatch | <= 20 mVpp |  | 6.809 | tt sample 5 | test | schematic |
+| test_below_detect_mismatch | <= 0  |  | 0 | tt sample 8 | test | schematic |
+| iip3 | >= -22 dBm | not built | | | model | |
+| model_gain | <= 1.5 dB | not built | | | model | |
+| onset_search | <= 1 LSB | not built | | | search | |
+| logic_bench | <= 0  | 0 | 0 | tt | logic | RTL |
+| logic_reset | <= 0  | 0 | 0 | tt | logic | RTL |
+| flow_setup_slack | >= 0 ns | not built | | | flow | |
+| flow_hold_slack | >= 0 ns | not built | | | flow | |
+| flow_route_violations | <= 0  | not built | | | flow | |
+| kick_ring | >= 2 and <= 8 mVpp | 6.564 | 6.275 | ss_hot | test | schematic |
 
 Rows of the specification that are not met or not built yet are listed, with their best figures,
-in signoff/pending.
+in signoff/pending. The Q cell's own DC bench (`signoff sim signoff/lna.toml qcell --corner tt`)
+gives 5.9 mS of negative gm per side at QCODE 8, falling to 4.9 mS at 0.4 V and 2.8 mS at 0.85 V
+peak differential, so the first cut compresses well inside the swing that the IIP3 row will need.
 
 ## Pins
 
@@ -59,7 +96,8 @@ make test    # the Python tests and the logic's Icarus testbench
 
 Both need ngspice 45 with its shared library and XSPICE code models, Verilator (through ngspice's
 vlnggen script), Icarus Verilog, Python 3.11 with numpy, and the IHP SG13G2 kit under PDK_ROOT.
-`make test` installs pytest if it is missing.
+`make test` installs pytest if it is missing. `make plots` remakes the datasheet's plots in doc/
+(doc/plots.py, which needs matplotlib).
 
 ## Sign-off
 

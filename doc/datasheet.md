@@ -24,13 +24,15 @@ of about 0.3 mS per side. Source followers in isolated p-wells drive the 0.5 pF 
 |---|---|---|
 | Trimmed codes | FCODE 6, QCODE 6, onset at QCODE 13 | rf, tt |
 | Voltage gain at 915 MHz | 23.5 dB | rf, tt |
-| 3-dB bandwidth | 31.3 MHz | rf, tt |
+| 3-dB bandwidth | 31.4 MHz | rf, tt |
 | S11, 902 to 928 MHz | -25 dB or lower | rf, tt |
 | Noise figure at 915 MHz | 4.5 dB | rf, tt |
 | Supply current, normal mode | 6.4 mA (7.7 mW) | main, tt |
 | Negative gm step per Q code | 0.31 mS per side | rf, tt |
 
-The response at tt is in response_tt.png.
+The response at tt is in response_tt.png. The figures above come from the rf and main benches of
+the whole sign-off run. The detector's threshold, from a block run of env_det at tt, is about
+98 mVpp differential at the tank (88 mVpp at the output).
 
 ## Trim
 
@@ -64,9 +66,9 @@ The test checks that the tank of each die starts to oscillate at the expected Q 
 5. The die passes when found is 1 and the code lies within the window set for the product.
    Lowering TEST returns QSEL to QCODE at once.
 
-At tt the tank reaches 600 mVpp at the output within 1 us of the code step two codes above onset,
-and the detector asserts. Two codes below onset the output stays at 6.6 mVpp after the kick, whose
-own ring is 6.5 mVpp. These come from the test bench at tt. test_mode_tt.png shows both runs.
+At tt the output reaches 595 mVpp within 1 us of the code step two codes above onset, and the
+detector asserts. Two codes below onset the output stays under 6.8 mVpp after the kick, whose own
+ring is 6.6 mVpp. These come from the test bench at tt in the whole sign-off run. test_mode_tt.png shows both runs.
 
 ## Pins
 
