@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -31,14 +30,14 @@ class Lna:
             self.ng.alter(**{"fcode": fcode, self.qcode_param: qcode})
             self.codes = (fcode, qcode)
 
-    def _drive(self, port, probe):
+    def drive(self, port, probe):
         self.ng.command(f"alter vsp acmag={0.5 * port}")
         self.ng.command(f"alter vsn acmag={-0.5 * port}")
         self.ng.command(f"alter itank acmag={probe}")
 
     def port_run(self, fcode, qcode):
         self.set_codes(fcode, qcode)
-        self._drive(1, 0)
+        self.drive(1, 0)
         self.ng.run(FREQ_SWEEP)
         freq = self.ng.scale().real
         out = self.ng.vector("v(outp)") - self.ng.vector("v(outn)")
@@ -49,7 +48,7 @@ class Lna:
 
     def probe_run(self, fcode, qcode):
         self.set_codes(fcode, qcode)
-        self._drive(0, 1)
+        self.drive(0, 1)
         self.ng.run(FREQ_SWEEP)
         freq = self.ng.scale().real
         tank_v = self.ng.vector("v(xdut.tp)") - self.ng.vector("v(xdut.tn)")
@@ -119,7 +118,7 @@ def rf(run_dir):
 
     # noise figure at the trimmed codes
     lna.set_codes(result.fcode, result.qcode)
-    lna._drive(1, 0)
+    lna.drive(1, 0)
     ng.run("ac lin 3 910meg 920meg")
     nf_freq = ng.scale().real
     gain_nf = np.abs(ng.vector("v(outp)") - ng.vector("v(outn)"))
@@ -150,7 +149,7 @@ def main_bench(run_dir):
 
     # tone run
     lna.set_codes(result.fcode, result.qcode)
-    lna._drive(0, 0)
+    lna.drive(0, 0)
     tone_emf = measure.emf_peak_from_dbm(-40.0, 100.0)
     tone_stop = 400e-9
     ng.alter(fcode=result.fcode, qcode=result.qcode, tone_emf=tone_emf, tone_stop=tone_stop)

@@ -48,7 +48,7 @@ def transient(run_dir, fcode, hold, load, stop):
     lna = Lna(ng, qcode_param="qcode_hold")
     ng.alter(fcode=fcode, qcode_hold=hold, qcode_load=load,
              test_rise=TEST_RISE, qcode_switch=QCODE_SWITCH)
-    lna._drive(0, 0)
+    lna.drive(0, 0)
     ng.command("save " + " ".join(SAVED))
     ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
     waves = {"time": ng.scale().real}
