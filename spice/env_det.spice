@@ -8,13 +8,13 @@ xmpass vbe en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmoff vbe enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds every sink off when en is low
 
 * Input coupling
-xccp tp gp cap_cmim w=5.7u l=5.7u $ 50 fF, about 0.65 of the tank swing reaches the gate
+xccp tp gp cap_cmim w=5.7u l=5.7u $ 50 fF, about 0.52 of the tank swing reaches the gate
 xccn tn gn cap_cmim w=5.7u l=5.7u $ matches xccp
 xrbp gp vb vss rhigh w=0.5u l=18.4u $ 50 kohm, far above the gate reactance at 915 MHz
 xrbn gn vb vss rhigh w=0.5u l=18.4u $ matches xrbp
 
 * Preamp, two stages
-* About 3.2 from the tank to the rectifier gates at 915 MHz, so that the rectified step at
+* About 2.4 from the tank to the rectifier gates at 915 MHz, so that the rectified step at
 * threshold stays well above the comparator's offset.
 xm1 an gp ts1 vss sg13_lv_nmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 75 uA, gm near 1 mS
 xm2 ap gn ts1 vss sg13_lv_nmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xm1

@@ -58,7 +58,7 @@ of a replica preamp, and that offset left only 4 mV between the hold node and it
 than the preamps' and the comparator's own offsets. A block run of env_det with the kit's mismatch
 models (seeds 1 to 8, outside the project's benches) asserted with no signal in 3 of 8 seeds.
 
-The detector now has two DC-coupled preamp stages with about 3.2 from the tank to the rectifier
+The detector now has two DC-coupled preamp stages with about 2.4 from the tank to the rectifier
 gates, AC coupling into the rectifier so that the preamps' offset does not reach it, and a replica
 rectifier whose gates sit at the bias split by +-45 mV. The comparator's mirror grew from 1u/0.5u to
 4u/2u, because with the small mirror the threshold still spread from 48 to 148 mVpp across seeds.
