@@ -23,7 +23,8 @@ vs0 s0 0 {vdd*(qcode-2*floor(qcode/2))}
 
 * input stage at its bias; the tank inductors are left open, since the tank nodes are driven
 xind ap an gp gn sp sn tpl tnl vdd 0 inductors
-xcore gp gn sp sn tp tn vbin tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd 0 lna_core
+xpad gp gn sp sn vbin 0 input_pad
+xcore gp gn sp sn tp tn tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd 0 lna_core
 xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn vdd 0 q_dac
 xbias iref vbn vbin vdd 0 bias
 .end

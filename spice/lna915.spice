@@ -12,7 +12,8 @@ xcbn inn an cap_cmim w=81.6u l=81.6u
 xind ap an gp gn sp sn tp tn vdd vss inductors
 
 * signal path
-xcore gp gn sp sn tp tn vbin tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd vss lna_core
+xpad gp gn sp sn vbin vss input_pad
+xcore gp gn sp sn tp tn tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd vss lna_core
 xbank tp tn fcode0 fcode1 fcode2 fcode3 vdd vss cap_bank
 xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn vdd vss q_dac
 xbuf tp tn outp outn vbn vdd vss out_buffer

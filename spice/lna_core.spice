@@ -31,7 +31,7 @@ xcb1 sb1 vss cparasitic c={1f*n+1f}
 xcb2 sb2 vss cparasitic c={1f*n+1f}
 .ends qcell_group
 
-.subckt lna_core gp gn sp sn tp tn vbin
+.subckt lna_core gp gn sp sn tp tn
 + tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd vss
 
 * input devices
@@ -39,24 +39,17 @@ xcb2 sb2 vss cparasitic c={1f*n+1f}
 xm1p cp gp sp vss sg13_lv_nmos w=80u l=0.13u ng=16 as=15.2p ad=16.7p ps=86.08u pd=96.68u
 xm1n cn gn sn vss sg13_lv_nmos w=80u l=0.13u ng=16 as=15.2p ad=16.7p ps=86.08u pd=96.68u
 
-* gate padding
-* 1.0 pF across gate and source sets the effective wT near 1.6 w0 for a 50 ohm input
-xcgp gp sp cap_cmim w=25.8u l=25.8u
-xcgn gn sn cap_cmim w=25.8u l=25.8u
-
-* gate bias
-* 30 kohm keeps the bias resistor's noise well below the source's
-xrbp vbin gp vss rhigh w=0.5u l=11u
-xrbn vbin gn vss rhigh w=0.5u l=11u
-
 * cascodes
 * same width as the input device so that the shared node stays short, gate at VDD
 xm2p tp vdd cp vss sg13_lv_nmos w=80u l=0.13u ng=16 as=15.2p ad=16.7p ps=86.08u pd=96.68u
 xm2n tn vdd cn vss sg13_lv_nmos w=80u l=0.13u ng=16 as=15.2p ad=16.7p ps=86.08u pd=96.68u
 
 * Q cell
-* an always-on base group and five binary groups, each tail pair fed by the DAC
-xqb tp tn tab tbb vss qcell_group n=11
+* 35 unit doublets in a 5 x 7 common-centroid array: the always-on base group of 4 and
+* five binary groups, each tail pair fed by the DAC. Only the centre of an odd-by-odd
+* array is symmetric about both axes, so the one-unit LSB sits there and the base takes
+* two of the remaining symmetric pairs.
+xqb tp tn tab tbb vss qcell_group n=4
 xq0 tp tn ta0 tb0 vss qcell_group n=1
 xq1 tp tn ta1 tb1 vss qcell_group n=2
 xq2 tp tn ta2 tb2 vss qcell_group n=4
