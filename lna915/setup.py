@@ -31,6 +31,7 @@ def corner(name):
 
 
 def header_text(entry):
+    options = config()[0].get("spice", {}).get("options")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SetupError("PDK_ROOT is not set")
@@ -45,6 +46,9 @@ def header_text(entry):
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']}",
     ]
+    # the same solver options as the sign-off run, so standalone figures agree with it
+    if options:
+        lines.append(f".options {options}")
     return "\n".join(lines) + "\n"
 
 
