@@ -12,7 +12,7 @@ VLNGGEN ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen
 PYTHON ?= python3
 RUNS := $(BUILD)/run
 
-.PHONY: main test cosim logic plots clean
+.PHONY: main test cosim logic plots clean iip3 extract
 
 # the main job: trim and simulate the whole circuit at the typical corner
 main: cosim
@@ -56,3 +56,49 @@ clean:
 # datasheet plots, from schematic runs at tt
 plots: cosim
 	$(PYTHON) doc/plots.py
+
+# Block benches
+# Each block's own short bench at CORNER (tt unless given, several allowed), in build/blocks/BLOCK/CORNER.
+# The crossings and the detector's mismatch runs are outside CI and write their tables to build/blocks.
+CORNER ?= tt
+BLOCK_BENCHES := out_buffer env_det kick test_ctrl qcell
+BLOCK_CORNERS = $(foreach corner,$(CORNER),--corner $(corner))
+
+.PHONY: blocks crossings detector-mismatch $(addprefix block-,$(BLOCK_BENCHES))
+
+blocks: cosim
+	$(PYTHON) -m lna915.blocks run $(BLOCK_BENCHES) $(BLOCK_CORNERS)
+
+$(addprefix block-,$(BLOCK_BENCHES)): block-%: cosim
+	$(PYTHON) -m lna915.blocks run $* $(BLOCK_CORNERS)
+
+crossings: cosim
+	$(PYTHON) -m lna915.blocks crossings
+
+detector-mismatch:
+	$(PYTHON) -m lna915.blocks mismatch --corner ss_hot --corner ff_cold --seeds 1-9
+
+# drawn core, from the kit's PCells (needs a Python with the klayout module)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-plot
+layout:
+	$(KLAYOUT_PYTHON) layout/lna_core.py
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_core.py
+
+# transistor two-tone after trim, outside CI: tt and ff_cold side by side
+IIP3_STEP ?= 10p
+iip3: cosim
+	@mkdir -p $(BUILD)/iip3
+	for corner in tt ff_cold; do \
+		$(PYTHON) -m lna915.iip3 $$corner --step $(IIP3_STEP) --run-dir $(BUILD)/iip3/$$corner \
+			> $(BUILD)/iip3/$$corner.log 2>&1 & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat $(BUILD)/iip3/tt.log $(BUILD)/iip3/ff_cold.log | grep -v '^ *$$'; exit $$status
+
+# extracted core: Magic's netlist through signoff, then its parallel fingers and units merged
+extract: layout
+	signoff extract signoff/core.toml lna_core
+	$(PYTHON) -m lna915.merge $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_merged.spice

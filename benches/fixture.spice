@@ -4,6 +4,9 @@
 vsupply vdd 0 {vdd}
 iref vdd iref_src 50u
 rref iref_src iref 1k
+* A starting guess for the reference: from zero, the first step at ss_hot leaves the bias
+* resistor's node singular.
+.nodeset v(iref)=0.6 v(xdut.vbn)=0.55
 
 * 100 ohm differential port, EMF on ep and en from the deck
 * The source resistors sit at 290 K so that .noise gives the noise figure directly.

@@ -1,11 +1,14 @@
 Design review of lna915
 =======================
 
-The plan of lna915 was reviewed three times before design work, each review given only the
-specification and the plan. Each finding below came with a failing case worked by hand analysis,
-with no circuit run. The plan was changed for every one of them, and no limit of the specification
-was eased. A later reading of the plan, again with nothing simulated, added case S1. The last column says whether the test or run that covers
-a finding exists in the project now.
+The plan of lna915 had one review before design work, by three readers side by side, each given
+only the specification and the plan and each hunting one kind of failure (ordinary operation,
+limits and mode changes, the budgets). Their findings R1 to R9 came with failing cases worked by hand
+analysis, with no circuit run. A later reading of the plan, again with nothing simulated, added S1.
+The first landing was then read with two-tone runs of its own on its transistors (L1 to L6), and the
+revised plan had one more reading by one reader, with nothing simulated (M1 to M5). The plan was
+changed for every finding, and no limit of the specification was eased. The last column says
+whether the test or run that covers a finding exists in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -42,10 +45,9 @@ a finding exists in the project now.
      - high
      - Unit doublets at a fixed current density, switched in binary groups, with source degeneration.
        IIP3 is the lower of the intercepts read at -50 and -40 dBm, with the slope printed.
-     - The qcell bench prints the small-signal and describing-function gm at 0.4 and 0.85 V peak
-       differential. No row reads it, so the whole sign-off run skips it, and it has been run at tt
-       with signoff sim. The model bench with the IM3 slope and the 20% offset run is not built
-       yet.
+     - The qcell bench sweeps every code and holds the flatness at every corner (rows qcell_flatness
+       and qcell_rise). make iip3 gives the transistor two-tone with its IM3 slopes. The model bench
+       with the IM3 slope and the 20% offset run is not built yet.
      - partly
    * - R4
      - A code just past onset grows too slowly to be caught in its own step, and a model Q cell
@@ -61,9 +63,10 @@ a finding exists in the project now.
      - medium
      - Fixed MIM and a 2.7 pF bank, with the centre near the middle of the code range at tt. The
        trim stops with an error when the centre code saturates more than 4.1 MHz off.
-     - The rf bench prints centre_code and peak_mhz at every corner. The crossing runs with fast
-       devices and bcs capacitors are not run yet.
-     - partly
+     - The rf bench prints centre_code, bank_margin_codes and peak_mhz at every corner, and the row
+       bank_margin holds two codes to either end. make crossings runs ff devices with wcs passives
+       and ss devices with bcs passives.
+     - yes
    * - R6
      - Gain and noise at ss_hot were budgeted too high.
      - medium
@@ -82,7 +85,7 @@ a finding exists in the project now.
    * - R8
      - A kick that does nothing passes the rows at onset-2, which hold only maxima.
      - low
-     - The test bench prints kick_mvpp, the ring in the 50 ns after the kick at onset-2, and the
+     - The kick bench prints kick_mvpp, the ring in the 50 ns after the kick at onset-2, and the
        project's own row kick_ring holds it to 2 to 8 mVpp.
      - The planted fault that disconnects the kick capacitor from the tank must fail kick_ring.
      - yes
@@ -103,3 +106,87 @@ a finding exists in the project now.
      - The test bench checks that QSEL holds onset-4 until the load and reads the 1 us window from
        the QSEL change. The kick fault covers the dead kick.
      - yes
+   * - L1
+     - On the first cut's transistors after trim, tones of -50 and -40 dBm gave an IIP3 of -20.7 dBm
+       at tt and -22.9 dBm at ff_cold, and the cell's describing-function gm fell 17% at 0.4 V.
+     - high
+     - Unit doublets of 84 uA a tail with 2.85 kohm of rppd per device, tuned to the flatness bounds
+       at every code and corner.
+     - Rows qcell_flatness and qcell_rise (qcell bench, every corner), q_cell_rf_flatness and
+       blocker_ringdown (main bench), and make iip3 at tt and ff_cold, recorded in doc/linearity.md.
+     - yes
+   * - L2
+     - The slow corners centred at code 1, and extracted wiring on tp and tn lowers the peak further.
+     - high
+     - The fixed MIM was set again on the extracted core, which puts tt at code 8, the slow corners
+       at 3 and ff_cold at 13.
+     - The rf bench prints bank_margin_codes and the row bank_margin holds it at two codes or more.
+     - yes
+   * - L3
+     - An integer onset code hides how close a mismatch sample sits to a step.
+     - medium
+     - The rf and test benches print the fractional onset.
+     - fractional_onset in every corner and sample log of the rf and test benches.
+     - yes
+   * - L4
+     - make main and the sign-off run printed 23.08 and 23.33 dB on the same commit.
+     - medium
+     - The standalone header takes the spice options of signoff/lna.toml.
+     - make main against the sign-off run's main bench at tt.
+     - yes
+   * - L5
+     - Ring-down read the solver's floor, 185 to 192 dB at every corner, so a slow decay passed.
+     - low
+     - The main bench fits the ring's decay after a -20 dBm tone and prints the loaded Q beside the
+       Q from the AC bandwidth.
+     - Row ring_q holds their ratio within 0.8 to 1.2 at every corner.
+     - yes
+   * - L6
+     - Block benches named the kit's install path and had no make target, bench.py and testmode.py
+       imported each other, this document miscounted the reviews, the qcell bench had no row, and
+       the kick row ran on the longest bench.
+     - low
+     - Block benches take PDK_ROOT and the corner from lna915.blocks (make blocks), the session
+       code moved to lna915.session, the qcell bench has rows, and kick_ring runs on its own kick
+       bench.
+     - make blocks; the kick fault reruns only the kick bench.
+     - yes
+   * - M1
+     - A linear doublet leaves the DAC's switch and sink about 0.22 V at ss_cold, and a sink that
+       leaves saturation as the pair steers makes the gm grow with swing.
+     - high
+     - q_dac was resized with the cell: the switch is also the group's cascode, and the sinks run in
+       weak inversion from a cascoded reference.
+     - Rows qcell_tail_margin and qcell_tail_change at every corner. The tail change is 1.8% at
+       ss_hot against 1%, which is listed in signoff/pending.
+     - yes
+   * - M2
+     - The base group was fixed in three places that disagreed, and a one-unit LSB is symmetric about
+       both axes only at the centre of an odd-by-odd array.
+     - high
+     - A 5 x 7 array with the LSB at its centre and a base group of four. The benches read the base
+       count from the netlist, the schematic's or the extracted one.
+     - Rows q_step and onset_window at every corner, q_step_mismatch and onset_window_mismatch over
+       the test bench's samples, and pytest cases with a base of four units.
+     - yes
+   * - M3
+     - Capacitance-only extraction cannot change a DC figure, so DC rows see nothing of the layout.
+     - medium
+     - The main bench reads the cell's describing function at 915 MHz from the ring after a -20 dBm
+       tone, and core.toml's own row is the extracted core's tank conductance at 915 MHz.
+     - Rows q_cell_rf_flatness (main bench) and onset_estimate (core.toml) at every corner.
+     - yes
+   * - M4
+     - Two offset tanh terms fitted over the whole swing can miss g3 by a factor of two.
+     - high
+     - The model's fit holds g1 and g3 to a polynomial over plus and minus 0.15 V.
+     - The model bench is not built yet.
+     - no
+   * - M5
+     - An extracted core of unit devices multiplies every transistor run, to 40 or 50 minutes of CI.
+     - high
+     - The benches simulate the project's own extracted netlist, with parallel fingers and units
+       merged as LVS merges them and Magic's capacitance kept (make extract).
+     - CI's printed wall time. Merged against unmerged, once, at tt: see doc/linearity.md.
+     - yes
+

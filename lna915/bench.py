@@ -9,74 +9,13 @@ import numpy as np
 
 from . import measure
 from .report import cpu_seconds, emit
-from .runner import Ngspice
-from .setup import prepare_run
-from .trim import TrimError, trim
-
-FREQ_SWEEP = "ac lin 441 700meg 1.14g"
-BASE_UNITS = 11
-
-
-class Lna:
-    """The LNA in an open ngspice session, driven at the port or probed at the tank."""
-
-    def __init__(self, ng, qcode_param="qcode"):
-        self.ng = ng
-        self.qcode_param = qcode_param
-        self.codes = None
-
-    def set_codes(self, fcode, qcode):
-        if self.codes != (fcode, qcode):
-            self.ng.alter(**{"fcode": fcode, self.qcode_param: qcode})
-            self.codes = (fcode, qcode)
-
-    def drive(self, port, probe):
-        self.ng.command(f"alter vsp acmag={0.5 * port}")
-        self.ng.command(f"alter vsn acmag={-0.5 * port}")
-        self.ng.command(f"alter itank acmag={probe}")
-
-    def port_run(self, fcode, qcode):
-        self.set_codes(fcode, qcode)
-        self.drive(1, 0)
-        self.ng.run(FREQ_SWEEP)
-        freq = self.ng.scale().real
-        out = self.ng.vector("v(outp)") - self.ng.vector("v(outn)")
-        port_v = self.ng.vector("v(inp)") - self.ng.vector("v(inn)")
-        port_i = (self.ng.vector("v(ep)") - self.ng.vector("v(inp)")) / 50.0
-        tank_v = self.ng.vector("v(xdut.tp)") - self.ng.vector("v(xdut.tn)")
-        return freq, out, port_v, port_i, tank_v
-
-    def probe_run(self, fcode, qcode):
-        self.set_codes(fcode, qcode)
-        self.drive(0, 1)
-        self.ng.run(FREQ_SWEEP)
-        freq = self.ng.scale().real
-        tank_v = self.ng.vector("v(xdut.tp)") - self.ng.vector("v(xdut.tn)")
-        return freq, 1.0 / tank_v
-
-    # the two methods that the trim search calls
-    def response(self, fcode, qcode):
-        freq, out, *_ = self.port_run(fcode, qcode)
-        return freq, measure.gain_db(out, 1.0)
-
-    def conductance(self, fcode, qcode):
-        freq, y_diff = self.probe_run(fcode, qcode)
-        # per side, the tank sees twice the differential admittance
-        return 2.0 * measure.tank_conductance(freq, y_diff)[1]
-
-
-def open_session(run_dir, deck):
-    prepare_run(run_dir, deck)
-    # d_cosim opens ./test_ctrl.so from the working folder
-    os.chdir(run_dir)
-    # a mismatch sample keeps its draw across every alterparam and reset of the session
-    ng = Ngspice(run_dir, seed=int(os.environ.get("SIGNOFF_SEED") or 1))
-    ng.source(str(Path(run_dir) / deck))
-    return ng
-
+from .session import Lna, netlist_base_units, open_session, print_steps
+from .testmode import run_kick, run_test_mode
+from .trim import FCODE_MAX, TrimError, trim
 
 def print_trim(result):
     emit("centre_code", result.fcode)
+    emit("bank_margin_codes", min(result.fcode, FCODE_MAX - result.fcode))
     emit("qcode", result.qcode)
     emit("onset_code", result.onset)
     emit("onset_margin_codes", result.margin)
@@ -105,14 +44,7 @@ def rf(run_dir):
     emit("gm_input_ms", 1e3 * measure.value_at(freq, gm, 915e6))
 
     # Q cell steps near onset
-    g_onset = lna.conductance(result.fcode, result.onset)
-    g_below = lna.conductance(result.fcode, result.onset - 4)
-    g_zero = lna.conductance(result.fcode, 0)
-    step = (g_below - g_onset) / 4.0
-    g_tank = g_zero + BASE_UNITS * (g_zero - lna.conductance(result.fcode, 31)) / 31.0
-    emit("g_onset4_ms", 1e3 * g_below)
-    emit("dg_ms", 1e3 * step)
-    emit("dg_over_gt", step / g_tank)
+    print_steps(lna, result, run_dir)
     freq4, gain4 = lna.response(result.fcode, result.onset - 4)
     emit("onset4_bw_mhz", measure.bandwidth_3db(freq4, gain4) / 1e6)
 
@@ -167,13 +99,60 @@ def main_bench(run_dir):
     emit("supply_ma", 1e3 * current)
     emit("power_mw", 1e3 * current * vdd)
 
+    blocker_ring(ng, lna, result, run_dir)
+
     ng.close()
     emit("cpu_s", cpu_seconds())
 
 
-def test_bench(run_dir):
-    from .testmode import run_test_mode
+def blocker_ring(ng, lna, result, run_dir):
+    """A -20 dBm tone for 200 ns, then the free ring: the Q cell's describing function at RF.
 
+    The envelope's time constant tau(A) gives the net conductance per side, G_net(A) = 2C/tau(A),
+    and the cell's own negative gm is the tank's loss less that.
+    """
+    steps = lna.steps(result.fcode, result.onset, netlist_base_units(run_dir))
+    freq, y_diff = lna.probe_run(result.fcode, result.qcode)
+    capacitance = measure.tank_capacitance(freq, 2.0 * y_diff)
+    g_small = lna.conductance(result.fcode, result.qcode)
+
+    tone_stop = 210e-9
+    ng.alter(fcode=result.fcode, qcode=result.qcode,
+             tone_emf=measure.emf_peak_from_dbm(-20.0, 100.0), tone_stop=tone_stop)
+    lna.drive(0, 0)
+    ng.command("save v(xdut.tp) v(xdut.tn)")
+    ng.run(f"tran {RING_STEP} {tone_stop + 190e-9:.4e} 0 {RING_STEP}")
+    time = ng.scale().real
+    tank = ng.vector("v(xdut.tp)").real - ng.vector("v(xdut.tn)").real
+    times, peaks = measure.ring_peaks(time, tank, tone_stop + 2e-9)
+    emit("blocker_tank_vpk", peaks[0])
+    emit("blocker_ring_end_mv", 1e3 * peaks[-1])
+    emit("blocker_ringdown_db", 20 * np.log10(peaks[0] / peaks[-1]))
+
+    tau_large = measure.decay_time(times, peaks, RING_LARGE)
+    tau_small = measure.decay_time(times, peaks, RING_SMALL)
+    g_large = 2 * capacitance / tau_large
+    g_ring = 2 * capacitance / tau_small
+    emit("tank_c_pf", 1e12 * capacitance)
+    emit("g_net_ac_ms", 1e3 * g_small)
+    emit("g_net_small_ms", 1e3 * g_ring)
+    emit("g_net_large_ms", 1e3 * g_large)
+
+    # loaded Q from the ring against the one from the AC bandwidth
+    q_ring = np.pi * result.f_peak * tau_small
+    q_ac = result.f_peak / result.bw_3db
+    emit("q_ring", q_ring)
+    emit("q_ac", q_ac)
+    emit("q_ring_over_ac", q_ring / q_ac)
+
+    gm_small = steps["g_tank"] - g_ring
+    gm_large = steps["g_tank"] - g_large
+    emit("gm_rf_small_ms", 1e3 * gm_small)
+    emit("gm_rf_large_ms", 1e3 * gm_large)
+    emit("gm_rf_flat_pct", 100 * (gm_large / gm_small - 1))
+
+
+def test_bench(run_dir):
     ng = open_session(run_dir, "test.sp")
     lna = Lna(ng, qcode_param="qcode_hold")
     run_test_mode(ng, lna, run_dir)
@@ -181,7 +160,18 @@ def test_bench(run_dir):
     emit("cpu_s", cpu_seconds())
 
 
-BENCHES = {"rf": rf, "main": main_bench, "test": test_bench}
+RING_STEP = "20p"
+RING_LARGE = 0.4
+RING_SMALL = 0.03
+
+def kick_bench(run_dir):
+    ng = open_session(run_dir, "test.sp")
+    run_kick(Lna(ng, qcode_param="qcode_hold"), run_dir)
+    ng.close()
+    emit("cpu_s", cpu_seconds())
+
+
+BENCHES = {"rf": rf, "main": main_bench, "test": test_bench, "kick": kick_bench}
 
 
 def main(argv=None):

@@ -224,6 +224,17 @@ def tank_conductance(freq, y_diff, f_near=915e6):
     return float(f_res), float(np.interp(f_res, freq, admittance.real))
 
 
+def tank_capacitance(freq, y_side, f_near=915e6):
+    """Capacitance per side at resonance: half the slope of the susceptance against omega."""
+    f_res, _ = tank_conductance(freq, y_side, f_near)
+    freq, admittance = _axis("freq", freq, "y_side", y_side, allow_complex=True)
+    slope = np.gradient(admittance.imag, 2 * np.pi * freq)
+    capacitance = 0.5 * float(np.interp(f_res, freq, slope))
+    if not capacitance > 0:
+        raise MeasureError(f"susceptance does not rise at {f_res:g} Hz")
+    return capacitance
+
+
 def onset_code(codes, conductances):
     """Lowest code with a negative tank conductance, or None."""
     codes = _vector("codes", codes)
@@ -236,6 +247,24 @@ def onset_code(codes, conductances):
         raise MeasureError("codes must be sorted and unique")
     negative = np.nonzero(conductances < 0)[0]
     return int(codes[negative[0]]) if negative.size else None
+
+
+def fractional_onset(codes, conductances):
+    """Code at which the tank conductance crosses zero, interpolated between codes."""
+    codes = _vector("codes", codes)
+    conductances = _vector("conductances", conductances)
+    if codes.size != conductances.size or codes.size < 2:
+        raise MeasureError(f"{codes.size} codes and {conductances.size} conductances")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("codes must be sorted and unique")
+    negative = np.nonzero(conductances < 0)[0]
+    if negative.size == 0:
+        raise MeasureError("no negative conductance, so no crossing")
+    index = negative[0]
+    if index == 0:
+        raise MeasureError(f"conductance is already negative at code {codes[0]:g}")
+    above, below = conductances[index - 1], conductances[index]
+    return float(codes[index - 1] + (codes[index] - codes[index - 1]) * above / (above - below))
 
 
 # Two-tone arithmetic
@@ -289,6 +318,31 @@ def tone_amplitude(t, v, f, t0, t1):
     return float(2 * np.abs(np.mean(uniform * np.exp(-2j * np.pi * f * grid))))
 
 
+def tone_fit(t, v, freqs, t0, t1):
+    """Amplitudes of the given tones over t0 to t1, by least squares on the raw samples.
+
+    Resampling a simulator's uneven time points onto a grid leaves spurs near -80 dBc, which
+    hide a weak IM3 product; a joint fit of every expected tone does not resample.
+    """
+    t, v = _axis("t", t, "v", v)
+    freqs = _vector("freqs", freqs)
+    if np.any(freqs <= 0) or np.unique(freqs).size != freqs.size:
+        raise MeasureError("frequencies must be positive and distinct")
+    window = (t >= _scalar("t0", t0)) & (t <= _scalar("t1", t1))
+    _within("t0", t0, t)
+    _within("t1", t1, t)
+    span = t1 - t0
+    if span * np.min(np.diff(np.sort(np.concatenate(([0.0], freqs))))) < 1:
+        raise MeasureError(f"a {span:g} s window cannot part tones this close")
+    times = t[window] - t0
+    if times.size < 2 * freqs.size + 1:
+        raise MeasureError(f"{times.size} samples for {freqs.size} tones")
+    phase = 2 * np.pi * np.outer(times, freqs)
+    basis = np.hstack([np.ones((times.size, 1)), np.cos(phase), np.sin(phase)])
+    coefficients = np.linalg.lstsq(basis, v[window], rcond=None)[0]
+    return np.hypot(coefficients[1:1 + freqs.size], coefficients[1 + freqs.size:])
+
+
 def peak_to_peak(t, v, t0, t1):
     t, v = _axis("t", t, "v", v)
     window = _window(t, v, t0, t1, "t")[1]
@@ -322,3 +376,44 @@ def first_crossing(t, v, level, t0):
     index = rising[0]
     step = (level - values[index]) / (values[index + 1] - values[index])
     return float(times[index] + step * (times[index + 1] - times[index]))
+
+
+# Free ring of the tank
+def ring_peaks(t, v, t0):
+    """Times and magnitudes of the ring's peaks after t0, both polarities, parabola-refined."""
+    t, v = _axis("t", t, "v", v, minimum_points=5)
+    t0 = _scalar("t0", t0)
+    _within("t0", t0, t)
+    size = np.abs(v)
+    inner = np.arange(1, t.size - 1)
+    peaks = inner[(size[inner] >= size[inner - 1]) & (size[inner] > size[inner + 1])
+                  & (t[inner] > t0)]
+    if peaks.size < 3:
+        raise MeasureError(f"fewer than 3 ring peaks after {t0:g} s")
+    times, values = [], []
+    for index in peaks:
+        left, centre, right = size[index - 1], size[index], size[index + 1]
+        bend = left - 2 * centre + right
+        shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+        shift = min(max(shift, -0.5), 0.5)
+        step = 0.5 * (t[index + 1] - t[index - 1])
+        times.append(t[index] + shift * step)
+        values.append(centre - 0.25 * (left - right) * shift)
+    return np.array(times), np.array(values)
+
+
+def decay_time(times, peaks, level, span=0.25):
+    """Envelope time constant where the ring passes level, fitted on peaks within +-span of it."""
+    times, peaks = _axis("times", times, "peaks", peaks)
+    level = _scalar("level", level)
+    if level <= 0 or not 0 < span < 1:
+        raise MeasureError(f"level {level:g} and span {span:g} must be positive, span below 1")
+    if np.any(peaks <= 0):
+        raise MeasureError("peaks must be positive")
+    near = (peaks >= level * (1 - span)) & (peaks <= level * (1 + span))
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"fewer than 3 peaks within {span:.0%} of {level:g}")
+    slope = np.polyfit(times[near], np.log(peaks[near]), 1)[0]
+    if not slope < 0:
+        raise MeasureError(f"the ring does not decay near {level:g}")
+    return -1.0 / slope

@@ -61,6 +61,22 @@ def is_error_line(line):
     return any(marker in text for marker in ERROR_MARKERS)
 
 
+RECOVERED_MARKERS = ("gmin stepping completed", "source stepping completed")
+
+
+def command_errors(lines):
+    """Error lines of one command's output.
+
+    A singular matrix at the first Newton step of an operating point is only a warning when
+    gmin or source stepping then completes: the point was found, and ngspice goes on.
+    """
+    errors = [line for line in lines if is_error_line(line)]
+    recovered = any(marker in line.lower() for line in lines for marker in RECOVERED_MARKERS)
+    if recovered:
+        errors = [line for line in errors if "singular matrix" not in line.lower()]
+    return errors
+
+
 def kit_osdi_commands():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -248,7 +264,7 @@ class Ngspice:
             code, quit_exit = self._library.exit_status
             reason = "quit" if quit_exit else "an error"
             raise NgspiceError(f"ngspice called exit (status {code}, after {reason}) on {text!r}")
-        errors = [line for line in lines if is_error_line(line)]
+        errors = command_errors(lines)
         if errors:
             raise NgspiceError(f"{text!r}: " + " | ".join(errors[:8]))
         if status != 0:

@@ -23,6 +23,16 @@ def config():
     return project, limits
 
 
+# Crossings of the specification's ranges that the four sign-off corners leave out.
+# They run outside CI, on the block benches only.
+CROSSINGS = [
+    {"name": "ss_cold_high", "process": "ss", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    {"name": "ss_hot_bcs", "process": "ss", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    {"name": "ff_cold_wcs", "process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+]
+
+
 def corner(name):
     for entry in config()[1]["corner"]:
         if entry["name"] == name:
@@ -30,18 +40,28 @@ def corner(name):
     raise SetupError(f"no corner {name} in the limits file")
 
 
-def header_text(entry):
+def any_corner(name):
+    """A sign-off corner of the limits file or one of the crossings."""
+    for entry in CROSSINGS:
+        if entry["name"] == name:
+            return entry
+    return corner(name)
+
+
+def header_text(entry, mismatch=False):
     options = config()[0].get("spice", {}).get("options")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SetupError("PDK_ROOT is not set")
     models = Path(pdk_root) / MODELS
     process = entry["process"]
+    # mismatch sections of the kit, which has none for the diodes
+    suffix = "_mismatch" if mismatch else ""
     lines = [
         f"* {entry['name']}",
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{entry['res']}",
-        f".lib {models}/cornerCAP.lib cap_{entry['cap']}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{suffix}",
+        f".lib {models}/cornerRES.lib res_{entry['res']}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{entry['cap']}{suffix}",
         f".lib {models}/cornerDIO.lib dio_{process}",
         f".temp {entry['temp']}",
         f".param vdd={entry['vdd']}",
@@ -52,12 +72,26 @@ def header_text(entry):
     return "\n".join(lines) + "\n"
 
 
-def cells_text():
+def cells_text(schematic=None):
+    """The cells as signoff gives them: a drawn cell's extracted netlist, unless schematic is set.
+
+    LNA915_SCHEMATIC=1 in the environment asks for the schematics throughout.
+    """
+    if schematic is None:
+        schematic = os.environ.get("LNA915_SCHEMATIC") == "1"
     project = config()[0]
     pattern = project["library"]["schematic"]
+    extracted = {entry["name"]: entry["extracted"] for entry in project.get("cell", [])
+                 if "extracted" in entry}
     parts = ["* The cells of lna915"]
     for cell in project["library"]["cells"]:
-        parts.append((ROOT / pattern.format(cell=cell)).read_text())
+        if cell in extracted and not schematic:
+            path = ROOT / extracted[cell]
+            if not path.is_file():
+                raise SetupError(f"{path} is missing: run make extract first")
+            parts.append(path.read_text())
+        else:
+            parts.append((ROOT / pattern.format(cell=cell)).read_text())
     return "\n".join(parts)
 
 

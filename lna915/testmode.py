@@ -10,6 +10,7 @@ import numpy as np
 
 from . import measure
 from .report import emit
+from .session import Lna, open_session, print_steps
 from .trim import trim
 
 CLOCK_PERIOD = 100e-9
@@ -19,6 +20,7 @@ QCODE_SWITCH = 220e-9
 LOAD_CLOCK = 250e-9
 KICK_CLOCK = LOAD_CLOCK + 4 * CLOCK_PERIOD
 TIME_STEP = "50p"
+KICK_WINDOW = 50e-9
 SETTLE = 2e-9
 WATCH = 1e-6
 TAIL = 1.1e-6
@@ -42,8 +44,6 @@ def transient(run_dir, fcode, hold, load, stop):
     one session starts the logic where the first left it. Each transient therefore gets
     its own process, and the session's seed gives it the same mismatch draw.
     """
-    from .bench import Lna, open_session
-
     ng = open_session(run_dir, "test.sp")
     lna = Lna(ng, qcode_param="qcode_hold")
     ng.alter(fcode=fcode, qcode_hold=hold, qcode_load=load,
@@ -102,6 +102,7 @@ def run_test_mode(ng, lna, run_dir):
     onset = result.onset
     emit("centre_code", result.fcode)
     emit("onset_code", onset)
+    print_steps(lna, result, run_dir)
     if onset - 4 < 0 or onset + 2 > 31:
         raise TestModeError(f"onset {onset} leaves no room for onset-4 and onset+2")
 
@@ -120,7 +121,21 @@ def run_test_mode(ng, lna, run_dir):
                                               onset - 4, onset - 2, KICK_CLOCK + TAIL, vdd)
     emit("below_swing_mvpp", 1e3 * measure.peak_to_peak(time, out, t_load, time[-1]))
     emit("below_detect", int(first_true(time, det, t_load) is not None))
-    emit("kick_mvpp", 1e3 * measure.peak_to_peak(time, out, t_kick, t_kick + 50e-9))
+    emit("kick_mvpp", 1e3 * measure.peak_to_peak(time, out, t_kick, t_kick + KICK_WINDOW))
+
+
+def run_kick(lna, run_dir):
+    """The kick alone: two codes below onset, to the end of the ring's window."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    result = trim(lna)
+    emit("onset_code", result.onset)
+    if result.onset - 4 < 0:
+        raise TestModeError(f"onset {result.onset} leaves no room for onset-4")
+    time, out, _, _, t_kick = step_run(Path(run_dir) / "kick", result.fcode,
+                                       result.onset - 4, result.onset - 2,
+                                       KICK_CLOCK + KICK_WINDOW + 20e-9, vdd)
+    emit("kick_delay_ns", 1e9 * (t_kick - KICK_CLOCK))
+    emit("kick_mvpp", 1e3 * measure.peak_to_peak(time, out, t_kick, t_kick + KICK_WINDOW))
 
 
 def main(argv=None):

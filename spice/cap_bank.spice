@@ -4,14 +4,14 @@
 
 * fixed tank capacitance
 * 4 x 1.98 pF per side, which puts the typical centre near code 6
-xcfp0 tp vss cap_cmim w=36.3u l=36.3u
-xcfp1 tp vss cap_cmim w=36.3u l=36.3u
-xcfp2 tp vss cap_cmim w=36.3u l=36.3u
-xcfp3 tp vss cap_cmim w=36.3u l=36.3u
-xcfn0 tn vss cap_cmim w=36.3u l=36.3u
-xcfn1 tn vss cap_cmim w=36.3u l=36.3u
-xcfn2 tn vss cap_cmim w=36.3u l=36.3u
-xcfn3 tn vss cap_cmim w=36.3u l=36.3u
+xcfp0 tp vss cap_cmim w=35.9u l=35.9u
+xcfp1 tp vss cap_cmim w=35.9u l=35.9u
+xcfp2 tp vss cap_cmim w=35.9u l=35.9u
+xcfp3 tp vss cap_cmim w=35.9u l=35.9u
+xcfn0 tn vss cap_cmim w=35.9u l=35.9u
+xcfn1 tn vss cap_cmim w=35.9u l=35.9u
+xcfn2 tn vss cap_cmim w=35.9u l=35.9u
+xcfn3 tn vss cap_cmim w=35.9u l=35.9u
 
 * bit drivers
 * fb is the inverted bit, which biases the switch's diffusions high when it is off, so that

@@ -3,7 +3,7 @@
 * One doublet group of n unit doublets. Pair a has its wide device on tp, pair b on tn, so
 * their tanh curves are offset in opposite directions and their sum stays flat with swing.
 .subckt qcell_group tp tn ta tb vss n=1
-.param ngs={2*n} wbig={4u*n} wsmall={2u*n}
+.param ngs={2*n} wbig={4.5u*n} wsmall={3u*n}
 .param fbig={wbig/ngs} fsmall={wsmall/ngs}
 .param asb={fbig*(0.68u+(ngs-2)/2*0.38u)} adb={fbig*0.19u*ngs}
 .param psb={2*(fbig*(2+(ngs-2)/2)+0.68u+(ngs-2)/2*0.38u)} pdb={(fbig+0.38u)*ngs}
@@ -11,24 +11,21 @@
 .param pss={2*(fsmall*(2+(ngs-2)/2)+0.68u+(ngs-2)/2*0.38u)} pds={(fsmall+0.38u)*ngs}
 
 * pair a
-* 4u per unit against 2u: the 2:1 width ratio sets the two pairs' offsets
+* 84 uA through 2.85 kohm gives each pair 0.24 V of linear range, as much I R as the tail can
+* spare at 1 V peak and ss_cold. The 4.5u and 3u devices run in moderate inversion, so they turn
+* off softly. With this much degeneration the 1.5:1 ratio offsets the pairs only a little, and
+* moves the flatness by a few tenths of a percent.
 xma1 tp tn sa1 vss sg13_lv_nmos w={wbig} l=0.13u ng={ngs} as={asb} ad={adb} ps={psb} pd={pdb}
 xma2 tn tp sa2 vss sg13_lv_nmos w={wsmall} l=0.13u ng={ngs} as={ass} ad={ads} ps={pss} pd={pds}
-* 2.1 kohm per device in each unit widens the pair's linear range past its tanh
-xra1 sa1 ta vss rppd w={0.5u*n} l=4u
-xra2 sa2 ta vss rppd w={0.5u*n} l=4u
+xra1 sa1 ta vss rppd w={0.5u*n} l=5.25u
+xra2 sa2 ta vss rppd w={0.5u*n} l=5.25u
 
 * pair b
 xmb1 tp tn sb1 vss sg13_lv_nmos w={wsmall} l=0.13u ng={ngs} as={ass} ad={ads} ps={pss} pd={pds}
 xmb2 tn tp sb2 vss sg13_lv_nmos w={wbig} l=0.13u ng={ngs} as={asb} ad={adb} ps={psb} pd={pdb}
-xrb1 sb1 tb vss rppd w={0.5u*n} l=4u
-xrb2 sb2 tb vss rppd w={0.5u*n} l=4u
+xrb1 sb1 tb vss rppd w={0.5u*n} l=5.25u
+xrb2 sb2 tb vss rppd w={0.5u*n} l=5.25u
 
-* wire loads
-xca1 sa1 vss cparasitic c={1f*n+1f}
-xca2 sa2 vss cparasitic c={1f*n+1f}
-xcb1 sb1 vss cparasitic c={1f*n+1f}
-xcb2 sb2 vss cparasitic c={1f*n+1f}
 .ends qcell_group
 
 .subckt lna_core gp gn sp sn tp tn
@@ -55,14 +52,4 @@ xq1 tp tn ta1 tb1 vss qcell_group n=2
 xq2 tp tn ta2 tb2 vss qcell_group n=4
 xq3 tp tn ta3 tb3 vss qcell_group n=8
 xq4 tp tn ta4 tb4 vss qcell_group n=16
-
-* wire loads
-xcwtp tp vss cparasitic c=40f
-xcwtn tn vss cparasitic c=40f
-xcwgp gp vss cparasitic c=10f
-xcwgn gn vss cparasitic c=10f
-xcwsp sp vss cparasitic c=10f
-xcwsn sn vss cparasitic c=10f
-xcwcp cp vss cparasitic c=8f
-xcwcn cn vss cparasitic c=8f
 .ends lna_core

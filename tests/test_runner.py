@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from lna915.runner import Ngspice, NgspiceError, is_error_line, kit_osdi_commands
+from lna915.runner import Ngspice, NgspiceError, command_errors, is_error_line, kit_osdi_commands
 
 CASES = pathlib.Path(__file__).parent / "cases"
 REPOSITORY = pathlib.Path(__file__).parent.parent
@@ -145,6 +145,18 @@ def test_singular_matrix_raises(session):
     session.source(CASES / "voltage_loop.spice")
     with pytest.raises(NgspiceError, match="singular matrix"):
         session.run("op")
+
+
+def test_singular_matrix_recovered_by_stepping_is_no_error():
+    lines = ["Warning: singular matrix:  check node n.x1.nr1#i1",
+             "Note: Starting dynamic gmin stepping",
+             "Note: Dynamic gmin stepping completed"]
+    assert command_errors(lines) == []
+    assert command_errors(lines[:2]) == lines[:1]
+    assert command_errors(lines + ["Error: no such vector out"]) == ["Error: no such vector out"]
+    assert command_errors(["Warning: singular matrix:  check node c",
+                           "Note: Source stepping completed",
+                           "tran simulation(s) aborted"]) == ["tran simulation(s) aborted"]
 
 
 def test_run_without_new_plot_raises(session):

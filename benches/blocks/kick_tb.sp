@@ -1,12 +1,7 @@
 * kick testbench: tank ring after each KICK edge
-* Corner lines below are tt. Other corners swap mos/res/cap sections, .temp and vdd.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
-
-.include ../../spice/kick.spice
+* header.spice holds the corner (kit sections, .temp, vdd), written by lna915.blocks
+.include header.spice
+.include kick.spice
 
 vdd vdd 0 {vdd}
 

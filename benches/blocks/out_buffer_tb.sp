@@ -1,13 +1,7 @@
 * out_buffer testbench: gain, tank loading, bias and compression at 915 MHz
-* Corner lines below are tt. Other corners swap mos/res/cap/dio sections, .temp and vdd.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.temp 27
-.param vdd=1.2
-
-.include ../../spice/out_buffer.spice
+* header.spice holds the corner (kit sections, .temp, vdd), written by lna915.blocks
+.include header.spice
+.include out_buffer.spice
 
 * Supply and bias
 vdd vdd 0 {vdd}
@@ -84,7 +78,19 @@ repeat 8
   destroy
   let k = k + 1
 end
-print tank_peak_v gain_fund outp_min_v
+let gain_fund_50mv = gain_fund[0]
+let gain_fund_100mv = gain_fund[1]
+let gain_fund_200mv = gain_fund[2]
+let gain_fund_300mv = gain_fund[3]
+let gain_fund_400mv = gain_fund[4]
+let gain_fund_500mv = gain_fund[5]
+let gain_fund_600mv = gain_fund[6]
+let gain_fund_700mv = gain_fund[7]
+let outp_min_200mv_v = outp_min_v[2]
+let outp_min_700mv_v = outp_min_v[7]
+print gain_fund_50mv gain_fund_100mv gain_fund_200mv gain_fund_300mv
+print gain_fund_400mv gain_fund_500mv gain_fund_600mv gain_fund_700mv
+print outp_min_200mv_v outp_min_700mv_v
 
 * 1-dB point from the first step below the small-signal gain less 1 dB
 let target = gain_fund[0]*10^(-0.05)

@@ -1,11 +1,8 @@
-* test_ctrl cosim bench: pin order, step timing and SDO result at tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2
+* test_ctrl cosim bench: pin order, step timing and SDO result
+* header.spice holds the corner (kit sections, .temp, vdd), written by lna915.blocks
+.include header.spice
 .csparam supply={vdd}
-.include ../../spice/test_ctrl.spice
+.include test_ctrl.spice
 
 vsup vdd 0 {vdd}
 xdut clk test q4 q3 q2 q1 q0 det s4 s3 s2 s1 s0 kick sdo done ten vdd 0 test_ctrl

@@ -65,3 +65,65 @@ rectifier whose gates sit at the bias split by +-45 mV. The comparator's mirror 
 The same block run now gives a threshold of 98 mVpp at tt, 80 to 130 mVpp at the other corners
 and at ff, 1.08 V, 105 C, and 89 to 135 mVpp at tt over the mismatch seeds run (1 to 3, 6 to 8
 and 11 to 13), all at the tank and within the 40 to 165 mVpp that the detector is allowed there.
+
+## The Q cell's gm fell 17% at 0.4 V
+The first doublet ran 50 uA a tail through 2.1 kohm, so each pair had only about 0.1 V of linear
+range and the describing-function gm at 0.4 V peak differential was 17% below its small-signal
+value (qcell bench at tt). Unit doublets now run 84 uA a tail through 2.85 kohm of rppd per device,
+about 0.24 V of I R, which is as much as the tail can spare at 1 V peak and ss_cold. The qcell bench
+then gives at most 4.7% at 0.4 V over every code and corner, and the gm never rises with swing.
+
+## The tail's worst point is at full swing
+At 1 V peak differential the conducting device of each pair has its drain at VDD - 0.5 V, so it
+sits in triode and I R alone sets how far the tail falls below that. The old 4u/1u sinks, whose
+current moved 30 to 60% a volt at 0.2 to 0.4 V, changed their current by 7 to 16% over the sweep.
+Each DAC switch is now also its group's cascode, with its gate at a local bias (vcas), and the sinks
+run in weak inversion from a cascoded reference so that the mirror ratio holds at every corner.
+At ss_hot and 1.08 V the tail still changes 1.8% over the sweep, against the project's 1%, because
+the tail has about 0.26 V there and the sink and cascode together need more. That row is listed in
+signoff/pending.
+
+## vcas tracked temperature the wrong way
+A strong-inversion diode for vcas put the sinks' drains at 0.30 V at ss_hot and left the cascode in
+triode, with 5.9% tail change. A 2u/0.5u diode over 13.5 um of rppd now holds the drains near
+0.17 V cold and 0.22 V hot, following the sinks' own saturation voltage.
+
+## Wide doublets pulled the tank below the bank
+A trial with 7.5u and 5u doublet devices added about 0.5 pF per side, which centred tt at code 4
+and left both slow corners at code 0 with the peak at 906 MHz, so the trim stopped. The doublet
+devices are 4.5u and 3u.
+
+## The first drawn array failed latch-up rule LU.b
+The only substrate ties were the ring around each array, so devices in the middle of the Q array
+were more than 20 um from a tie (80 errors in the kit's DRC). Every unit doublet now carries a
+ptap on its vss strap.
+
+## tp and tn were not equal
+With one net always on the upper bus of each row, tp had 207 fF and tn 225 fF of extracted wiring.
+tp and tn now swap buses from row to row, which gives 249 and 251 fF.
+
+## LVS refused the wire-load estimates
+signoff's LVS treats the cparasitic instances of the schematic as ideal elements that cannot be
+drawn. The drawn core has no wire-load estimates any more, since the extraction gives its wiring.
+
+## The extracted core ran ten times slower
+Magic gives every finger of every unit as a device of its own (824 in all), and signoff ties a
+corner of each resistor body off through 1e15 ohm. With those, one rf run at tt took 270 s against
+25 s on the schematic. The project's own netlist (make extract, lna915.merge) merges parallel
+fingers and units as LVS does, drops the shorted dummies and the 252 floating resistor-corner nets
+with their 0.2 pF of capacitance, mostly to vss, and keeps the rest of Magic's capacitance. The rf
+run at tt then takes 36 s.
+
+## A recovered singular matrix failed the run
+At ff_cold the first operating point of an rf run reported a singular matrix at a resistor's
+internal node and then completed by gmin stepping, but the runner took the warning as an error.
+A singular matrix now fails a command only when neither gmin nor source stepping completes. The
+fixture also gives the reference's two nodes a starting guess (.nodeset), since from zero the first
+step at ss_hot left the bias resistor's node singular.
+
+## One Q step was too large at ff_cold on the extracted core
+The extracted core's largest step near onset at ff_cold was 0.066 of the tank conductance against
+0.065. Read at resonance that step was 0.48 mS, above the 0.42 mS a unit gives in the DC sweep of
+the same netlist, and we have not separated the causes. The tail went
+from 92 to 84 uA and the degeneration from 2.7 to 2.85 kohm, which keeps I R and the flatness and
+gives 0.063.
