@@ -131,9 +131,11 @@ whether the test or run that covers a finding exists in the project now.
    * - L4
      - make main and the sign-off run printed 23.08 and 23.33 dB on the same commit.
      - medium
-     - The standalone header takes the spice options of signoff/lna.toml.
-     - make main against the sign-off run's main bench at tt.
-     - yes
+     - The standalone header takes the spice options of signoff/lna.toml, so both runs solve with
+       the same tolerance.
+     - make main printed 22.663 dB and the whole sign-off run 22.66 dB at tt on the same commit.
+       The tone run's step was not checked against a looser tolerance.
+     - partly
    * - L5
      - Ring-down read the solver's floor, 185 to 192 dB at every corner, so a slow decay passed.
      - low

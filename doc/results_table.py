@@ -20,6 +20,15 @@ def rows():
     return locked + own
 
 
+def drawn_benches():
+    """Benches that simulate a drawn cell from its extraction, beside schematics of the rest."""
+    with open(ROOT / "signoff" / "lna.toml", "rb") as handle:
+        project = tomllib.load(handle)
+    drawn = {cell["name"] for cell in project.get("cell", []) if cell.get("layout")}
+    return {bench["name"] for bench in project.get("bench", [])
+            if drawn & set(bench.get("cell", []))}
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -35,6 +44,7 @@ def main(path):
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
 
+    extracted = drawn_benches()
     print("| Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |")
     print("|---|---|---|---|---|---|---|")
     for row in rows():
@@ -46,15 +56,19 @@ def main(path):
             continue
         numbers = [(float(r["value"]), r["where"], r["netlist"]) for r in records]
         typical = [n for n in numbers if n[1] == "tt"]
-        if "min" in row:
-            worst = min(numbers)
-        else:
-            worst = max(numbers)
         shown = f"{typical[0][0]:.4g}" if typical else ""
         kind = ", ".join(sorted({"RTL" if n[2] == "configured" else n[2] for n in numbers}))
+        if kind == "schematic" and bench in extracted:
+            kind = "extracted core"
         stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {row['name']}{stretch} | {limit_text(row)} {unit} | {shown} | {worst[0]:.4g} "
-              f"| {worst[1]} | {bench} | {kind} |")
+        if "min" in row and "max" in row:
+            low, high = min(numbers), max(numbers)
+            worst_text = f"{low[0]:.4g} to {high[0]:.4g} | {low[1]}, {high[1]}"
+        else:
+            worst = min(numbers) if "min" in row else max(numbers)
+            worst_text = f"{worst[0]:.4g} | {worst[1]}"
+        print(f"| {row['name']}{stretch} | {limit_text(row)} {unit} | {shown} | {worst_text} "
+              f"| {bench} | {kind} |")
 
 
 if __name__ == "__main__":

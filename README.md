@@ -24,38 +24,42 @@ each die's tank quality.
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire
-loads, no layout yet), after trim, from the bench named in its row. The corners are
-those of signoff/lna.limits.toml: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-105 C) and ff_cold (1.32 V, -40 C).
+The drawn core (input pairs, cascodes and the Q cell's 35 unit doublets) is simulated from its
+extraction: Magic's netlist of the layout, capacitance only, with its parallel MOS fingers merged
+(make extract). The other blocks are schematics with junction areas and estimated wire loads.
+"extracted core" in the table means that mix, and signoff itself labels such runs as schematic
+because not every block is drawn. All figures are after trim. The corners are those of
+signoff/lna.limits.toml: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
+ff_cold (1.32 V, -40 C).
 
-The table was made by doc/results_table.py from build/signoff/lna/spec/values.csv of the
-whole `signoff run signoff/lna.toml` in .ci/run, on the commit that rebuilt the envelope
-detector. Typical is tt; worst is the worst corner, or the worst of the 8 mismatch samples at tt for
-the rows that end in _mismatch. The stretch rows gate nothing.
+The table was made by doc/results_table.py from build/signoff/lna/spec/values.csv of the whole
+`signoff run signoff/lna.toml` in .ci/run, in a fresh clone of the commit that drew and extracted
+the core (1173 s wall, 123 CPU minutes on 8 cores). Typical is tt; worst is the worst corner, or
+the worst of the 8 mismatch samples at tt for the rows that end in _mismatch, and both ends for a
+row with two limits. The stretch rows gate nothing. Rows from kick_ring down are the project's own.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
 |---|---|---|---|---|---|---|
-| gain_915 | >= 18 dB | 23.46 | 21.76 | ss_hot | rf | schematic |
-| gain_band | >= 15 dB | 21.71 | 19.69 | ss_hot | rf | schematic |
-| bandwidth | <= 45 MHz | 31.35 | 33.25 | ss_cold | rf | schematic |
-| s11 | <= -8 dB | -25.08 | -13.07 | ff_cold | rf | schematic |
-| noise_figure | <= 8 dB | 4.509 | 6.127 | ss_hot | rf | schematic |
-| noise_figure_stretch (stretch) | <= 6 dB | 4.509 | 6.127 | ss_hot | rf | schematic |
-| rejection_775 (stretch) | >= 18 dB | 19.6 | 18.53 | ss_cold | rf | schematic |
-| tank_margin | >= 4 codes | 7 | 6 | ff_cold | rf | schematic |
-| main_typical | >= 18 dB | 23.33 | 23.33 | tt | main | schematic |
-| main | >= 18 dB | 23.33 | 21.71 | ss_hot | main | schematic |
-| ringdown | >= 20 dB | 187.5 | 184.8 | ff_cold | main | schematic |
-| power | <= 18 mW | 7.706 | 7.706 | tt | main | schematic |
-| test_above_swing | >= 200 mVpp | 595.1 | 520.2 | ss_cold | test | schematic |
-| test_above_detect | >= 1  | 1 | 1 | ff_cold | test | schematic |
-| test_below_swing | <= 20 mVpp | 6.721 | 6.753 | ff_cold | test | schematic |
-| test_below_detect | <= 0  | 0 | 0 | tt | test | schematic |
-| test_above_swing_mismatch | >= 200 mVpp |  | 575.2 | tt sample 3 | test | schematic |
-| test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | schematic |
-| test_below_swing_mismatch | <= 20 mVpp |  | 6.809 | tt sample 5 | test | schematic |
-| test_below_detect_mismatch | <= 0  |  | 0 | tt sample 8 | test | schematic |
+| gain_915 | >= 18 dB | 22.95 | 20.62 | ss_hot | rf | extracted core |
+| gain_band | >= 15 dB | 20.64 | 18.74 | ss_hot | rf | extracted core |
+| bandwidth | <= 45 MHz | 32.82 | 37.93 | ss_cold | rf | extracted core |
+| s11 | <= -8 dB | -20.34 | -11.47 | ff_cold | rf | extracted core |
+| noise_figure | <= 8 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
+| noise_figure_stretch (stretch) | <= 6 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
+| rejection_775 (stretch) | >= 18 dB | 19.13 | 17.36 | ss_cold | rf | extracted core |
+| tank_margin | >= 4 codes | 7 | 5 | ff_cold | rf | extracted core |
+| main_typical | >= 18 dB | 22.66 | 22.66 | tt | main | extracted core |
+| main | >= 18 dB | 22.66 | 20.38 | ss_hot | main | extracted core |
+| ringdown | >= 20 dB | 186.7 | 185.2 | ff_cold | main | extracted core |
+| power | <= 18 mW | 8.889 | 8.889 | tt | main | extracted core |
+| test_above_swing | >= 200 mVpp | 1126 | 764.4 | ss_cold | test | extracted core |
+| test_above_detect | >= 1  | 1 | 1 | ff_cold | test | extracted core |
+| test_below_swing | <= 20 mVpp | 7.387 | 7.387 | tt | test | extracted core |
+| test_below_detect | <= 0  | 0 | 0 | tt | test | extracted core |
+| test_above_swing_mismatch | >= 200 mVpp |  | 951.7 | tt sample 6 | test | extracted core |
+| test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | extracted core |
+| test_below_swing_mismatch | <= 20 mVpp |  | 7.259 | tt sample 8 | test | extracted core |
+| test_below_detect_mismatch | <= 0  |  | 0 | tt sample 8 | test | extracted core |
 | iip3 | >= -22 dBm | not built | | | model | |
 | model_gain | <= 1.5 dB | not built | | | model | |
 | onset_search | <= 1 LSB | not built | | | search | |
@@ -64,12 +68,25 @@ the rows that end in _mismatch. The stretch rows gate nothing.
 | flow_setup_slack | >= 0 ns | not built | | | flow | |
 | flow_hold_slack | >= 0 ns | not built | | | flow | |
 | flow_route_violations | <= 0  | not built | | | flow | |
-| kick_ring | >= 2 and <= 8 mVpp | 6.564 | 6.275 | ss_hot | test | schematic |
+| kick_ring | >= 2 and <= 8 mVpp | 6.642 | 6.243 to 6.642 | ss_hot, tt | kick | extracted core |
+| q_step | <= 0.065  | 0.0559 | 0.06365 | ff_cold | rf | extracted core |
+| q_step_mismatch | <= 0.065  |  | 0.05812 | tt sample 6 | test | extracted core |
+| onset_window | >= 5 and <= 28 codes | 17 | 13 to 19 | ff_cold, ss_hot | rf | extracted core |
+| onset_window_mismatch | >= 5 and <= 28 codes |  | 15 to 17 | tt sample 6, tt sample 8 | test | extracted core |
+| bank_margin | >= 2 codes | 7 | 2 | ff_cold | rf | extracted core |
+| q_cell_rf_flatness | >= -5 and <= 2 % | -3.247 | -4.238 to -2.036 | ff_cold, ss_hot | main | extracted core |
+| ring_q | >= 0.8 and <= 1.2  | 0.9962 | 0.9956 to 0.9969 | ss_hot, ff_cold | main | extracted core |
+| blocker_ringdown | >= 20 dB | 124.2 | 122.6 | ff_cold | main | extracted core |
+| qcell_flatness | <= 5 % | 3.941 | 4.846 | ss_cold | qcell | extracted core |
+| qcell_rise | <= 102 % | 100 | 100 | ss_hot | qcell | extracted core |
+| qcell_tail_change | <= 1 % | 0.6928 | 1.674 | ss_hot | qcell | extracted core |
+| qcell_tail_margin | >= 0 mV | 42.77 | 13.76 | ss_hot | qcell | extracted core |
 
-Rows of the specification that are not met or not built yet are listed, with their best figures,
-in signoff/pending. The Q cell's own DC bench (`signoff sim signoff/lna.toml qcell --corner tt`)
-gives 5.9 mS of negative gm per side at QCODE 8, falling to 4.9 mS at 0.4 V and 2.8 mS at 0.85 V
-peak differential, so the first cut compresses well inside the swing that the IIP3 row will need.
+signoff/core.toml passed whole in the same run: zero errors in the kit's DRC, an LVS match, its
+own row (the onset estimate from the extracted core's tank conductance at 915 MHz) at every corner,
+and the planted layout fault caught. Rows not met or not built yet are listed, with their best
+figures, in signoff/pending. The Q cell's linearity at DC, at 915 MHz and in the transistor
+two-tone is in doc/linearity.md.
 
 ## Pins
 
@@ -87,17 +104,25 @@ peak differential, so the first cut compresses well inside the swing that the II
 
 ## Using it
 
-Two commands do all the set-up that a fresh machine needs and run the work:
+These commands do all the set-up that a fresh machine needs and run the work:
 
 ```
-make main    # trims and simulates the whole circuit at tt, printing its figures
-make test    # the Python tests and the logic's Icarus testbench
+make extract   # draws the core (make layout), extracts it and merges its parallel fingers
+make main      # trims and simulates the whole circuit at tt, printing its figures
+make test      # the Python tests and the logic's Icarus testbench
 ```
 
-Both need ngspice 45 with its shared library and XSPICE code models, Verilator (through ngspice's
-vlnggen script), Icarus Verilog, Python 3.11 with numpy, and the IHP SG13G2 kit under PDK_ROOT.
-`make test` installs pytest if it is missing. `make plots` remakes the datasheet's plots in doc/
-(doc/plots.py, which needs matplotlib).
+They need ngspice 45 with its shared library and XSPICE code models, Verilator (through ngspice's
+vlnggen script), Icarus Verilog, KLayout's Python module with the kit's PCells, Magic and Netgen
+(through signoff's extraction), Python 3.11 with numpy, and the IHP SG13G2 kit under PDK_ROOT.
+`make test` installs pytest if it is missing. The standalone benches simulate the extracted core
+when build/extracted holds it, and the schematic with LNA915_SCHEMATIC=1.
+
+Outside CI, `make iip3` runs the transistor two-tone at tt and ff_cold (doc/linearity.md), `make
+blocks` each block's own short bench (CORNER="tt ss_hot" picks corners), `make crossings` the
+blocks at the crossings of the ranges, and `make detector-mismatch` the detector with mismatch
+(doc/crossings.md). `make layout-plot` remakes doc/lna_core_layout.png and `make plots` the
+datasheet's response plots.
 
 ## Sign-off
 
@@ -112,15 +137,21 @@ failed is on the pending list. While designing, one bench at one corner runs wit
 | rf | trim, then AC and .noise: gain, bandwidth, S11, noise figure, rejection, tank margin |
 | main | trim, then a transient of a -40 dBm tone that stops: gain, ring-down, supply power |
 | test | trim, onset by AC, then transients at onset +2 and onset -2 with the logic in d_cosim |
-| qcell | DC sweep of the Q cell: small-signal and describing-function gm |
+| kick | trim, then the kick two codes below onset: the ring in the 50 ns after it |
+| qcell | DC sweep of the Q cell at every code: flatness, tail headroom and tail current |
 | logic | the Icarus testbench of test_ctrl and its reset test |
+| core_admittance (core.toml) | the extracted core's tank conductance at 915 MHz at codes 0 and 31 |
 
-CI (.ci/run) builds the d_cosim library from the RTL, runs `make test`, prints signoff/pending and
+signoff/core.toml signs off the drawn core alone: the kit's DRC, LVS against spice/lna_core.spice,
+and its own row. In signoff/lna.toml the core is simulated from the project's merged extraction, the
+other blocks from their schematics.
+
+CI (.ci/run) builds the d_cosim library from the RTL, draws and extracts the core, runs `make test`, prints signoff/pending and
 runs `signoff run` on every configuration in signoff/.
 
 ## Layout of the repository
 
-spice/ holds one block a file, rtl/ the test logic, benches/ the ngspice decks (blocks/ has each
+spice/ holds one block a file, layout/ the klayout.db script of the drawn core, rtl/ the test logic, benches/ the ngspice decks (blocks/ has each
 block's own short bench), lna915/ the Python (ngspice session, measurements, trim, benches),
 signoff/ the configuration and pending list, tests/ the pytest suite with cases/, faults/ and the
 logic testbench, and doc/ the design review, the failure notes and the datasheet.

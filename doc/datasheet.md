@@ -6,8 +6,10 @@ part by a negative-gm cell, so each die is trimmed once with two static codes: F
 tank and QCODE sets its Q. An oscillation test mode reports the Q code at which the tank starts to
 oscillate, which screens each die's tank quality on a production tester.
 
-All figures in this edition of the datasheet come from the schematic (kit devices with junction
-areas and estimated wire loads). The drawn core and its extracted figures are not available yet.
+The figures in this edition of the datasheet come from the first landing's schematic run (kit
+devices with junction areas and estimated wire loads), before the Q cell was made linear and the
+core was drawn. The current figures, with the core extracted, are in the README's results table;
+this datasheet is to be remade from them.
 
 ## Operation
 
@@ -15,8 +17,8 @@ The amplifier is an inductively degenerated cascode per side. Its input network 
 device's padded gate capacitance and Ls) matches the 100 ohm differential port, and its drain
 current drives the tank at tp and tn. Each tank side is 3.0 nH (Q 8) to VDD with fixed MIM, the MIM
 bank and the devices' own capacitance, about 10 pF in all. The Q cell across the tank is built from
-unit doublets, each two cross-coupled NMOS pairs of 2:1 width ratio with source degeneration. Their
-offset tanh curves add, so the negative gm holds with swing. An always-on base group of 11 units and
+unit doublets, each two cross-coupled NMOS pairs of 1.5:1 width ratio with source degeneration. Their
+offset tanh curves add, so the negative gm holds with swing. An always-on base group of 4 units and
 binary groups of 1 to 16 units, whose tails the Q DAC switches, set the negative conductance in steps
 of about 0.3 mS per side. Source followers in isolated p-wells drive the 0.5 pF mixer load.
 

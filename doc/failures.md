@@ -127,3 +127,11 @@ The extracted core's largest step near onset at ff_cold was 0.066 of the tank co
 the same netlist, and we have not separated the causes. The tail went
 from 92 to 84 uA and the degeneration from 2.7 to 2.85 kohm, which keeps I R and the flatness and
 gives 0.063.
+
+## Centring the detector threshold failed under mismatch
+The detector's threshold sat near 100 mVpp at the output at ss_hot, so the replica's gate split was
+cut from +-45 to +-35 mV to bring it toward 70. The nominal threshold fell to 53 to 66 mVpp, but with
+mismatch seed 9 at ss_hot DET rose with no signal, so an offset near 35 mV at the rectifier sets
+the margin, not the centring. The split is back at +-45 mV. Over 9 seeds the threshold now lies
+within 76 to 122 mVpp at the output at ss_hot and ff_cold (make detector-mismatch), but its spread
+does not show 3 sigma inside 140 mVpp, which is listed in signoff/pending.
