@@ -54,7 +54,22 @@ blocker_ringdown (20 dB) hold these at every corner in the sign-off run.
 and -40 dBm each, and reads the IM3 products at 912 and 918 MHz by a joint least-squares fit of
 every mixing product up to fifth order on the raw time points (resampling onto a grid left spurs
 near -80 dBc). A reading counts only where the IM3 slope between the two levels lies between 2.5
-and 3.5. RESULTS_HERE
+and 3.5. The runs below used a 10 ps step on commit b1ef153, with the schematic core
+(LNA915_SCHEMATIC=1) and with the merged extracted core (make extract), each trimmed by the
+product search at its own corner. The intercept is the lower of those read at -50 and -40 dBm per
+tone.
+
+| Core | Corner | Codes (F, Q, onset) | Gain at -50 dBm | IIP3 912 / 918 MHz | IM3 slope |
+|---|---|---|---|---|---|
+| schematic | tt | 7, 11, 17 | 23.7 dB | -15.2 / -15.1 dBm | 2.96 / 2.96 |
+| schematic | ff_cold | 13, 9, 14 | 24.8 dB | -16.8 / -16.7 dBm | 2.96 / 2.96 |
+| extracted | tt | 8, 10, 17 | 23.0 dB | -15.4 / -14.9 dBm | 2.96 / 2.96 |
+| extracted | ff_cold | 13, 8, 13 | 24.1 dB | -16.6 / -16.7 dBm | 2.96 / 2.96 |
+
+So the transistors give -15.4 dBm at tt and -16.7 dBm at ff_cold on the extracted core, better than
+the -19 dBm that the plan budgets at ff_cold and the specification's -22 dBm, against -20.7 and
+-22.9 dBm for the first cut. The specification's iip3 row is judged on the Verilog-A model, which is
+not built yet. Each run took 13 to 17 CPU minutes.
 
 ## Merged and unmerged extraction
 
