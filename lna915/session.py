@@ -1,16 +1,16 @@
 """The LNA in an open ngspice session, and the netlist facts the benches read."""
 
 import os
-import re
 from pathlib import Path
 
 from . import measure
+from .merge import MergeError, number
 from .report import emit
 from .runner import Ngspice
 from .setup import prepare_run
+from .trim import QCODE_MAX
 
 FREQ_SWEEP = "ac lin 441 700meg 1.14g"
-QCODE_MAX = 31
 
 
 class Lna:
@@ -99,15 +99,11 @@ class NetlistError(ValueError):
     pass
 
 
-_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-          "p": 1e-12, "f": 1e-15}
-
-
 def _number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise NetlistError(f"{text!r} is not a number")
-    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
+    try:
+        return number(text)
+    except MergeError as error:
+        raise NetlistError(str(error)) from None
 
 
 def _cards(text, subckt):
