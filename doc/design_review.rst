@@ -132,10 +132,11 @@ whether the test or run that covers a finding exists in the project now.
      - make main and the sign-off run printed 23.08 and 23.33 dB on the same commit.
      - medium
      - The standalone header takes the spice options of signoff/lna.toml, so both runs solve with
-       the same tolerance.
-     - make main printed 22.663 dB and the whole sign-off run 22.66 dB at tt on the same commit.
-       The tone run's step was not checked against a looser tolerance.
-     - partly
+       the same tolerance, and the tone run steps at 10 ps. At 40 ps the gain moved 0.41 dB
+       between reltol 1e-3 and 1e-4 (22.25 and 22.66 dB at tt).
+     - signoff sim of the main bench at tt with reltol 1e-3 and with 1e-4 both printed 22.894 dB at
+       10 ps, and make main printed 22.8943 dB, on the extracted core.
+     - yes
    * - L5
      - Ring-down read the solver's floor, 185 to 192 dB at every corner, so a slow decay passed.
      - low
@@ -189,6 +190,8 @@ whether the test or run that covers a finding exists in the project now.
      - high
      - The benches simulate the project's own extracted netlist, with parallel fingers and units
        merged as LVS merges them and Magic's capacitance kept (make extract).
-     - CI's printed wall time. Merged against unmerged, once, at tt: see doc/linearity.md.
+     - CI's printed wall time. Merged against unmerged, once, at tt with the rf bench: 22.95 against
+       21.70 dB, a listed miss in signoff/pending, caused by the kit model's capacitance for
+       one-gate finger devices (doc/linearity.md).
      - yes
 

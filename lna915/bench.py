@@ -86,7 +86,7 @@ def main_bench(run_dir):
     tone_stop = 400e-9
     ng.alter(fcode=result.fcode, qcode=result.qcode, tone_emf=tone_emf, tone_stop=tone_stop)
     ng.command("save v(outp) v(outn) i(vsupply)")
-    ng.run(f"tran 40p {tone_stop + 360e-9:.4e} 0 40p")
+    ng.run(f"tran {TONE_STEP} {tone_stop + 360e-9:.4e} 0 {TONE_STEP}")
     time = ng.scale().real
     out = ng.vector("v(outp)").real - ng.vector("v(outn)").real
     amplitude = measure.tone_amplitude(time, out, 915e6, tone_stop - 150e-9, tone_stop)
@@ -160,6 +160,9 @@ def test_bench(run_dir):
     emit("cpu_s", cpu_seconds())
 
 
+# At 40 ps the tone's gain moved 0.41 dB between reltol 1e-3 and 1e-4 (22.25 and 22.66 dB at tt);
+# at 10 ps both give 22.894 dB.
+TONE_STEP = "10p"
 RING_STEP = "20p"
 RING_LARGE = 0.4
 RING_SMALL = 0.03

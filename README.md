@@ -88,6 +88,45 @@ and the planted layout fault caught. Rows not met or not built yet are listed, w
 figures, in signoff/pending. The Q cell's linearity at DC, at 915 MHz and in the transistor
 two-tone is in doc/linearity.md.
 
+The same rows with the schematic core (spice/lna_core.spice, no wiring) in place of the extraction
+came from `signoff sim signoff/lna.toml BENCH --schematic --corner tt,ss_cold,ss_hot,ff_cold` on the
+circuits of the commit that brought in the 10 ps tone step: rf and test in one run, stopped by hand
+while it ran mismatch samples at ss_cold, which are left out here, and main, kick and qcell in a
+second. Worst is over the four
+corners, or over the 8 samples at tt for the _mismatch rows.
+
+| Row | Typical (tt) | Worst | Worst at |
+|---|---|---|---|
+| gain_915 | 23.71 dB | 20.62 | ss_hot |
+| gain_band | 21.63 dB | 18.73 | ss_hot |
+| bandwidth | 30.51 MHz | 34.92 | ss_hot |
+| s11 | -23.48 dB | -12.67 | ff_cold |
+| noise_figure (and its stretch) | 4.52 dB | 6.10 | ss_hot |
+| rejection_775 (stretch) | 19.93 dB | 18.28 | ss_hot |
+| tank_margin | 6 codes | 5 | ff_cold |
+| main | 23.69 dB | 20.63 | ss_hot |
+| ringdown | 187.9 dB | 185.1 | ff_cold |
+| power | 9.11 mW | | |
+| test_above_swing / _mismatch | 1112 mVpp | 1031 / 1018 | ss_hot / tt sample 5 |
+| test_above_detect / _mismatch | 1 | 1 / 1 | every corner and sample |
+| test_below_swing / _mismatch | 6.55 mVpp | 6.61 / 6.62 | ff_cold / tt sample 8 |
+| test_below_detect / _mismatch | 0 | 0 / 0 | every corner and sample |
+| kick_ring | 6.55 mVpp | 6.23 | ss_hot |
+| q_step / _mismatch | 0.0497 | 0.0564 / 0.0499 | ff_cold / tt sample 1 |
+| onset_window / _mismatch | 17 codes | 14 to 19 / 17 | ff_cold, ss_hot / every sample |
+| bank_margin | 7 codes | 2 | ss_cold, ss_hot, ff_cold |
+| q_cell_rf_flatness | -2.84% | -3.72 to -1.84 | ff_cold, ss_hot |
+| ring_q | 0.9969 | 0.9966 to 0.9973 | ss_hot, ss_cold |
+| blocker_ringdown | 125.3 dB | 123.1 | ff_cold |
+| qcell_flatness | 3.82% | 4.70 | ss_cold |
+| qcell_rise | 100.0% | 100.0 | every corner |
+| qcell_tail_change | 0.70% | 1.79, missed | ss_hot |
+| qcell_tail_margin | 42.3 mV | 11.6 | ss_hot |
+
+On the schematic the centre codes are 7 at tt, 2 at both slow corners and 13 at ff_cold, and the
+fractional onset is 16.42 at tt (13.95 at ff_cold to 18.93 at ss_hot, 16.29 to 16.83 over the
+samples).
+
 ## Pins
 
 | Pin | Direction | Description |

@@ -135,3 +135,39 @@ mismatch seed 9 at ss_hot DET rose with no signal, so an offset near 35 mV at th
 the margin, not the centring. The split is back at +-45 mV. Over 9 seeds the threshold now lies
 within 76 to 122 mVpp at the output at ss_hot and ff_cold (make detector-mismatch), but its spread
 does not show 3 sigma inside 140 mVpp, which is listed in signoff/pending.
+
+## The tail's change at ss_hot stays above 1%
+A third attempt at the 1% tail change, after the cascode switches and the weak-inversion vcas
+above. At 1 V peak differential the conducting doublet device has its drain at VDD - 0.5 V and
+sits in triode, so the lowest tail voltage is VDD - 0.5 V - its drop (0.064 V) - I R (0.24 V),
+0.276 V at 1.08 V and 105 C. At rest the tail sits at 0.333 V there, which leaves the cascode
+switch 0.09 V against its 0.15 V saturation voltage: it is in triode over the whole sweep, and the
+sink's own output conductance, 72% of its current a volt at L = 1 um this close to saturation,
+sets the change.
+
+Tried on the extracted core, each at ss_hot only unless it says more. The first two lines are
+signoff sim of the qcell bench with the edited q_dac; the others are scratch copies of that
+bench's ss_hot netlist with q_dac edited, read at code 31 on a 50 mV grid:
+
+| q_dac change | tail change | sink margin (drain - vdss - 50 mV) |
+|---|---|---|
+| none (the design) | 1.67% | +13.8 mV |
+| sinks and reference L = 2 um | 1.14% (ss_cold 0.51, tt 0.48, ff_cold 0.41) | -8.4 mV (ss_cold +12.1) |
+| sinks L = 3 um | 0.98% | about -27 mV |
+| sinks twice as wide at L = 2 um | 1.39% | about +13 mV |
+| sinks L = 2 um, vcas resistor 9 um instead of 13.5 um | 0.94% | about -50 mV |
+| no cascode, switches driven to VDD, sinks L = 2 to 6 um | 3.1 to 5.0% | |
+
+Every change that brings the tail change under 1% takes the sink's margin below zero at ss_hot.
+The headroom would have to come from I R. A scratch bench of one unit doublet with ideal tail sinks
+(outside the project's benches) gives a worst flatness at 0.4 V over the four corners of 6.4% with
+the design's 0.24 V of I R, and of 12.2% with 0.16 V. The qcell bench, with the real DAC and the
+input stage on the tank, gives 4.8% for the design. A 3:1 width ratio at 0.16 V is worse again, 14.1%.
+So the 5% flatness row and the 1% tail change cannot both hold at ss_hot with this cell and this
+supply. The design is unchanged; qcell_tail_change stays in signoff/pending with 1.67%.
+
+## The tone's gain depended on the solver tolerance
+With the tone transient stepping at 40 ps, the main bench's gain at tt read 22.25 dB with reltol
+1e-3 and 22.66 dB with the sign-off's 1e-4, on the extracted core and the same trim, so the figure
+was the solver's and not the circuit's. At 10 ps both tolerances give 22.894 dB, and `make main`
+gives 22.8943 dB. The tone run now steps at 10 ps, which doubles the main bench's time.

@@ -74,12 +74,33 @@ not built yet. Each run took 13 to 17 CPU minutes.
 ## Merged and unmerged extraction
 
 The benches simulate the project's own extracted netlist, in which the MOS fingers of each group are
-summed as LVS sums them and Magic's capacitance is kept. It was compared once, at tt with the rf
-bench, against Magic's netlist as extracted: the merged netlist gave 22.76 dB at 915 MHz and a
-fractional onset of 16.27, the unmerged one 21.70 dB and 14.99. That is far outside the 0.1 dB and
-0.1 code we wanted. Magic gives each shared diffusion to one finger and zero area to the others,
-and the kit's MOS model computes its own areas for any device whose area is zero, so the unmerged
-netlist counts most diffusion twice, while the merged one keeps Magic's areas. We have not run the
-unmerged netlist with those zeros replaced to confirm this, so the comparison stays listed in
-signoff/pending. The rppd units are kept apart in the merged netlist, since n narrow bodies are not
-one of n times the width in the kit's model; that change moved the rf figures at tt by 0.2 dB.
+summed as LVS sums them and Magic's capacitance is kept. It was compared with Magic's netlist as
+extracted, at tt with the rf bench (`signoff sim signoff/lna.toml rf --corner tt` on copies of the
+project at commit 700456c whose lna.toml named the other netlist and gave the rf bench 60 minutes).
+The merged netlist gave 22.95 dB at 915 MHz and a fractional onset of 16.04 at centre code 8;
+Magic's netlist gave 21.70 dB and 14.99 at centre code 6. That is far outside the 0.1 dB and 0.1
+code we wanted, and the comparison stays listed in signoff/pending as a miss.
+
+The cause is the kit's MOS model, not the merge. Magic gives every finger as a device of its own
+with one gate (ng=1), while the merged netlist and the schematic give each group one device with all
+its gates (ng=32 for the 16-unit group). The kit's PSP model gives a device of several gates less
+capacitance than the same fingers as separate one-gate devices, with the same DC current. In a
+scratch deck at tt (drain 0.9 V, gate 1.2 V, source 0.4 V, outside the project's benches), the 32
+fingers of one 16-unit group's wide devices, taken from Magic's netlist, had 94 fF of gate and 50 fF
+of drain capacitance at 915 MHz; the merged device had 66 fF and 36 fF, and 5.064 mA in both. One
+4.5 um device of two gates has 0.9 fF less gate capacitance than with one gate. Summed over the Q
+cell this puts more capacitance on the tank with Magic's netlist: a copy of the core's admittance
+bench with a capacitance print added, run on both netlists without the bank, read 0.13 pF of
+differential capacitance (about 0.26 pF a side) more there,
+and the same conductance (onset estimate 15.27 and 15.29 codes, unit step 375 uS in both). The extra
+capacitance moves the centre code by two and so the trimmed state.
+
+An earlier reading blamed Magic's zero source areas, which the kit's model replaces with its own.
+Every device with zero area in Magic's netlist is a dummy with all four terminals on vss, and the rf
+run with those zeros replaced by 1e-30 gave the same figures to five digits.
+
+The project keeps the merged netlist: its devices are described as the kit's PCells draw them and as
+LVS compares them, gate count included, and the kit's model file asks an extractor for the areas of
+a device of several gates, while a one-gate device per finger counts every finger as a transistor of
+its own. The rppd units are kept apart in the merged netlist, since n narrow bodies are not one of n
+times the width in the kit's model; that change moved the rf figures at tt by 0.2 dB.
