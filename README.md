@@ -33,10 +33,11 @@ signoff/lna.limits.toml: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08
 ff_cold (1.32 V, -40 C).
 
 The table was made by doc/results_table.py from build/signoff/lna/spec/values.csv of the whole
-`signoff run signoff/lna.toml` in .ci/run, in a fresh clone of the commit that drew and extracted
-the core (1173 s wall, 123 CPU minutes on 8 cores). Typical is tt; worst is the worst corner, or
-the worst of the 8 mismatch samples at tt for the rows that end in _mismatch, and both ends for a
-row with two limits. The stretch rows gate nothing. Rows from kick_ring down are the project's own.
+`signoff run signoff/lna.toml` in .ci/run, in a fresh clone of commit 1c9b999, the commit that
+brought in the main bench's 10 ps tone step (1204 s wall, 140 CPU minutes on 8 cores). Typical is
+tt; worst is the worst corner, or the worst of the 8 mismatch samples at tt for the rows that end in
+_mismatch, and both ends for a row with two limits. The stretch rows gate nothing. Rows from
+kick_ring down are the project's own.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
 |---|---|---|---|---|---|---|
@@ -48,9 +49,9 @@ row with two limits. The stretch rows gate nothing. Rows from kick_ring down are
 | noise_figure_stretch (stretch) | <= 6 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
 | rejection_775 (stretch) | >= 18 dB | 19.13 | 17.36 | ss_cold | rf | extracted core |
 | tank_margin | >= 4 codes | 7 | 5 | ff_cold | rf | extracted core |
-| main_typical | >= 18 dB | 22.66 | 22.66 | tt | main | extracted core |
-| main | >= 18 dB | 22.66 | 20.38 | ss_hot | main | extracted core |
-| ringdown | >= 20 dB | 186.7 | 185.2 | ff_cold | main | extracted core |
+| main_typical | >= 18 dB | 22.89 | 22.89 | tt | main | extracted core |
+| main | >= 18 dB | 22.89 | 20.59 | ss_hot | main | extracted core |
+| ringdown | >= 20 dB | 187 | 184.4 | ff_cold | main | extracted core |
 | power | <= 18 mW | 8.889 | 8.889 | tt | main | extracted core |
 | test_above_swing | >= 200 mVpp | 1126 | 764.4 | ss_cold | test | extracted core |
 | test_above_detect | >= 1  | 1 | 1 | ff_cold | test | extracted core |
