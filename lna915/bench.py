@@ -13,6 +13,14 @@ from .session import Lna, netlist_base_units, open_session, print_steps
 from .testmode import run_kick, run_test_mode
 from .trim import FCODE_MAX, TrimError, trim
 
+# At 40 ps the tone's gain moved 0.41 dB between reltol 1e-3 and 1e-4 (22.25 and 22.66 dB, extracted
+# core at tt); at 10 ps both give 22.894 dB.
+TONE_STEP = "10p"
+RING_STEP = "20p"
+RING_LARGE = 0.4
+RING_SMALL = 0.03
+
+
 def print_trim(result):
     emit("centre_code", result.fcode)
     emit("bank_margin_codes", min(result.fcode, FCODE_MAX - result.fcode))
@@ -159,13 +167,6 @@ def test_bench(run_dir):
     ng.close()
     emit("cpu_s", cpu_seconds())
 
-
-# At 40 ps the tone's gain moved 0.41 dB between reltol 1e-3 and 1e-4 (22.25 and 22.66 dB at tt);
-# at 10 ps both give 22.894 dB.
-TONE_STEP = "10p"
-RING_STEP = "20p"
-RING_LARGE = 0.4
-RING_SMALL = 0.03
 
 def kick_bench(run_dir):
     ng = open_session(run_dir, "test.sp")

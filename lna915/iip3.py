@@ -1,7 +1,6 @@
 """Two-tone IIP3 of the whole amplifier on transistors, after trim."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -9,9 +8,7 @@ import numpy as np
 
 from . import measure
 from .report import cpu_seconds, emit
-from .runner import Ngspice
-from .session import Lna
-from .setup import prepare_run
+from .session import Lna, open_session
 from .trim import trim
 
 LEVELS_DBM = (-50.0, -40.0)
@@ -57,12 +54,8 @@ def intercepts(readings):
 
 
 def run(run_dir, corner, step):
-    run_dir = Path(run_dir).resolve()
-    prepare_run(run_dir, "iip3.sp", corner)
-    os.chdir(run_dir)
     readings = {}
-    with Ngspice(run_dir) as ng:
-        ng.source(str(run_dir / "iip3.sp"))
+    with open_session(Path(run_dir).resolve(), "iip3.sp", corner) as ng:
         lna = Lna(ng)
         result = trim(lna)
         emit("centre_code", result.fcode)

@@ -7,9 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .report import cpu_seconds, emit
-from .runner import Ngspice
-from .session import netlist_base_units
-from .setup import prepare_run
+from .session import netlist_base_units, open_session
 
 CODES = range(32)
 QUOTED_CODES = (0, 8, 16, 31)
@@ -103,15 +101,11 @@ def active_groups(code):
 
 def main(argv=None):
     run_dir = Path(argv[0] if argv else os.environ["SIGNOFF_DIR"]).resolve()
-    prepare_run(run_dir, "qcell_dc.sp")
-    os.chdir(run_dir)
-    emit("base_units", netlist_base_units(run_dir))
-
     worst_flat, worst_rise, flat_code = 0.0, -np.inf, 0
     tail_low, margin_low, cascode_low, change_high = np.inf, np.inf, np.inf, 0.0
     gm_by_code = {}
-    with Ngspice(run_dir) as ng:
-        ng.source(str(run_dir / "qcell_dc.sp"))
+    with open_session(run_dir, "qcell_dc.sp") as ng:
+        emit("base_units", netlist_base_units(run_dir))
         ng.run("op")
         vdd = float(ng.vector("vdd").real[0])
         for code in CODES:
