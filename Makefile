@@ -53,8 +53,9 @@ clean:
 	rm -rf $(BUILD)/test_ctrl.so $(BUILD)/test_ctrl.v $(BUILD)/test_ctrl_obj_dir \
 		$(BUILD)/test_ctrl_cosim.log $(LOGIC) $(RUNS)
 
-# datasheet plots, from schematic runs at tt
+# datasheet plots, from the extracted core at tt
 plots: cosim
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
 
 # Block benches
@@ -102,3 +103,17 @@ iip3: cosim
 extract: layout
 	signoff extract signoff/core.toml lna_core
 	$(PYTHON) -m lna915.merge $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_merged.spice
+
+# Verilog-A model, compiled by OpenVAF
+OPENVAF ?= openvaf
+.PHONY: model
+model: $(BUILD)/model/lna915.osdi
+
+$(BUILD)/model/lna915.osdi: model/lna915.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
+# test logic through the stock OpenROAD flow on two cores, then its routed netlist in Icarus
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py

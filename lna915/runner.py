@@ -135,6 +135,7 @@ class _Library:
         self.active = None
         self.exit_status = None
         self.osdi_loaded = False
+        self.own_osdi = set()
         try:
             self.handle = ctypes.CDLL(path)
         except OSError as error:
@@ -196,8 +197,11 @@ def _get_library(path):
 
 
 class Ngspice:
-    def __init__(self, run_dir, seed=1):
+    def __init__(self, run_dir, seed=1, osdi=()):
         osdi_commands = kit_osdi_commands()
+        for path in osdi:
+            if not pathlib.Path(path).is_file():
+                raise NgspiceError(f"OSDI model {path} not found")
         library = _get_library(os.environ.get("NGSPICE_LIBRARY") or DEFAULT_LIBRARY)
         if library.active is not None:
             raise NgspiceError("an ngspice session is already open in this process")
@@ -219,6 +223,12 @@ class Ngspice:
                 for command in osdi_commands:
                     self.command(command)
                 library.osdi_loaded = True
+            # ngspice keeps a loaded OSDI library for the life of the process
+            for path in osdi:
+                resolved = os.path.realpath(path)
+                if resolved not in library.own_osdi:
+                    self.command(f"osdi {resolved}")
+                    library.own_osdi.add(resolved)
         except BaseException:
             self.close()
             raise

@@ -83,13 +83,13 @@ class Lna:
         }
 
 
-def open_session(run_dir, deck, corner_name="tt"):
+def open_session(run_dir, deck, corner_name="tt", osdi=()):
     """An ngspice session on deck in run_dir, which it fills first (prepare_run)."""
     prepare_run(run_dir, deck, corner_name)
     # d_cosim opens ./test_ctrl.so from the working folder
     os.chdir(run_dir)
     # a mismatch sample keeps its draw across every alterparam and reset of the session
-    ng = Ngspice(run_dir, seed=int(os.environ.get("SIGNOFF_SEED") or 1))
+    ng = Ngspice(run_dir, seed=int(os.environ.get("SIGNOFF_SEED") or 1), osdi=osdi)
     ng.source(str(Path(run_dir) / deck))
     return ng
 

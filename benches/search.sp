@@ -1,0 +1,52 @@
+* lna915 search bench: test_ctrl in d_cosim on the fitted model, from the production start code
+.include header.spice
+.include cells.spice
+.include model_card.spice
+
+vsupply vdd 0 {vdd}
+
+* port at rest, 100 ohm
+rsp inp 0 50
+rsn inn 0 50
+
+* CLK, 10 MHz with 200 ps edges, rising at 50 ns + k 100 ns
+vclk ck_src 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
+rclk ck_src clk 200
+cclk clk 0 10f
+
+* TEST rises between clock edges
+.param test_rise=20n
+vtest tp_src 0 pwl(0 0 {test_rise} 0 {test_rise+200p} {vdd})
+rtest tp_src test 1k
+ctest test 0 10f
+
+* QCODE pins at the start code
+.param start_code=8
+vq4 qp4 0 {vdd*floor(start_code/16)}
+vq3 qp3 0 {vdd*(floor(start_code/8)-2*floor(start_code/16))}
+vq2 qp2 0 {vdd*(floor(start_code/4)-2*floor(start_code/8))}
+vq1 qp1 0 {vdd*(floor(start_code/2)-2*floor(start_code/4))}
+vq0 qp0 0 {vdd*(start_code-2*floor(start_code/2))}
+rq4 qp4 qcode4 1k
+rq3 qp3 qcode3 1k
+rq2 qp2 qcode2 1k
+rq1 qp1 qcode1 1k
+rq0 qp0 qcode0 1k
+
+* logic
+* The pin order follows the bit order of test_ctrl_cosim, whose vectors take the first pin as the MSB.
+abridge_in [clk test qcode4 qcode3 qcode2 qcode1 qcode0 det] [clk_d test_d q4_d q3_d q2_d q1_d q0_d det_d] logic_adc
+acore [clk_d test_d q4_d q3_d q2_d q1_d q0_d det_d] [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] logic_core
+abridge_out [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] [s4 s3 s2 s1 s0 kick sdo done] logic_dac
+.model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model logic_core d_cosim simulation="./test_ctrl.so" delay=1p
+.model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+csdo sdo 0 50f
+cdone done 0 50f
+
+* model in TEST, with the kick block on tp and the mixer load
+nlna inp inn outp outn tp tn det test s4 s3 s2 s1 s0 vdd 0 lna915_fit
+xkick kick tp vdd 0 kick
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+.end

@@ -1,0 +1,174 @@
+"""Search bench: test_ctrl's full onset search, in d_cosim, on the model fitted at this corner."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .model import CARD, OSDI, ModelError, fit_transistors, model_card
+from .report import cpu_seconds, emit
+from .session import open_session
+from .trim import TrimError
+
+# The tester's start code. The lowest onset of the sign-off corners and samples is 13, so 8
+# stays at least three codes below it.
+START_CODE = 8
+MIN_START_MARGIN = 3
+CLOCK_PERIOD = 100e-9
+TEST_RISE = 20e-9
+# TEST's release takes two synchroniser clocks and QCODE loads on the third, at 250 ns
+LOAD_TIME = 250e-9
+STEP_CLOCKS = 28
+RESULT_BITS = 6
+TIME_STEP = "50p"
+SAVED = ["v(done)", "v(sdo)", "v(det)", "v(kick)"] + [f"v(s{bit})" for bit in range(5)]
+
+DETECTOR_STEP = "40p"
+DETECTOR_STOP = 2.6e-6
+# differential peak-to-peak of the tone at the source, per second after 100 ns
+DETECTOR_RAMP = 0.2e6
+DETECTOR_WINDOW = 5e-9
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+def detector_threshold(run_dir):
+    """Differential peak of the tank voltage at which env_det's DET first rises."""
+    with open_session(run_dir, "det_fit.sp") as ng:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        ng.command("save v(det) v(tp) v(tn)")
+        # the run ends a little after DET first rises
+        ng.command(f"stop when v(det) > {0.9 * vdd:.4g}")
+        ng.run(f"tran {DETECTOR_STEP} {DETECTOR_STOP:.4e} 0 {DETECTOR_STEP}")
+        time = ng.scale().real
+        det = ng.vector("v(det)").real
+        tank = ng.vector("v(tp)").real - ng.vector("v(tn)").real
+    high = np.nonzero((det > vdd / 2) & (time > 150e-9))[0]
+    if high.size == 0:
+        raise SearchError(f"DET never rose under a tone of up to "
+                          f"{1e3 * DETECTOR_RAMP * (DETECTOR_STOP - 100e-9):.0f} mVpp")
+    t_detect = time[high[0]]
+    swing = measure.peak_to_peak(time, tank, t_detect - DETECTOR_WINDOW, t_detect)
+    return 0.5 * swing, t_detect
+
+
+def decode(time, done, sdo, vdd):
+    """(DONE's rise time, found, code) from SDO, sampled mid-clock after DONE rises."""
+    rising = np.nonzero(done > vdd / 2)[0]
+    if rising.size == 0:
+        return None, None, None
+    t_done = float(time[rising[0]])
+    bits = []
+    for index in range(RESULT_BITS):
+        t_sample = t_done + (index + 0.5) * CLOCK_PERIOD
+        if t_sample > time[-1]:
+            raise SearchError("the run ends before SDO has shifted out")
+        bits.append(int(np.interp(t_sample, time, sdo) > vdd / 2))
+    code = int("".join(str(bit) for bit in bits[1:]), 2)
+    return t_done, bits[0], code
+
+
+def search_stop(onset, start):
+    """Long enough for a find two codes past onset and its shift-out."""
+    steps = onset + 3 - start
+    return LOAD_TIME + steps * STEP_CLOCKS * CLOCK_PERIOD + (RESULT_BITS + 4) * CLOCK_PERIOD
+
+
+def transient(run_dir, start, stop):
+    """Child process: the search in a fresh ngspice, waveforms to run_dir/wave.npz.
+
+    Verilator's model keeps its state for the life of the process, so the search runs
+    in a process of its own.
+    """
+    ng = open_session(run_dir, "search.sp", osdi=[str(OSDI)])
+    ng.alter(start_code=start, test_rise=TEST_RISE)
+    ng.command("save " + " ".join(SAVED))
+    ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
+    waves = {"time": ng.scale().real}
+    for index, name in enumerate(SAVED):
+        waves[f"w{index}"] = ng.vector(name).real
+    np.savez(Path(run_dir) / "wave.npz", **waves)
+    ng.close()
+
+
+def run_search(run_dir, start, stop):
+    folder = Path(run_dir)
+    wave = folder / "wave.npz"
+    if wave.exists():
+        wave.unlink()
+    command = [sys.executable, "-m", "lna915.search", "--transient", str(folder),
+               "--start", str(start), "--stop", f"{stop:.6e}"]
+    child = subprocess.run(command, cwd=Path(__file__).resolve().parent.parent,
+                           capture_output=True, text=True)
+    (folder / "child.log").write_text(child.stdout + child.stderr)
+    if child.returncode != 0 or not wave.exists():
+        tail = (child.stdout + child.stderr).strip().splitlines()[-5:]
+        raise SearchError("search transient failed: " + " | ".join(tail))
+    data = np.load(wave)
+    return {name: data[f"w{index}"] for index, name in enumerate(SAVED)} | {"time": data["time"]}
+
+
+def search_bench(run_dir):
+    run = Path(run_dir)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    fit = fit_transistors(run)
+    if fit.onset - START_CODE < MIN_START_MARGIN:
+        raise SearchError(f"onset {fit.onset} is less than {MIN_START_MARGIN} codes above "
+                          f"the start code {START_CODE}")
+
+    threshold, _ = detector_threshold(run / "detector")
+    emit("det_threshold_tank_mvpp", 2e3 * threshold)
+    params = dict(fit.params, v_det=threshold)
+
+    folder = run / "search"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / CARD).write_text(f".param offset_ratio={params['offset_ratio']:.9g}\n" + model_card(params))
+    waves = run_search(folder, START_CODE, search_stop(fit.onset, START_CODE))
+    t_done, found, code = decode(waves["time"], waves["v(done)"], waves["v(sdo)"], vdd)
+
+    emit("start_code", START_CODE)
+    emit("onset_code", fit.onset)
+    emit("fractional_onset", fit.fractional_onset)
+    if t_done is None:
+        print("DONE never rose in the run", flush=True)
+        emit("search_found", 0)
+        emit("onset_error_lsb", 32 - fit.onset)
+    else:
+        emit("done_us", 1e6 * t_done)
+        emit("search_found", found)
+        emit("search_code", code)
+        qsel = sum(int(np.interp(t_done, waves["time"], waves[f"v(s{bit})"]) > vdd / 2) << bit
+                   for bit in range(5))
+        emit("qsel_at_done", qsel)
+        emit("onset_error_lsb", abs(code - fit.onset) if found else 32 - fit.onset)
+    emit("cpu_s", cpu_seconds())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lna915.search")
+    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--transient", metavar="FOLDER")
+    parser.add_argument("--start", type=int, default=START_CODE)
+    parser.add_argument("--stop", type=float)
+    args = parser.parse_args(argv)
+    if args.transient:
+        transient(os.path.abspath(args.transient), args.start, args.stop)
+        return 0
+    if not args.run_dir:
+        parser.error("no run folder: give --run-dir or run under signoff")
+    try:
+        search_bench(os.path.abspath(args.run_dir))
+    except (TrimError, ModelError, SearchError, measure.MeasureError) as error:
+        print(f"search bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
