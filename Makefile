@@ -54,7 +54,7 @@ clean:
 		$(BUILD)/test_ctrl_cosim.log $(LOGIC) $(RUNS)
 
 # datasheet plots, from the extracted core at tt
-plots: cosim
+plots: cosim model
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
 

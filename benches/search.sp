@@ -3,7 +3,11 @@
 .include cells.spice
 .include model_card.spice
 
-vsupply vdd 0 {vdd}
+* supply through 0.1 ohm of routing
+* With an ideal source on the model's coils, trapezoidal integration rang at the logic's first
+* output event at ff_cold and the step collapsed.
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 0.1
 
 * port at rest, 100 ohm
 rsp inp 0 50

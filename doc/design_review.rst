@@ -47,8 +47,10 @@ whether the test or run that covers a finding exists in the project now.
        IIP3 is the lower of the intercepts read at -50 and -40 dBm, with the slope printed.
      - The qcell bench sweeps every code and holds the flatness at every corner (rows qcell_flatness
        and qcell_rise). make iip3 gives the transistor two-tone with its IM3 slopes. The model bench
-       with the IM3 slope and the 20% offset run is not built yet.
-     - partly
+       prints the model's intercepts at -50 and -40 dBm with their IM3 slopes at every corner, and
+       again with the fitted offset ratio moved 20% either way. The planted fault that quarters the
+       Q cell's tail current must fail the iip3 row.
+     - yes
    * - R4
      - A code just past onset grows too slowly to be caught in its own step, and a model Q cell
        0.19 mS weak moves the model's onset one more code, so the search reports onset+2.
@@ -56,8 +58,9 @@ whether the test or run that covers a finding exists in the project now.
      - The model's negative conductance is fitted per code to the tank's real admittance at
        resonance. The watch is 24 clocks.
      - The Icarus bench of the logic, with per-code growth delays, accepts only onset or onset+1.
-       The search bench on the model is not built yet.
-     - partly
+       The model bench prints the model's AC onset beside the extracted one, and the search bench runs
+       the logic's whole search on the model from start code 8 at every corner (row onset_search).
+     - yes
    * - R5
      - The bank could not pull the peak to 915 MHz at bcs.
      - medium
@@ -79,8 +82,10 @@ whether the test or run that covers a finding exists in the project now.
      - medium
      - The release is synchronised by two flops, QCODE loads on the first clock after it, and
        unused states return to idle.
-     - The RTL and its Icarus bench have both. The gate-level run of the routed netlist with TEST
-       released at 20 offsets across a clock edge is not built yet, since the flow is not.
+     - The RTL and its Icarus bench have both. The flow bench runs the routed netlist in Icarus with
+       TEST released at 20 offsets from -1.0 to +0.9 ns about a clock edge (row flow_release). That
+       run has no delays, because Icarus cannot annotate the flow's SDF on the kit's cells, so the
+       flops' recovery window is judged by the flow's timing alone (listed in signoff/pending).
      - partly
    * - R8
      - A kick that does nothing passes the rows at onset-2, which hold only maxima.
@@ -182,9 +187,12 @@ whether the test or run that covers a finding exists in the project now.
    * - M4
      - Two offset tanh terms fitted over the whole swing can miss g3 by a factor of two.
      - high
-     - The model's fit holds g1 and g3 to a polynomial over plus and minus 0.15 V.
-     - The model bench is not built yet.
-     - no
+     - The model's fit holds g1 and g3 to a polynomial over plus and minus 0.15 V, with the
+       describing function up to 0.85 V as the second objective.
+     - The model bench prints the model's g3 over the transistors', from the same DC sweep of each,
+       held within 40% by the project's row model_g3 at every corner. make iip3 is recorded beside
+       the model in the linearity notes.
+     - yes
    * - M5
      - An extracted core of unit devices multiplies every transistor run, to 40 or 50 minutes of CI.
      - high
@@ -192,6 +200,6 @@ whether the test or run that covers a finding exists in the project now.
        merged as LVS merges them and Magic's capacitance kept (make extract).
      - CI's printed wall time. Merged against unmerged, once, at tt with the rf bench: 22.95 against
        21.70 dB, a listed miss in signoff/pending, caused by the kit model's capacitance for
-       one-gate finger devices (doc/linearity.md).
+       one-gate finger devices (Linearity of the Q cell).
      - yes
 

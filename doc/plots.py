@@ -1,5 +1,5 @@
-"""Generator of the datasheet's committed response_tt.png, noise_tt.png and test_mode_tt.png in doc/,
-from runs at tt (make plots)."""
+"""Generator of the datasheet's committed response_tt.png, noise_tt.png, test_mode_tt.png and
+two_tone_tt.png in doc/, from runs at tt (make plots)."""
 
 import os
 import subprocess
@@ -170,7 +170,40 @@ def test_mode_plot():
     finish(figure, "test_mode_tt.png")
 
 
-PLOTS = {"response": response_plots, "test": test_mode_plot}
+def two_tone_plot():
+    from lna915 import iip3
+    from lna915.model import Model, fit_transistors
+
+    run = RUNS / "plots-model"
+    fit = fit_transistors(run)
+    model = Model(run / "model", fit.params)
+    try:
+        time, out = model.tone_run(fit.qcode, -40.0)
+    finally:
+        model.close()
+    freqs = iip3.mixing_products()
+    amplitudes = measure.tone_fit(time, out, freqs, time[-1] - iip3.WINDOW, time[-1])
+    shown = [(f, a) for f, a in zip(freqs, amplitudes) if 904e6 <= f <= 926e6]
+
+    figure, axis = plt.subplots(figsize=(8, 3.4))
+    for f, amplitude in shown:
+        level = 20 * np.log10(amplitude)
+        axis.vlines(f / 1e6, -160, level, lw=2)
+        axis.text(f / 1e6, level + 3, f"{level:.0f}", ha="center", fontsize=7)
+    axis.set_xlim(903, 927)
+    axis.set_ylim(-160, 0)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("OUTP-OUTN (dBV peak)")
+    axis.set_title(f"Two tones of -40 dBm at 914 and 916 MHz, FCODE {fit.fcode}, QCODE {fit.qcode}", fontsize=10)
+    axis.grid(True, color="0.8")
+    figure.suptitle(f"Verilog-A model fitted to the {CORE}, tt (1.2 V, 27 C), make plots", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(DOC / "two_tone_tt.png", dpi=DPI)
+    plt.close(figure)
+    print("wrote doc/two_tone_tt.png", flush=True)
+
+
+PLOTS = {"response": response_plots, "test": test_mode_plot, "two-tone": two_tone_plot}
 
 
 if __name__ == "__main__":

@@ -29,6 +29,15 @@ def drawn_benches():
             if drawn & set(bench.get("cell", []))}
 
 
+# Benches whose figures come from the model or the logic rather than from transistors
+SOURCES = {
+    "model": "model, fitted to the extracted core",
+    "search": "logic on the model",
+    "flow": "routed layout",
+}
+COMPARED = {"model_gain": "model against extracted core", "model_g3": "model against extracted core"}
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -60,6 +69,7 @@ def main(path):
         kind = ", ".join(sorted({"RTL" if n[2] == "configured" else n[2] for n in numbers}))
         if kind == "schematic" and bench in extracted:
             kind = "extracted core"
+        kind = COMPARED.get(row["name"], SOURCES.get(bench, kind))
         stretch = " (stretch)" if row.get("stretch") else ""
         if "min" in row and "max" in row:
             low, high = min(numbers), max(numbers)

@@ -240,10 +240,14 @@ def fit_transistors(run_dir):
     g_tank = conductance[0] + g_base - rf_weights[0]
     rf_weights[0] = g_base
     f_res = resonance(tank["l_t"], tank["r_t"], tank["c_t"])
-    params.update(l_t=tank["l_t"], r_t=tank["r_t"], c_t=tank["c_t"],
-                  g_p=g_tank - coil_conductance(tank["l_t"], tank["r_t"], f_res))
-    if params["g_p"] < 0:
-        raise ModelError(f"the tank's own conductance fits negative ({params['g_p']:g} S)")
+    g_p = g_tank - coil_conductance(tank["l_t"], tank["r_t"], f_res)
+    # The base group's RF share is a DC extrapolation. Where it leaves the tank's own loss
+    # below zero, the base group gives up the shortfall, which keeps every code's conductance.
+    shortfall = max(-g_p, 0.0)
+    if shortfall > 0.25 * g_base:
+        raise ModelError(f"the tank's own conductance fits negative ({g_p:g} S)")
+    rf_weights[0] = g_base - shortfall
+    params.update(l_t=tank["l_t"], r_t=tank["r_t"], c_t=tank["c_t"], g_p=g_p + shortfall)
     names = ["g_base"] + [f"g_bit{bit}" for bit in range(5)]
     for name, weight in zip(names, rf_weights):
         params[name] = weight
@@ -260,6 +264,7 @@ def fit_transistors(run_dir):
     emit("gain_transistors_db", measure.value_at(freq, gain, 915e6))
     emit("fit_tank_rms", tank["rms"])
     emit("fit_rf_scale", scale)
+    emit("fit_base_shortfall_us", 1e6 * shortfall)
     emit("fit_binary_residual_us", 1e6 * max(abs(r) for r in residual.values()))
     emit("fit_df_rms_pct", 100 * shape["df_rms"])
     emit("g3_transistors", shape["g3"])
@@ -321,16 +326,20 @@ class Model:
         current = -0.5 * (self.ng.vector("i(vopenp)").real - self.ng.vector("i(vopenn)").real)
         return odd_polynomial(vd, current)[1]
 
+    def tone_run(self, qcode, level, step=MODEL_STEP):
+        """Output differential voltage under two tones of level dBm each, to the window's end."""
+        stop = iip3.SETTLE + iip3.WINDOW
+        self.set(qcode=qcode, tone_emf=measure.emf_peak_from_dbm(level, 100.0))
+        self.ng.command("save v(outp) v(outn)")
+        self.ng.run(f"tran {step} {stop:.4e} 0 {step}")
+        time = self.ng.scale().real
+        return time, self.ng.vector("v(outp)").real - self.ng.vector("v(outn)").real
+
     def two_tone(self, qcode, step=MODEL_STEP):
         readings = {}
-        stop = iip3.SETTLE + iip3.WINDOW
         for level in iip3.LEVELS_DBM:
-            self.set(qcode=qcode, tone_emf=measure.emf_peak_from_dbm(level, 100.0))
-            self.ng.command("save v(outp) v(outn)")
-            self.ng.run(f"tran {step} {stop:.4e} 0 {step}")
-            time = self.ng.scale().real
-            out = self.ng.vector("v(outp)").real - self.ng.vector("v(outn)").real
-            readings[level] = iip3.two_tone_products(time, out, stop)
+            time, out = self.tone_run(qcode, level, step)
+            readings[level] = iip3.two_tone_products(time, out, time[-1])
         return readings
 
 

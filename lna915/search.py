@@ -133,8 +133,6 @@ def search_bench(run_dir):
     t_done, found, code = decode(waves["time"], waves["v(done)"], waves["v(sdo)"], vdd)
 
     emit("start_code", START_CODE)
-    emit("onset_code", fit.onset)
-    emit("fractional_onset", fit.fractional_onset)
     if t_done is None:
         print("DONE never rose in the run", flush=True)
         emit("search_found", 0)

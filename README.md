@@ -22,6 +22,83 @@ each die's tank quality.
                               +------------- DET --------------------+
 ```
 
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| INP, INN | input | RF input, 100 ohm differential, DC-blocked on chip |
+| OUTP, OUTN | output | RF output, source followers, for 0.5 pF per side |
+| IREF | input | 50 uA reference current, sunk by the block |
+| CLK | input | test logic clock, 10 MHz |
+| FCODE[3:0] | input | centre-frequency code, static |
+| QCODE[4:0] | input | Q code in normal mode, start code of the search in TEST |
+| TEST | input | oscillation test mode; low holds the logic in reset |
+| SDO, DONE | output | serial onset code {found, code[4:0]}, MSB first, and end of search |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Using it
+
+These commands do all the set-up that a fresh machine needs and run the work:
+
+```
+make extract   # draws the core (make layout), extracts it and merges its parallel fingers
+make model     # compiles the Verilog-A model with OpenVAF
+make main      # trims and simulates the whole circuit at tt, printing its figures
+make test      # the Python tests and the logic's Icarus testbench
+make flow      # the test logic through the kit's stock OpenROAD flow, then its routed netlist in Icarus
+```
+
+They need ngspice 45 with its shared library and XSPICE code models, OpenVAF, Verilator (through
+ngspice's vlnggen script), Icarus Verilog, KLayout's Python module with the kit's PCells, Magic and
+Netgen (through signoff's extraction), Yosys and OpenROAD with OpenROAD-flow-scripts under
+FLOW_HOME, Python 3.11 with numpy, and the IHP SG13G2 kit under PDK_ROOT. `make test` installs
+pytest and `make plots` matplotlib if either is missing. The standalone benches simulate the extracted core
+when build/extracted holds it, and the schematic with LNA915_SCHEMATIC=1.
+
+Outside CI, `make iip3` runs the transistor two-tone at tt and ff_cold (doc/linearity.md), `make
+blocks` each block's own short bench (CORNER="tt ss_hot" picks corners), `make crossings` the
+blocks at the crossings of the ranges, and `make detector-mismatch` the detector with mismatch
+(doc/crossings.md). `make layout-plot` remakes doc/lna_core_layout.png and `make plots` the
+datasheet's other plots (doc/datasheet.md).
+
+## Sign-off
+
+The project is signed off by `signoff`, which this project needs installed and does not contain.
+`signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the
+specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that
+failed is on the pending list. While designing, one bench at one corner runs with
+`signoff sim signoff/lna.toml BENCH --corner tt`.
+
+| Bench | What it runs |
+|---|---|
+| rf | trim, then AC and .noise: gain, bandwidth, S11, noise figure, rejection, tank margin |
+| main | trim, then a transient of a -40 dBm tone that stops: gain, ring-down, supply power |
+| test | trim, onset by AC, then transients at onset +2 and onset -2 with the logic in d_cosim |
+| kick | trim, then the kick two codes below onset: the ring in the 50 ns after it |
+| qcell | DC sweep of the Q cell at every code: flatness, tail headroom and tail current |
+| model | trim, DC sweeps of the Q cell and AC fits of the tank on the transistors, then the fitted Verilog-A model: gain against the transistors', onset, g3, two-tone IIP3 |
+| search | the same fits, the detector's threshold, then test_ctrl's whole search from start code 8 on the model, the logic in d_cosim |
+| logic | the Icarus testbench of test_ctrl and its reset test |
+| flow | the stock OpenROAD flow on test_ctrl at the slow and fast corners with a 5% derate, then the routed netlist in Icarus with TEST released at 20 offsets |
+| core_admittance (core.toml) | the extracted core's tank conductance at 915 MHz at codes 0 and 31 |
+
+signoff/core.toml signs off the drawn core alone: the kit's DRC, LVS against spice/lna_core.spice,
+and its own row. In signoff/lna.toml the core is simulated from the project's merged extraction, the
+other blocks from their schematics.
+
+CI (.ci/run) builds the d_cosim library from the RTL, draws and extracts the core, compiles the
+model, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in
+signoff/.
+
+## Layout of the repository
+
+spice/ holds one block a file, layout/ the klayout.db script of the drawn core, rtl/ the test
+logic, model/ the Verilog-A model, flow/ the OpenROAD set-up of the logic, benches/ the ngspice
+decks (blocks/ has each block's own short bench), lna915/ the Python (ngspice session,
+measurements, trim, model fits, benches),
+signoff/ the configuration and pending list, tests/ the pytest suite with cases/, faults/ and the
+logic testbench, and doc/ the design review, the failure notes and the datasheet.
+
 ## Results
 
 The drawn core (input pairs, cascodes and the Q cell's 35 unit doublets) is simulated from its
@@ -127,71 +204,3 @@ corners, or over the 8 samples at tt for the _mismatch rows.
 On the schematic the centre codes are 7 at tt, 2 at both slow corners and 13 at ff_cold, and the
 fractional onset is 16.42 at tt (13.95 at ff_cold to 18.93 at ss_hot, 16.29 to 16.83 over the
 samples).
-
-## Pins
-
-| Pin | Direction | Description |
-|---|---|---|
-| INP, INN | input | RF input, 100 ohm differential, DC-blocked on chip |
-| OUTP, OUTN | output | RF output, source followers, for 0.5 pF per side |
-| IREF | input | 50 uA reference current, sunk by the block |
-| CLK | input | test logic clock, 10 MHz |
-| FCODE[3:0] | input | centre-frequency code, static |
-| QCODE[4:0] | input | Q code in normal mode, start code of the search in TEST |
-| TEST | input | oscillation test mode; low holds the logic in reset |
-| SDO, DONE | output | serial onset code {found, code[4:0]}, MSB first, and end of search |
-| VDD, VSS | supply | 1.08 to 1.32 V |
-
-## Using it
-
-These commands do all the set-up that a fresh machine needs and run the work:
-
-```
-make extract   # draws the core (make layout), extracts it and merges its parallel fingers
-make main      # trims and simulates the whole circuit at tt, printing its figures
-make test      # the Python tests and the logic's Icarus testbench
-```
-
-They need ngspice 45 with its shared library and XSPICE code models, Verilator (through ngspice's
-vlnggen script), Icarus Verilog, KLayout's Python module with the kit's PCells, Magic and Netgen
-(through signoff's extraction), Python 3.11 with numpy, and the IHP SG13G2 kit under PDK_ROOT.
-`make test` installs pytest if it is missing. The standalone benches simulate the extracted core
-when build/extracted holds it, and the schematic with LNA915_SCHEMATIC=1.
-
-Outside CI, `make iip3` runs the transistor two-tone at tt and ff_cold (doc/linearity.md), `make
-blocks` each block's own short bench (CORNER="tt ss_hot" picks corners), `make crossings` the
-blocks at the crossings of the ranges, and `make detector-mismatch` the detector with mismatch
-(doc/crossings.md). `make layout-plot` remakes doc/lna_core_layout.png and `make plots` the
-datasheet's response plots.
-
-## Sign-off
-
-The project is signed off by `signoff`, which this project needs installed and does not contain.
-`signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the
-specification. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that all that
-failed is on the pending list. While designing, one bench at one corner runs with
-`signoff sim signoff/lna.toml BENCH --corner tt`.
-
-| Bench | What it runs |
-|---|---|
-| rf | trim, then AC and .noise: gain, bandwidth, S11, noise figure, rejection, tank margin |
-| main | trim, then a transient of a -40 dBm tone that stops: gain, ring-down, supply power |
-| test | trim, onset by AC, then transients at onset +2 and onset -2 with the logic in d_cosim |
-| kick | trim, then the kick two codes below onset: the ring in the 50 ns after it |
-| qcell | DC sweep of the Q cell at every code: flatness, tail headroom and tail current |
-| logic | the Icarus testbench of test_ctrl and its reset test |
-| core_admittance (core.toml) | the extracted core's tank conductance at 915 MHz at codes 0 and 31 |
-
-signoff/core.toml signs off the drawn core alone: the kit's DRC, LVS against spice/lna_core.spice,
-and its own row. In signoff/lna.toml the core is simulated from the project's merged extraction, the
-other blocks from their schematics.
-
-CI (.ci/run) builds the d_cosim library from the RTL, draws and extracts the core, runs `make test`, prints signoff/pending and
-runs `signoff run` on every configuration in signoff/.
-
-## Layout of the repository
-
-spice/ holds one block a file, layout/ the klayout.db script of the drawn core, rtl/ the test logic, benches/ the ngspice decks (blocks/ has each
-block's own short bench), lna915/ the Python (ngspice session, measurements, trim, benches),
-signoff/ the configuration and pending list, tests/ the pytest suite with cases/, faults/ and the
-logic testbench, and doc/ the design review, the failure notes and the datasheet.

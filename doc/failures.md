@@ -171,3 +171,73 @@ With the tone transient stepping at 40 ps, the main bench's gain at tt read 22.2
 1e-3 and 22.66 dB with the sign-off's 1e-4, on the extracted core and the same trim, so the figure
 was the solver's and not the circuit's. At 10 ps both tolerances give 22.894 dB, and `make main`
 gives 22.8943 dB. The tone run now steps at 10 ps, which doubles the main bench's time.
+
+## The first tank fit diverged
+
+The model takes L, its series resistance, C and the rest of the loss per side from the tank's
+admittance over 850 to 980 MHz. A Gauss-Newton fit of all four at once, started at 3 nH, ran off to
+0.13 pF and a negative inductance at tt (`python3 -m lna915.model`, extracted core), because the
+coil's two terms are nearly degenerate over so narrow a band. For a given coil the rest is linear in
+the conductance and C, so the fit now searches the coil's L and R on a grid, narrowed twice, and
+solves the other two by least squares at each point. It recovers a synthetic 3 nH, 2.16 ohm tank
+to 0.2% in L and C (tests/test_model.py).
+
+## The model's gain was 1.4 dB low
+
+The first fit scaled the Q cell's DC conductance to RF by one factor, through onset-1 and onset.
+At the trimmed code that left the model's tank conductance 0.25 mS off the transistors', and the
+model's gain at 915 MHz 1.38 dB below the extracted 22.95 dB at tt, close to the 1.5 dB limit. The
+RF to DC ratio is not the same at every code. Each code bit's RF conductance is now fitted to the
+tank's real admittance at resonance, from AC runs at codes 0, 1, 2, 4, 8 and 16 beside the crossing
+and the trimmed code, and only the always-on base group, which no AC run can isolate, takes the
+bits' mean RF scale. The gain error fell to 0.48 dB.
+
+## The model's onset sat a third of a code late
+
+With the conductances exact at onset-1 and onset, the model's fractional onset was still 16.35
+against the extracted 16.04 at tt. The fit placed the coil's loss at 1/(2 pi sqrt(LC)), but with
+2.2 ohm in series the admittance is real about 0.8% lower, where the coil's parallel loss is 0.1 mS
+higher. The resonance now includes the series resistance, and the model's fractional onset and gain
+at tt are 16.04 and 22.92 dB (gain error 0.03 dB), from `signoff sim signoff/lna.toml model --corner tt`.
+
+## The first planted circuit faults did not move the model's IIP3
+
+The planted fault that must move a model figure was first to be a slip in the doublet. Each try
+below was a model bench run on a copy of the project, at tt unless named, with the core schematic
+(LNA915_SCHEMATIC=1) where the slip was in spice/lna_core.spice.
+
+- Pair b drawn with the same orientation as pair a. Worked by hand, not run: the two pairs then
+  give 2 A tanh(x - r) in place of A [tanh(x - r) + tanh(x + r)], whose odd part is the same, so
+  the fundamental, g1 and g3 do not change and only even-order terms appear, which the
+  differential tank shorts at DC and 2 MHz. No row can see it.
+- Pair b with both devices wide (a copied column), in layout alone: `signoff extract` refuses to
+  write a netlist that fails LVS, so `make extract` stops and the fault could not be built. With
+  the same slip in the schematic too, IIP3 was -15.8 dBm. The degeneration, not the 1.5:1 ratio,
+  sets the cell's linear range.
+- Degeneration cut to 2.25 um and then to 0.525 um of rppd: -17.9 and -20.5 dBm. The trim moves to
+  lower codes, which keeps most of the linear range.
+- The Q DAC's reference sink at twice its width, so each unit runs at half its tail current:
+  -19.6 dBm at tt and -21.1 dBm at ff_cold, extracted core.
+
+At four times the reference width each unit runs at a quarter of its current, and its I R falls
+fourfold. The model's IIP3 is then -23.6 dBm at tt, -24.8 at ff_cold and -24.1 at ss_cold, and
+-21.4 at ss_hot, where the onset moves to code 30 (extracted core). That slip is the planted fault
+tests/faults/qdac_reference_wide.patch.
+
+## The base group's share left the tank's own loss negative
+
+The base group's RF conductance is scaled from its DC share, and the tank's own loss is what is
+left. With the planted quarter-current fault at ss_cold that left -20 uS, which the model's
+parameter range refuses. The base group now gives up such a shortfall, up to a quarter of its
+conductance, which keeps every code's conductance as fitted. The bench prints the shortfall.
+
+## The search's first step collapsed at ff_cold
+
+The search bench first fed the model from an ideal supply. At ff_cold its transient stopped at
+1 ps, the logic's first output event, with "Timestep too small" on the supply's branch, while tt
+and ss_hot ran. The same model card ran at the ss_hot corner's supply and temperature, and the
+ss_hot card at ff_cold's, so the failure came from the exact numbers rather than from the fit.
+Gear integration ran, but its damping near 915 MHz at a 50 ps step is about as large as the
+tank's net growth near onset, so it cannot serve the search. 0.1 ohm of supply routing between
+the source and the model's coils fixed it (`signoff sim signoff/lna.toml search --corner
+ff_cold,ss_cold`).

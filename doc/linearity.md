@@ -68,8 +68,33 @@ tone.
 
 So the transistors give -15.4 dBm at tt and -16.7 dBm at ff_cold on the extracted core, better than
 the -19 dBm that the plan budgets at ff_cold and the specification's -22 dBm, against -20.7 and
--22.9 dBm for the first cut. The specification's iip3 row is judged on the Verilog-A model, which is
-not built yet. Each run took 13 to 17 CPU minutes.
+-22.9 dBm for the first cut. The specification's iip3 row is judged on the Verilog-A model (next
+section). Each run took 13 to 17 CPU minutes.
+
+## The model against the transistors
+
+The model bench (python3 -m lna915.model) trims the extracted transistors, sweeps the Q cell at DC
+at the codes it needs and fits the tank's AC admittance, then runs the fitted Verilog-A model
+(model/lna915.va). The cell's shape is two offset tanh terms whose g1 and g3 equal those of an odd
+fifth-order polynomial through the transistors' DC sweep over plus and minus 0.15 V, which leaves
+only the tanh scale to follow the describing function up to 0.85 V. Each code bit's RF conductance
+is fitted to the tank's real admittance at resonance, so the model's onset is the extracted one.
+The two-tone on the model uses the same tones, levels, window and 10 ps step as `make iip3`.
+
+Below are `signoff sim signoff/lna.toml model --corner tt` and the same at ff_cold and ss_cold,
+on the merged extracted core, beside `make iip3` on the same core.
+
+| Corner | Codes (F, Q, onset) | Gain, model against transistors | Model IIP3 | IM3 slope | Transistor IIP3 | g3 model / transistors | IIP3, offset ratio -20% |
+|---|---|---|---|---|---|---|---|
+| tt | 8, 10, 17 | 22.92 against 22.95 dB | -15.0 dBm | 3.04 | -15.4 dBm | 1.09 | -18.4 dBm |
+| ff_cold | 13, 8, 13 | 23.78 against 24.18 dB | -16.2 dBm | 3.03 | -16.7 dBm | 1.07 | -19.2 dBm |
+| ss_cold | 3, 9, 15 | 20.67 against 20.87 dB | -12.3 dBm | 3.05 | not run | 1.10 | -16.1 dBm |
+
+The model reads 0.4 to 0.5 dB above the transistors. Its input pair and buffer are linear, because
+the gate swing is about 20 dB below the tank's, and its Q cell is fitted at DC, so the extracted
+source capacitance that the RF scale stands for (1.06 to 1.08) enters g3 only through that scale.
+With the offset ratio moved up by 20% the IM3 slope at ff_cold falls to 2.2, so that reading is no
+intercept and is printed as such.
 
 ## Merged and unmerged extraction
 
