@@ -105,70 +105,45 @@ The drawn core (input pairs, cascodes and the Q cell's 35 unit doublets) is simu
 extraction: Magic's netlist of the layout, capacitance only, with its parallel MOS fingers merged
 (make extract). The other blocks are schematics with junction areas and estimated wire loads.
 "extracted core" in the table means that mix, and signoff itself labels such runs as schematic
-because not every block is drawn. All figures are after trim. The corners are those of
+because not every block is drawn. The model rows come from the Verilog-A model fitted at each
+corner to that same extracted netlist, and the search row from the logic's whole search, in
+d_cosim, on that model. All figures are after trim. The corners are those of
 signoff/lna.limits.toml: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
 ff_cold (1.32 V, -40 C).
 
 The table was made by doc/results_table.py from build/signoff/lna/spec/values.csv of the whole
-`signoff run signoff/lna.toml` in .ci/run, in a fresh clone of commit 1c9b999, the commit that
-brought in the main bench's 10 ps tone step (1204 s wall, 140 CPU minutes on 8 cores). Typical is
-tt; worst is the worst corner, or the worst of the 8 mismatch samples at tt for the rows that end in
-_mismatch, and both ends for a row with two limits. The stretch rows gate nothing. Rows from
-kick_ring down are the project's own.
-
-| Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
-|---|---|---|---|---|---|---|
-| gain_915 | >= 18 dB | 22.95 | 20.62 | ss_hot | rf | extracted core |
-| gain_band | >= 15 dB | 20.64 | 18.74 | ss_hot | rf | extracted core |
-| bandwidth | <= 45 MHz | 32.82 | 37.93 | ss_cold | rf | extracted core |
-| s11 | <= -8 dB | -20.34 | -11.47 | ff_cold | rf | extracted core |
-| noise_figure | <= 8 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
-| noise_figure_stretch (stretch) | <= 6 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
-| rejection_775 (stretch) | >= 18 dB | 19.13 | 17.36 | ss_cold | rf | extracted core |
-| tank_margin | >= 4 codes | 7 | 5 | ff_cold | rf | extracted core |
-| main_typical | >= 18 dB | 22.89 | 22.89 | tt | main | extracted core |
-| main | >= 18 dB | 22.89 | 20.59 | ss_hot | main | extracted core |
-| ringdown | >= 20 dB | 187 | 184.4 | ff_cold | main | extracted core |
-| power | <= 18 mW | 8.889 | 8.889 | tt | main | extracted core |
-| test_above_swing | >= 200 mVpp | 1126 | 764.4 | ss_cold | test | extracted core |
-| test_above_detect | >= 1  | 1 | 1 | ff_cold | test | extracted core |
-| test_below_swing | <= 20 mVpp | 7.387 | 7.387 | tt | test | extracted core |
-| test_below_detect | <= 0  | 0 | 0 | tt | test | extracted core |
-| test_above_swing_mismatch | >= 200 mVpp |  | 951.7 | tt sample 6 | test | extracted core |
-| test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | extracted core |
-| test_below_swing_mismatch | <= 20 mVpp |  | 7.259 | tt sample 8 | test | extracted core |
-| test_below_detect_mismatch | <= 0  |  | 0 | tt sample 8 | test | extracted core |
-| iip3 | >= -22 dBm | not built | | | model | |
-| model_gain | <= 1.5 dB | not built | | | model | |
-| onset_search | <= 1 LSB | not built | | | search | |
-| logic_bench | <= 0  | 0 | 0 | tt | logic | RTL |
-| logic_reset | <= 0  | 0 | 0 | tt | logic | RTL |
-| flow_setup_slack | >= 0 ns | not built | | | flow | |
-| flow_hold_slack | >= 0 ns | not built | | | flow | |
-| flow_route_violations | <= 0  | not built | | | flow | |
-| kick_ring | >= 2 and <= 8 mVpp | 6.642 | 6.243 to 6.642 | ss_hot, tt | kick | extracted core |
-| q_step | <= 0.065  | 0.0559 | 0.06365 | ff_cold | rf | extracted core |
-| q_step_mismatch | <= 0.065  |  | 0.05812 | tt sample 6 | test | extracted core |
-| onset_window | >= 5 and <= 28 codes | 17 | 13 to 19 | ff_cold, ss_hot | rf | extracted core |
-| onset_window_mismatch | >= 5 and <= 28 codes |  | 15 to 17 | tt sample 6, tt sample 8 | test | extracted core |
-| bank_margin | >= 2 codes | 7 | 2 | ff_cold | rf | extracted core |
-| q_cell_rf_flatness | >= -5 and <= 2 % | -3.247 | -4.238 to -2.036 | ff_cold, ss_hot | main | extracted core |
-| ring_q | >= 0.8 and <= 1.2  | 0.9962 | 0.9956 to 0.9969 | ss_hot, ff_cold | main | extracted core |
-| blocker_ringdown | >= 20 dB | 124.2 | 122.6 | ff_cold | main | extracted core |
-| qcell_flatness | <= 5 % | 3.941 | 4.846 | ss_cold | qcell | extracted core |
-| qcell_rise | <= 102 % | 100 | 100 | ss_hot | qcell | extracted core |
-| qcell_tail_change | <= 1 % | 0.6928 | 1.674 | ss_hot | qcell | extracted core |
-| qcell_tail_margin | >= 0 mV | 42.77 | 13.76 | ss_hot | qcell | extracted core |
+`signoff run signoff/lna.toml` in .ci/run, in a fresh clone of commit fe3d5f5 with an empty HOME
+(CI: 1511 s wall and 180 CPU minutes on 8 cores, core.toml SIGNOFF PASS, lna.toml SIGNOFF OPEN with
+qcell_tail_change its only failure, which signoff/pending lists). Typical is tt. Worst is the worst
+corner, or the worst of the 8 mismatch samples at tt for the rows that end in _mismatch, and both
+ends for a row with two limits. The stretch rows gate nothing. Rows from kick_ring down are the
+project's own.
 
 signoff/core.toml passed whole in the same run: zero errors in the kit's DRC, an LVS match, its
 own row (the onset estimate from the extracted core's tank conductance at 915 MHz) at every corner,
-and the planted layout fault caught. Rows not met or not built yet are listed, with their best
-figures, in signoff/pending. The Q cell's linearity at DC, at 915 MHz and in the transistor
-two-tone is in doc/linearity.md.
+and the planted layout fault caught. The three planted faults of signoff/lna.toml (the kick
+capacitor left open, the Q DAC's reference at four times its width, an off-by-one in the shifted-out
+code) were each caught. The Q cell's linearity at DC, at 915 MHz, in the transistor two-tone and on
+the model is in doc/linearity.md, and the search's codes at each corner are in the datasheet.
+
+| Bench | Runs | CPU seconds in the run |
+|---|---|---|
+| rf | 4 | 132 |
+| main | 4 | 1702 |
+| test | 4 + 8 samples | 7134 |
+| kick | 4 | 321 |
+| qcell | 4 | 95 |
+| model | 4 | 241 |
+| search | 4 | 420 |
+| flow | 1 | 78 |
+
+Each figure is the sum of the cpu_s that the bench printed, which counts its ngspice or flow
+processes and their children. The logic bench prints none. The rest of CI's time went to the
+faults, core.toml and the builds.
 
 The same rows with the schematic core (spice/lna_core.spice, no wiring) in place of the extraction
 came from `signoff sim signoff/lna.toml BENCH --schematic --corner tt,ss_cold,ss_hot,ff_cold` on the
-circuits of the commit that brought in the 10 ps tone step: rf and test in one run, stopped by hand
+circuits of commit 1c9b999, which are those of this edition: rf and test in one run, stopped by hand
 while it ran mismatch samples at ss_cold, which are left out here, and main, kick and qcell in a
 second. Worst is over the four
 corners, or over the 8 samples at tt for the _mismatch rows.
@@ -204,3 +179,51 @@ corners, or over the 8 samples at tt for the _mismatch rows.
 On the schematic the centre codes are 7 at tt, 2 at both slow corners and 13 at ff_cold, and the
 fractional onset is 16.42 at tt (13.95 at ff_cold to 18.93 at ss_hot, 16.29 to 16.83 over the
 samples).
+
+The rows of the specification and the project, from the whole sign-off run of fe3d5f5 (extracted core, model and logic):
+
+| Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
+|---|---|---|---|---|---|---|
+| gain_915 | >= 18 dB | 22.95 | 20.62 | ss_hot | rf | extracted core |
+| gain_band | >= 15 dB | 20.64 | 18.74 | ss_hot | rf | extracted core |
+| bandwidth | <= 45 MHz | 32.82 | 37.93 | ss_cold | rf | extracted core |
+| s11 | <= -8 dB | -20.34 | -11.47 | ff_cold | rf | extracted core |
+| noise_figure | <= 8 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
+| noise_figure_stretch (stretch) | <= 6 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
+| rejection_775 (stretch) | >= 18 dB | 19.13 | 17.36 | ss_cold | rf | extracted core |
+| tank_margin | >= 4 codes | 7 | 5 | ff_cold | rf | extracted core |
+| main_typical | >= 18 dB | 22.89 | 22.89 | tt | main | extracted core |
+| main | >= 18 dB | 22.89 | 20.59 | ss_hot | main | extracted core |
+| ringdown | >= 20 dB | 187 | 184.4 | ff_cold | main | extracted core |
+| power | <= 18 mW | 8.889 | 8.889 | tt | main | extracted core |
+| test_above_swing | >= 200 mVpp | 1126 | 764.4 | ss_cold | test | extracted core |
+| test_above_detect | >= 1  | 1 | 1 | ff_cold | test | extracted core |
+| test_below_swing | <= 20 mVpp | 7.387 | 7.387 | tt | test | extracted core |
+| test_below_detect | <= 0  | 0 | 0 | tt | test | extracted core |
+| test_above_swing_mismatch | >= 200 mVpp |  | 951.7 | tt sample 6 | test | extracted core |
+| test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | extracted core |
+| test_below_swing_mismatch | <= 20 mVpp |  | 7.259 | tt sample 8 | test | extracted core |
+| test_below_detect_mismatch | <= 0  |  | 0 | tt sample 8 | test | extracted core |
+| iip3 | >= -22 dBm | -14.98 | -16.21 | ff_cold | model | model, fitted to the extracted core |
+| model_gain | <= 1.5 dB | 0.03165 | 0.3957 | ff_cold | model | model against extracted core |
+| onset_search | <= 1 LSB | 0 | 1 | ss_cold | search | logic on the model |
+| logic_bench | <= 0  | 0 | 0 | tt | logic | RTL |
+| logic_reset | <= 0  | 0 | 0 | tt | logic | RTL |
+| flow_setup_slack | >= 0 ns | 78.67 | 78.67 | tt | flow | routed layout |
+| flow_hold_slack | >= 0 ns | 0.1237 | 0.1237 | tt | flow | routed layout |
+| flow_route_violations | <= 0  | 0 | 0 | tt | flow | routed layout |
+| kick_ring | >= 2 and <= 8 mVpp | 6.642 | 6.243 to 6.642 | ss_hot, tt | kick | extracted core |
+| model_g3 | >= 0.6 and <= 1.4  | 1.091 | 1.074 to 1.105 | ff_cold, ss_hot | model | model against extracted core |
+| q_step | <= 0.065  | 0.0559 | 0.06365 | ff_cold | rf | extracted core |
+| q_step_mismatch | <= 0.065  |  | 0.05812 | tt sample 6 | test | extracted core |
+| onset_window | >= 5 and <= 28 codes | 17 | 13 to 19 | ff_cold, ss_hot | rf | extracted core |
+| onset_window_mismatch | >= 5 and <= 28 codes |  | 15 to 17 | tt sample 6, tt sample 8 | test | extracted core |
+| bank_margin | >= 2 codes | 7 | 2 | ff_cold | rf | extracted core |
+| q_cell_rf_flatness | >= -5 and <= 2 % | -3.247 | -4.238 to -2.036 | ff_cold, ss_hot | main | extracted core |
+| ring_q | >= 0.8 and <= 1.2  | 0.9962 | 0.9956 to 0.9969 | ss_hot, ff_cold | main | extracted core |
+| blocker_ringdown | >= 20 dB | 124.2 | 122.6 | ff_cold | main | extracted core |
+| qcell_flatness | <= 5 % | 3.941 | 4.846 | ss_cold | qcell | extracted core |
+| qcell_rise | <= 102 % | 100 | 100 | ss_hot | qcell | extracted core |
+| qcell_tail_change | <= 1 % | 0.6928 | 1.674 | ss_hot | qcell | extracted core |
+| qcell_tail_margin | >= 0 mV | 42.77 | 13.76 | ss_hot | qcell | extracted core |
+| flow_release | <= 0  | 0 | 0 | tt | flow | routed layout |

@@ -63,20 +63,15 @@ QCODE 17 (make plots).
 
 ## Results
 
-The drawn core (input pairs, cascodes and the Q cell's 35 unit doublets) is simulated from its
-extraction: Magic's netlist of the layout, capacitance only, with its parallel MOS fingers merged
-(make extract). The other blocks are schematics with junction areas and estimated wire loads.
-"extracted core" in the table means that mix, and signoff itself labels such runs as schematic
-because not every block is drawn. All figures are after trim. The corners are those of
-signoff/lna.limits.toml: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and
-ff_cold (1.32 V, -40 C).
-
-The table was made by doc/results_table.py from build/signoff/lna/spec/values.csv of the whole
-`signoff run signoff/lna.toml` in .ci/run, in a fresh clone of commit 1c9b999, the commit that
-brought in the main bench's 10 ps tone step (1204 s wall, 140 CPU minutes on 8 cores). Typical is
-tt; worst is the worst corner, or the worst of the 8 mismatch samples at tt for the rows that end in
-_mismatch, and both ends for a row with two limits. The stretch rows gate nothing. Rows from
-kick_ring down are the project's own.
+The figures below are from the whole sign-off run (`signoff run signoff/lna.toml`) in CI, in a
+fresh clone of commit fe3d5f5. The drawn core is simulated from its extraction, capacitance only,
+with its parallel fingers merged (make extract), and the other blocks from their schematics with
+junction areas and estimated wire loads, which the From column calls "extracted core". The model
+rows come from the Verilog-A model fitted at each corner to the same netlist, and onset_search from
+the test logic's whole search on that model. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). Worst is the worst corner, or the worst
+of 8 mismatch samples at tt for the _mismatch rows. The stretch rows gate nothing, and the rows from
+kick_ring down are the project's own. qcell_tail_change is missed at ss_hot, the one row not met.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
 |---|---|---|---|---|---|---|
@@ -100,15 +95,16 @@ kick_ring down are the project's own.
 | test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | extracted core |
 | test_below_swing_mismatch | <= 20 mVpp |  | 7.259 | tt sample 8 | test | extracted core |
 | test_below_detect_mismatch | <= 0  |  | 0 | tt sample 8 | test | extracted core |
-| iip3 | >= -22 dBm | not built | | | model | |
-| model_gain | <= 1.5 dB | not built | | | model | |
-| onset_search | <= 1 LSB | not built | | | search | |
+| iip3 | >= -22 dBm | -14.98 | -16.21 | ff_cold | model | model, fitted to the extracted core |
+| model_gain | <= 1.5 dB | 0.03165 | 0.3957 | ff_cold | model | model against extracted core |
+| onset_search | <= 1 LSB | 0 | 1 | ss_cold | search | logic on the model |
 | logic_bench | <= 0  | 0 | 0 | tt | logic | RTL |
 | logic_reset | <= 0  | 0 | 0 | tt | logic | RTL |
-| flow_setup_slack | >= 0 ns | not built | | | flow | |
-| flow_hold_slack | >= 0 ns | not built | | | flow | |
-| flow_route_violations | <= 0  | not built | | | flow | |
+| flow_setup_slack | >= 0 ns | 78.67 | 78.67 | tt | flow | routed layout |
+| flow_hold_slack | >= 0 ns | 0.1237 | 0.1237 | tt | flow | routed layout |
+| flow_route_violations | <= 0  | 0 | 0 | tt | flow | routed layout |
 | kick_ring | >= 2 and <= 8 mVpp | 6.642 | 6.243 to 6.642 | ss_hot, tt | kick | extracted core |
+| model_g3 | >= 0.6 and <= 1.4  | 1.091 | 1.074 to 1.105 | ff_cold, ss_hot | model | model against extracted core |
 | q_step | <= 0.065  | 0.0559 | 0.06365 | ff_cold | rf | extracted core |
 | q_step_mismatch | <= 0.065  |  | 0.05812 | tt sample 6 | test | extracted core |
 | onset_window | >= 5 and <= 28 codes | 17 | 13 to 19 | ff_cold, ss_hot | rf | extracted core |
@@ -121,7 +117,11 @@ kick_ring down are the project's own.
 | qcell_rise | <= 102 % | 100 | 100 | ss_hot | qcell | extracted core |
 | qcell_tail_change | <= 1 % | 0.6928 | 1.674 | ss_hot | qcell | extracted core |
 | qcell_tail_margin | >= 0 mV | 42.77 | 13.76 | ss_hot | qcell | extracted core |
+| flow_release | <= 0  | 0 | 0 | tt | flow | routed layout |
 
+The IIP3 of the transistors themselves, from a two-tone transient after trim (make iip3, extracted
+core, outside CI), is -15.4 dBm at tt and -16.7 dBm at ff_cold, against -15.0 and -16.2 dBm on the
+model in the same run as the table.
 
 ## Response at tt
 
@@ -149,6 +149,12 @@ onset - 2 (QCODE 15) the first edge of KICK rings the tank by 6.6 mVpp and the s
 The ring decays, the swing stays at 7.4 mVpp or less and DET stays low. DET's short pulse as the
 detector starts up after TEST rises is not shown, because the logic is still in reset then and
 ignores it.
+
+![Two-tone spectrum on the model](two_tone_tt.png)
+
+The two-tone spectrum is the Verilog-A model's output, fitted to the extracted core at tt and
+trimmed as above, with tones of -40 dBm at 914 and 916 MHz (`make plots`). The IM3 products at 912
+and 918 MHz lie 50 dB below the tones.
 
 ![Layout of the drawn core](lna_core_layout.png)
 
@@ -201,28 +207,30 @@ finds its onset at code 17 sends 1, 1, 0, 0, 0, 1, and one with no onset sends 0
 ### Pass window
 
 A die passes when found is 1 and the code lies within the specification's window for the onset,
-codes 5 to 28. The search must land within one code of the onset taken from the tank's admittance
-(the onset_search row). That row needs the search bench, which is not built yet, so the search's
-own accuracy has not been shown. The test bench does show, at every corner and mismatch sample of
-the whole sign-off run, that DET asserts at onset + 2 and stays low at onset - 2.
+codes 5 to 28. The search lands within one code of the onset taken from the tank's admittance,
+the lowest code at which its real part at resonance is negative. The search bench shows this at
+every corner: the test logic, in d_cosim, steps the Verilog-A model fitted to the extracted core
+from start code 8, with CLK and TEST through source resistors with 200 ps edges.
 
-| Corner | Onset (whole sign-off run, extracted core) | Expected reading |
-|---|---|---|
-| tt (1.2 V, 27 C) | 17 | 16 to 18 |
-| ff_cold (1.32 V, -40 C) | 13 | 12 to 14 |
-| ss_hot (1.08 V, 105 C) | 19 | 18 to 20 |
-| ss_cold (1.08 V, -40 C) | within 13 to 19 | within 12 to 20 |
-| tt, 8 mismatch samples | 15 to 17 | 14 to 18 |
+| Corner | Onset by AC, extracted core | Fractional onset | Code shifted out | DONE after TEST rises |
+|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 17 | 16.04 | 17 | 26.2 us |
+| ss_cold (1.08 V, -40 C) | 15 | 14.95 | 16 | 24.7 us |
+| ss_hot (1.08 V, 105 C) | 19 | 18.12 | 19 | 32.0 us |
+| ff_cold (1.32 V, -40 C) | 13 | 12.80 | 13 | 15.7 us |
 
-The results kept from that run give ss_cold's onset only as lying within the range over the
-corners, 13 to 19.
+At ss_cold, code 15 is only 0.05 of a step past the crossing, so its swing grows too slowly to reach
+the detector within its own step and the next code is reported. That is the one code of model and
+search error that the window allows. Over the 8 mismatch samples at tt the onset by AC lay between
+15 and 17 (test bench). A reading of onset - 1 to onset + 1 at the die's corner is the expected one.
 
 ### Test time
 
 Each step takes 2.8 us. The load takes up to 3 clocks after TEST rises and the shift-out 6 clocks,
 0.9 us together. From start code 8 on a die whose onset is 17, a search that lands within one code
 reads out by code 18 at the latest, which is 11 steps, so the test takes at most 30.8 + 0.9 = 31.7
-us. A search that ends at the onset code needs 10 steps, 28.9 us at most. The longest search starts
+us. A search that ends at the onset code needs 10 steps, 28.9 us at most. The search bench's DONE at
+26.2 us at tt, onset 17, fits that bound. The longest search starts
 at code 0 and finds no onset, 32 steps, so it takes 89.6 + 0.9 = 90.5 us. These are upper bounds,
 because a step that sees DET ends as soon as it does.
 

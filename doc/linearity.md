@@ -81,16 +81,20 @@ only the tanh scale to follow the describing function up to 0.85 V. Each code bi
 is fitted to the tank's real admittance at resonance, so the model's onset is the extracted one.
 The two-tone on the model uses the same tones, levels, window and 10 ps step as `make iip3`.
 
-Below are `signoff sim signoff/lna.toml model --corner tt` and the same at ff_cold and ss_cold,
-on the merged extracted core, beside `make iip3` on the same core.
+The figures below are from the model bench in the whole sign-off run of commit fe3d5f5 (CI, merged
+extracted core), beside `make iip3` on the same core and circuits (commit b1ef153).
 
 | Corner | Codes (F, Q, onset) | Gain, model against transistors | Model IIP3 | IM3 slope | Transistor IIP3 | g3 model / transistors | IIP3, offset ratio -20% |
 |---|---|---|---|---|---|---|---|
 | tt | 8, 10, 17 | 22.92 against 22.95 dB | -15.0 dBm | 3.04 | -15.4 dBm | 1.09 | -18.4 dBm |
-| ff_cold | 13, 8, 13 | 23.78 against 24.18 dB | -16.2 dBm | 3.03 | -16.7 dBm | 1.07 | -19.2 dBm |
 | ss_cold | 3, 9, 15 | 20.67 against 20.87 dB | -12.3 dBm | 3.05 | not run | 1.10 | -16.1 dBm |
+| ss_hot | 3, 11, 19 | 20.40 against 20.62 dB | -11.2 dBm | 3.03 | not run | 1.10 | -15.1 dBm |
+| ff_cold | 13, 8, 13 | 23.78 against 24.18 dB | -16.2 dBm | 3.03 | -16.7 dBm | 1.07 | -19.2 dBm |
 
-The model reads 0.4 to 0.5 dB above the transistors. Its input pair and buffer are linear, because
+The model's onset by AC equals the extracted one at every corner, since its conductance at each
+code is fitted there.
+
+At tt and ff_cold the model reads 0.4 to 0.5 dB above the transistors. Its input pair and buffer are linear, because
 the gate swing is about 20 dB below the tank's, and its Q cell is fitted at DC, so the extracted
 source capacitance that the RF scale stands for (1.06 to 1.08) enters g3 only through that scale.
 With the offset ratio moved up by 20% the IM3 slope at ff_cold falls to 2.2, so that reading is no
