@@ -45,7 +45,7 @@ class Transistors:
     gain_915: float
     conductance: dict
     params: dict
-    sweeps: dict
+    g3: float
 
 
 def code_bits(code):
@@ -192,8 +192,7 @@ def qcell_sweeps(run_dir, codes):
         ng.run("op")
         vdd = float(ng.vector("vdd").real[0])
         for code in codes:
-            for bit in range(5):
-                ng.command(f"alter vs{bit} dc={vdd * ((code >> bit) & 1):.6g}")
+            qcell.set_qsel(ng, code, vdd)
             ng.command("save vdiff i(vmp) i(vmn)")
             ng.run(qcell.SWEEP)
             vd = ng.scale().real
@@ -238,7 +237,6 @@ def fit_transistors(run_dir):
     scale = sum(rf_weights[1:]) / sum(dc_weights[1:])
     g_base = scale * dc_weights[0]
     g_tank = conductance[0] + g_base - rf_weights[0]
-    rf_weights[0] = g_base
     f_res = resonance(tank["l_t"], tank["r_t"], tank["c_t"])
     g_p = g_tank - coil_conductance(tank["l_t"], tank["r_t"], f_res)
     # The base group's RF share is a DC extrapolation. Where it leaves the tank's own loss
@@ -257,11 +255,13 @@ def fit_transistors(run_dir):
     shape = fit_shape(*sweeps[qcode])
     params.update(v_scale=shape["v_scale"], offset_ratio=shape["offset_ratio"])
 
+    fractional = measure.fractional_onset(list(crossing), [conductance[c] for c in crossing])
+    gain_915 = measure.value_at(freq, gain, 915e6)
     emit("centre_code", fcode)
     emit("qcode", qcode)
     emit("onset_code", onset)
-    emit("fractional_onset", measure.fractional_onset(list(crossing), [conductance[c] for c in crossing]))
-    emit("gain_transistors_db", measure.value_at(freq, gain, 915e6))
+    emit("fractional_onset", fractional)
+    emit("gain_transistors_db", gain_915)
     emit("fit_tank_rms", tank["rms"])
     emit("fit_rf_scale", scale)
     emit("fit_base_shortfall_us", 1e6 * shortfall)
@@ -270,9 +270,7 @@ def fit_transistors(run_dir):
     emit("g3_transistors", shape["g3"])
     for name in ("r_in", "gm_in", "a_buf", "l_t", "r_t", "c_t", "g_p", *names, "v_scale", "offset_ratio"):
         print(f"param {name} = {params[name]:.6g}", flush=True)
-    return Transistors(fcode, qcode, onset,
-                       measure.fractional_onset(list(crossing), [conductance[c] for c in crossing]),
-                       measure.value_at(freq, gain, 915e6), conductance, params, sweeps)
+    return Transistors(fcode, qcode, onset, fractional, gain_915, conductance, params, shape["g3"])
 
 
 # The model in ngspice
@@ -381,7 +379,7 @@ def model_bench(run_dir):
         model.set(qcode=fit.qcode)
         g3 = model.cell_g3()
         emit("g3_model", g3)
-        emit("g3_ratio", g3 / odd_polynomial(*fit.sweeps[fit.qcode])[1])
+        emit("g3_ratio", g3 / fit.g3)
 
         value, slope_low, slope_high = intercept(model.two_tone(fit.qcode), "iip3")
         if value is None:

@@ -95,6 +95,12 @@ def saturation(ng, device, points):
     return values
 
 
+def set_qsel(ng, code, vdd):
+    """QSEL through its sources, which needs no reset of the circuit."""
+    for bit in range(5):
+        ng.command(f"alter vs{bit} dc={vdd * ((code >> bit) & 1):.6g}")
+
+
 def active_groups(code):
     return [name for name, bit in GROUPS.items() if bit is None or (code >> bit) & 1]
 
@@ -109,9 +115,7 @@ def main(argv=None):
         ng.run("op")
         vdd = float(ng.vector("vdd").real[0])
         for code in CODES:
-            # QSEL is set through its sources, which needs no reset of the circuit
-            for bit in range(5):
-                ng.command(f"alter vs{bit} dc={vdd * ((code >> bit) & 1):.6g}")
+            set_qsel(ng, code, vdd)
             groups = active_groups(code)
             ng.command("save vdiff i(vmp) i(vmn)")
             for group in groups:

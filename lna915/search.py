@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 from . import measure
 from .model import CARD, OSDI, ModelError, fit_transistors, model_card
 from .report import cpu_seconds, emit
-from .session import open_session
+from .session import child_waves, open_session, save_waves
 from .trim import TrimError
 
 # The tester's start code. The lowest onset of the sign-off corners and samples is 13, so 8
@@ -90,27 +89,13 @@ def transient(run_dir, start, stop):
     ng.alter(start_code=start, test_rise=TEST_RISE)
     ng.command("save " + " ".join(SAVED))
     ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
-    waves = {"time": ng.scale().real}
-    for index, name in enumerate(SAVED):
-        waves[f"w{index}"] = ng.vector(name).real
-    np.savez(Path(run_dir) / "wave.npz", **waves)
+    save_waves(ng, SAVED, run_dir)
     ng.close()
 
 
 def run_search(run_dir, start, stop):
-    folder = Path(run_dir)
-    wave = folder / "wave.npz"
-    if wave.exists():
-        wave.unlink()
-    command = [sys.executable, "-m", "lna915.search", "--transient", str(folder),
-               "--start", str(start), "--stop", f"{stop:.6e}"]
-    child = subprocess.run(command, cwd=Path(__file__).resolve().parent.parent,
-                           capture_output=True, text=True)
-    (folder / "child.log").write_text(child.stdout + child.stderr)
-    if child.returncode != 0 or not wave.exists():
-        tail = (child.stdout + child.stderr).strip().splitlines()[-5:]
-        raise SearchError("search transient failed: " + " | ".join(tail))
-    data = np.load(wave)
+    arguments = ["lna915.search", "--transient", str(Path(run_dir)), "--start", str(start), "--stop", f"{stop:.6e}"]
+    data = child_waves(run_dir, arguments, SearchError, "search transient failed")
     return {name: data[f"w{index}"] for index, name in enumerate(SAVED)} | {"time": data["time"]}
 
 

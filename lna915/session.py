@@ -1,7 +1,11 @@
 """The LNA in an open ngspice session, and the netlist facts the benches read."""
 
 import os
+import subprocess
+import sys
 from pathlib import Path
+
+import numpy as np
 
 from . import measure
 from .merge import MergeError, number
@@ -92,6 +96,35 @@ def open_session(run_dir, deck, corner_name="tt", osdi=()):
     ng = Ngspice(run_dir, seed=int(os.environ.get("SIGNOFF_SEED") or 1), osdi=osdi)
     ng.source(str(Path(run_dir) / deck))
     return ng
+
+
+# Transients in a child process
+# Verilator's model keeps its state for the life of the process, so a transient with the logic
+# in d_cosim runs in a fresh process that leaves its waveforms in FOLDER/wave.npz.
+def save_waves(ng, saved, folder):
+    """The scale and each saved vector of the last run, as time, w0, w1, ... in folder/wave.npz."""
+    waves = {"time": ng.scale().real}
+    for index, name in enumerate(saved):
+        waves[f"w{index}"] = ng.vector(name).real
+    np.savez(Path(folder) / "wave.npz", **waves)
+
+
+def child_waves(folder, arguments, error, failure):
+    """Run python3 -m with the arguments, and load the waveforms that it saved in folder.
+
+    A child that fails or saves nothing raises error, with failure and the log's last lines.
+    """
+    folder = Path(folder)
+    wave = folder / "wave.npz"
+    if wave.exists():
+        wave.unlink()
+    child = subprocess.run([sys.executable, "-m", *arguments], cwd=Path(__file__).resolve().parent.parent,
+                           capture_output=True, text=True)
+    (folder / "child.log").write_text(child.stdout + child.stderr)
+    if child.returncode != 0 or not wave.exists():
+        tail = (child.stdout + child.stderr).strip().splitlines()[-5:]
+        raise error(f"{failure}: " + " | ".join(tail))
+    return np.load(wave)
 
 
 class NetlistError(ValueError):

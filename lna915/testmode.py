@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 from . import measure
 from .report import emit
-from .session import Lna, open_session, print_steps
+from .session import Lna, child_waves, open_session, print_steps, save_waves
 from .trim import trim
 
 CLOCK_PERIOD = 100e-9
@@ -51,29 +50,14 @@ def transient(run_dir, fcode, hold, load, stop):
     lna.drive(0, 0)
     ng.command("save " + " ".join(SAVED))
     ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
-    waves = {"time": ng.scale().real}
-    for index, name in enumerate(SAVED):
-        waves[f"w{index}"] = ng.vector(name).real
-    np.savez(Path(run_dir) / "wave.npz", **waves)
+    save_waves(ng, SAVED, run_dir)
     ng.close()
 
 
 def step_run(run_dir, fcode, hold, load, stop, vdd):
     """Hold the code four below onset, then load the code under test, in a child process."""
-    folder = Path(run_dir)
-    wave = folder / "wave.npz"
-    if wave.exists():
-        wave.unlink()
-    command = [sys.executable, "-m", "lna915.testmode", str(folder),
-               str(fcode), str(hold), str(load), f"{stop:.6e}"]
-    child = subprocess.run(command, cwd=Path(__file__).resolve().parent.parent,
-                           capture_output=True, text=True)
-    (folder / "child.log").write_text(child.stdout + child.stderr)
-    if child.returncode != 0 or not wave.exists():
-        tail = (child.stdout + child.stderr).strip().splitlines()[-5:]
-        raise TestModeError(f"transient at Q{load} failed: " + " | ".join(tail))
-
-    data = np.load(wave)
+    arguments = ["lna915.testmode", str(Path(run_dir)), str(fcode), str(hold), str(load), f"{stop:.6e}"]
+    data = child_waves(run_dir, arguments, TestModeError, f"transient at Q{load} failed")
     time = data["time"]
     out = data["w0"] - data["w1"]
     det = data["w2"] > vdd / 2
