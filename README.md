@@ -114,7 +114,9 @@ ff_cold (1.32 V, -40 C).
 The table was made by doc/results_table.py from build/signoff/lna/spec/values.csv of the whole
 `signoff run signoff/lna.toml` in .ci/run, in a fresh clone of commit fe3d5f5 with an empty HOME
 (CI: 1511 s wall and 180 CPU minutes on 8 cores, core.toml SIGNOFF PASS, lna.toml SIGNOFF OPEN with
-qcell_tail_change its only failure, which signoff/pending lists). Typical is tt. Worst is the worst
+qcell_tail_change its only failure, which signoff/pending lists). A second whole CI run, on commit 8c4962a, whose
+changes to the benches' Python alter no figure, gave the same table to every printed digit (1450 s
+wall, 171 CPU minutes). Typical is tt. Worst is the worst
 corner, or the worst of the 8 mismatch samples at tt for the rows that end in _mismatch, and both
 ends for a row with two limits. The stretch rows gate nothing. Rows from kick_ring down are the
 project's own.

@@ -64,7 +64,7 @@ QCODE 17 (make plots).
 ## Results
 
 The figures below are from the whole sign-off run (`signoff run signoff/lna.toml`) in CI, in a
-fresh clone of commit fe3d5f5. The drawn core is simulated from its extraction, capacitance only,
+fresh clone of commit fe3d5f5. A second whole run, on commit 8c4962a, gave the same table. The drawn core is simulated from its extraction, capacitance only,
 with its parallel fingers merged (make extract), and the other blocks from their schematics with
 junction areas and estimated wire loads, which the From column calls "extracted core". The model
 rows come from the Verilog-A model fitted at each corner to the same netlist, and onset_search from
