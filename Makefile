@@ -14,8 +14,8 @@ RUNS := $(BUILD)/run
 
 .PHONY: main test cosim logic plots clean iip3 extract
 
-# the main job: trim and simulate the whole circuit at the typical corner
-main: cosim
+# the main job: build what the benches need, then trim and simulate the whole circuit at the typical corner
+main: cosim extract model
 	$(PYTHON) -m lna915.bench main --run-dir $(RUNS)/main-tt
 
 test: cosim
@@ -79,12 +79,13 @@ crossings: cosim
 detector-mismatch:
 	$(PYTHON) -m lna915.blocks mismatch --corner ss_hot --corner ff_cold --seeds 1-9
 
-# drawn core, from the kit's PCells (needs a Python with the klayout module)
+# drawn blocks, each from its own script and the kit's PCells (needs a Python with the klayout module)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/drawing.py layout/plot_%.py,$(wildcard layout/*.py)))))
 
 .PHONY: layout layout-plot
 layout:
-	$(KLAYOUT_PYTHON) layout/lna_core.py
+	@for block in $(DRAWN); do echo "$(KLAYOUT_PYTHON) layout/$$block.py"; $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_core.py
@@ -99,10 +100,15 @@ iip3: cosim
 	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
 	cat $(BUILD)/iip3/tt.log $(BUILD)/iip3/ff_cold.log | grep -v '^ *$$'; exit $$status
 
-# extracted core: Magic's netlist through signoff, then its parallel fingers and units merged
+# extracted blocks: Magic's netlist through signoff, then parallel fingers and units merged
 extract: layout
-	signoff extract signoff/core.toml lna_core
-	$(PYTHON) -m lna915.merge $(BUILD)/extracted/lna_core.spice $(BUILD)/extracted/lna_core_merged.spice
+	@for block in $(DRAWN); do \
+		config=signoff/$$block.toml; test $$block = lna_core && config=signoff/core.toml; \
+		echo "signoff extract $$config $$block"; \
+		signoff extract $$config $$block || exit 1; \
+		$(PYTHON) -m lna915.merge $(BUILD)/extracted/$$block.spice $(BUILD)/extracted/$${block}_merged.spice || exit 1; \
+	done
+	$(PYTHON) -m lna915.pairs $(BUILD)/extracted/lna_core_merged.spice
 
 # Verilog-A model, compiled by OpenVAF
 OPENVAF ?= openvaf

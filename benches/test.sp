@@ -11,6 +11,11 @@ vsn en 0 dc 0 ac -0.5
 * tank probe
 itank xdut.tn xdut.tp dc 0 ac 0
 
+* peak shift for the kick's edge runs, zero elsewhere
+.param cshift=0
+cshp xdut.tp 0 {cshift}
+cshn xdut.tn 0 {cshift}
+
 * CLK, 10 MHz with 200 ps edges, rising at 50 ns + k 100 ns
 vclk ck_src 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 rclk ck_src clk 200

@@ -3,7 +3,8 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import PAD, RING_WIDTH, Drawing, microns, write  # noqa: E402
 
 # unit doublet and input sizes, as in spice/lna_core.spice
 LENGTH = "0.13u"
@@ -32,110 +33,14 @@ TAILS = {
 
 OUTPUT = "build/layout/lna_core.gds"
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
-
 # pitches and margins, um
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.26
 STUB_WIDTH = 0.2
-PAD = 0.29
-STACK_PAD = 0.4
 BUS_WIDTH = 0.3
-RING_WIDTH = 0.78
 RING_GAP = 1.0
-
-# The kit's library imports pya and cni, so klayout.db stands in for pya.
-sys.modules["pya"] = db
-KIT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-
-def microns(text):
-    return float(text.rstrip("u"))
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.devices = {}
-
-    def layer(self, name):
-        return self.index[name]
-
-    def rect(self, cell, name, x1, y1, x2, y2):
-        cell.shapes(self.layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def square(self, cell, name, x, y, size):
-        self.rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, cell, x, y, lower, upper):
-        """Vias from metal index lower up to upper (1 = Metal1), with pads on every metal."""
-        for level in range(lower, upper):
-            self.square(cell, CUTS[level - 1], x, y, 0.19)
-        for level in range(lower, upper + 1):
-            inner = lower < level < upper
-            self.square(cell, METALS[level - 1], x, y, STACK_PAD if inner else PAD)
-
-    def label(self, cell, metal, x, y, text):
-        number = LAYERS[metal][0]
-        pin = self.layout.layer(number, 2)
-        cell.shapes(pin).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-        cell.shapes(pin).insert(db.DText(text, db.DTrans(x, y)))
-        cell.shapes(self.layout.layer(number, 25)).insert(db.DText(text, db.DTrans(x, y)))
-
-    def device(self, name, params):
-        """A kit PCell, with its Metal1 strips and gate fingers as x spans."""
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.devices:
-            cell = self.layout.create_cell(name, "SG13_dev", dict(params))
-            if cell is None:
-                raise SystemExit(f"the kit has no PCell {name}")
-            strips = sorted((box.left, box.right, box.top) for box in self.boxes(cell, "Metal1"))
-            fingers = sorted((box.left, box.right) for box in self.boxes(cell, "GatPoly"))
-            self.devices[key] = (cell, strips, fingers)
-        return self.devices[key]
-
-    def boxes(self, cell, name):
-        return [shape.dbox for shape in cell.shapes(self.layer(name)).each() if shape.is_box()]
-
-    def mos(self, params):
-        return self.device("nmos", {"w": params["w"], "l": LENGTH, "ng": params["ng"]})
-
-    def place(self, parent, cell, x, y, mirror=False):
-        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
-        parent.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-    def ring(self, parent, x1, y1, x2, y2):
-        """ptap ring whose inner edge is the box given; four PCell bars that abut, joined in Metal1."""
-        w = RING_WIDTH
-        outer = (x1 - w, y1 - w, x2 + w, y2 + w)
-        length = round(x2 - x1 + 2 * w, 2)
-        height = round(y2 - y1, 2)
-        across = self.device("ptap1", {"w": f"{length}u", "l": f"{w}u"})[0]
-        side = self.device("ptap1", {"w": f"{w}u", "l": f"{height}u"})[0]
-        self.place(parent, across, outer[0], outer[1])
-        self.place(parent, across, outer[0], y2)
-        self.place(parent, side, outer[0], y1)
-        self.place(parent, side, x2, y1)
-        inset = 0.14
-        for a, b, c, d in (
-            (outer[0], outer[1], outer[2], y1),
-            (outer[0], y2, outer[2], outer[3]),
-            (outer[0], outer[1], x1, outer[3]),
-            (x2, outer[1], outer[2], outer[3]),
-        ):
-            self.rect(parent, "Metal1", a + inset, b + inset, c - inset, d - inset)
-        return outer
+# offset of a bus's Metal3 jog from the unit's centre
+JOG = 1.0
 
 
 # Q-cell unit doublet
@@ -147,8 +52,8 @@ class Unit:
         self.drawing = drawing
         self.tracks = tracks
         layout = drawing.layout
-        self.wide = drawing.mos(WIDE)
-        self.narrow = drawing.mos(NARROW)
+        self.wide = drawing.mos(WIDE, LENGTH)
+        self.narrow = drawing.mos(NARROW, LENGTH)
         self.resistor = drawing.device("rppd", RESISTOR)[0]
         for _, strips, fingers in (self.wide, self.narrow):
             if len(strips) != len(fingers) + 1 or len(fingers) % 2:
@@ -252,6 +157,25 @@ class Unit:
 
 # Q-cell array
 
+def orientation(row, column, rows, columns):
+    """(mirrored, swapped) of the active unit at row, column of the floor plan, top row first.
+
+    Units right of the vertical axis are mirrored, and units above the horizontal axis carry tp
+    on the upper bus, so every group of two or more units has equal halves of each kind. On an
+    axis, the centre column splits by row and the centre row by side.
+    """
+    middle_row, middle_column = rows // 2, columns // 2
+    if column == middle_column:
+        mirrored = row > middle_row
+    else:
+        mirrored = column > middle_column
+    if row == middle_row:
+        swapped = column < middle_column
+    else:
+        swapped = row < middle_row
+    return mirrored, swapped
+
+
 def draw_qcell(drawing, top):
     rows = [line.split() for line in FLOORPLAN]
     groups_by_row = []
@@ -261,9 +185,12 @@ def draw_qcell(drawing, top):
             if group not in seen:
                 seen.append(group)
         groups_by_row.append(seen)
-    tracks = 6 * max(len(groups) for groups in groups_by_row) + 1
 
-    # The net on the upper bus gets the longer stubs, so tp and tn swap buses from row to row.
+    # each group's six tracks sit between vss shields, so that ta and tb see the same neighbours
+    group_tracks = 7
+    tracks = group_tracks * max(len(groups) for groups in groups_by_row) + 1
+
+    # Row bus heights alternate as in the dummies; a unit drawn the other way jogs on Metal3.
     units = [Unit(drawing, tracks), Unit(drawing, tracks, swapped=True)]
     unit = units[0]
     a_nets = ("ta", "sa1", "sa2")
@@ -276,22 +203,47 @@ def draw_qcell(drawing, top):
     height = count * unit.height
     x0 = -width / 2
     y0 = 0.0
+    span = 4 * unit.column
 
-    # every position: its group or None for a dummy, bottom row first
+    # every position: its group and drawing or None for a dummy, bottom row first
     grid = []
+    tally = {}
     for j in range(count):
         line = []
         for i in range(columns):
             r = count - 2 - j
             if 0 <= r < len(rows) and 1 <= i <= len(rows[0]):
-                line.append(rows[r][i - 1])
+                group = rows[r][i - 1]
+                mirrored, swapped = orientation(r, i - 1, len(rows), len(rows[0]))
+                line.append((group, mirrored, swapped))
+                counts = tally.setdefault(group, [0, 0, 0, 0])
+                counts[0 if not mirrored else 1] += 1
+                counts[2 if swapped else 3] += 1
             else:
                 line.append(None)
         grid.append(line)
+    for group in TAILS:
+        plain, mirror, upper, lower = tally[group]
+        print(f"group {group}: {plain} plain, {mirror} mirrored; tp on the upper bus in {upper}, "
+              f"on the lower in {lower}")
 
-    for j in range(count):
-        for i in range(columns):
-            drawing.place(top, units[j % 2].cell, x0 + i * unit.width, y0 + j * unit.height)
+    for j, line in enumerate(grid):
+        for i, place in enumerate(line):
+            ux, uy = x0 + i * unit.width, y0 + j * unit.height
+            if place is None:
+                # dummies right of the axis are mirrored too, so that their stubs cross tb as
+                # the left ones cross ta
+                if i > columns // 2:
+                    drawing.place(top, units[j % 2].cell, ux + span, uy, mirror=True)
+                else:
+                    drawing.place(top, units[j % 2].cell, ux, uy)
+                continue
+            _, mirrored, swapped = place
+            cell = units[1 if swapped else 0].cell
+            if mirrored:
+                drawing.place(top, cell, ux + span, uy, mirror=True)
+            else:
+                drawing.place(top, cell, ux, uy)
 
     ring = drawing.ring(top, x0 - RING_GAP, y0 - RING_GAP, x0 + width + RING_GAP, y0 + height + RING_GAP)
 
@@ -310,57 +262,77 @@ def draw_qcell(drawing, top):
     stack_x = {"tp": [], "tn": []}
     line_y = {"tp": [], "tn": []}
     for j, line in enumerate(grid):
-        unit = units[j % 2]
+        base = units[j % 2]
         base_y = y0 + j * unit.height
-        active = [group for group in line if group]
         groups = []
-        for group in active:
-            if group not in groups:
-                groups.append(group)
+        for place in line:
+            if place and place[0] not in groups:
+                groups.append(place[0])
         track_of = {}
         for b, group in enumerate(groups):
             for n, net in enumerate(order):
-                track_of[(group, net)] = base_y + unit.track_y[b * 6 + n]
+                track_of[(group, net)] = base_y + unit.track_y[b * group_tracks + 1 + n]
+        shields = [base_y + unit.track_y[b * group_tracks] for b in range(max(len(groups), 1))]
         vss = base_y + unit.track_y[-1]
 
-        # vss track across the row and into the ring
-        drawing.rect(top, "Metal2", ring[0], vss - TRACK_WIDTH / 2, ring[2], vss + TRACK_WIDTH / 2)
-        for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
-            drawing.via(top, x, vss, 1, 2)
+        # vss track and shields across the row and into the ring, dummy rows too, because
+        # the bus lines of the row below face the first shield
+        for y in shields + [vss]:
+            drawing.rect(top, "Metal2", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
+            for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
+                drawing.via(top, x, y, 1, 2)
 
         reach = {}
-        for i, group in enumerate(line):
+        for i, place in enumerate(line):
             ux = x0 + i * unit.width
-            if group is None:
+            if place is None:
                 for x, _ in unit.stubs:
-                    drawing.via(top, ux + x, vss, 1, 2)
+                    drawing.via(top, ux + (span - x if i > columns // 2 else x), vss, 1, 2)
                 drawing.rect(top, "Metal2", ux + unit.centre - 0.15, vss, ux + unit.centre + 0.15,
                              base_y + unit.bus_top)
                 continue
+            group, mirrored, swapped = place
             for x, net in unit.stubs:
+                x = ux + (span - x if mirrored else x)
                 y = track_of[(group, net)]
-                drawing.via(top, ux + x, y, 1, 2)
-                low, high = reach.get((group, net), (ux + x, ux + x))
-                reach[(group, net)] = (min(low, ux + x), max(high, ux + x))
-            for net in ("tp", "tn"):
-                drawing.via(top, ux + unit.centre, base_y + unit.bus_y[net], 2, 4)
-                stack_x[net].append(ux + unit.centre)
-            if base_y + unit.bus_y["tp"] not in line_y["tp"]:
-                line_y["tp"].append(base_y + unit.bus_y["tp"])
-                line_y["tn"].append(base_y + unit.bus_y["tn"])
+                drawing.via(top, x, y, 1, 2)
+                low, high = reach.get((group, net), (x, x))
+                reach[(group, net)] = (min(low, x), max(high, x))
+            own = units[1 if swapped else 0]
+            centre = ux + unit.centre
+            for net, side in (("tp", -1), ("tn", 1)):
+                row_y = base_y + base.bus_y[net]
+                if own is base:
+                    drawing.via(top, centre, row_y, 2, 4)
+                    stack_x[net].append(centre)
+                    continue
+                x = centre + side * JOG
+                bus_y = base_y + own.bus_y[net]
+                drawing.via(top, x, bus_y, 2, 3)
+                drawing.rect(top, "Metal3", x - 0.1, min(bus_y, row_y), x + 0.1, max(bus_y, row_y))
+                drawing.via(top, x, row_y, 3, 4)
+                stack_x[net].append(x)
+        if any(line):
+            line_y["tp"].append(base_y + base.bus_y["tp"])
+            line_y["tn"].append(base_y + base.bus_y["tn"])
 
         # group straps out to their spines
+        # Pair a's stubs lie outward and pair b's inward, so every strap of a group spans the
+        # group's widest stub on both sides, which gives ta and tb the same length.
+        extent = {}
+        for (group, net), (low, high) in reach.items():
+            extent[group] = max(extent.get(group, 0.0), abs(low), abs(high))
         for (group, net), (low, high) in reach.items():
             y = track_of[(group, net)]
             sx = spine_x[(group, net)]
             if net in a_nets:
-                low = sx
+                low, high = sx, extent[group]
             else:
-                high = sx
+                low, high = -extent[group], sx
             drawing.rect(top, "Metal2", low - PAD / 2, y - TRACK_WIDTH / 2, high + PAD / 2, y + TRACK_WIDTH / 2)
             drawing.via(top, sx, y, 2, 3)
-            span = spine_span.get((group, net), (y, y))
-            spine_span[(group, net)] = (min(span[0], y), max(span[1], y))
+            span_y = spine_span.get((group, net), (y, y))
+            spine_span[(group, net)] = (min(span_y[0], y), max(span_y[1], y))
 
     for (group, net), (low, high) in spine_span.items():
         x = spine_x[(group, net)]
@@ -384,14 +356,16 @@ def draw_qcell(drawing, top):
             drawing.via(top, rail, y, 4, 5)
 
     drawing.label(top, "Metal1", ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2, "vss")
-    return ring, rails, (min(line_y["tp"]), min(line_y["tn"]))
+    # both rails start at the lowest row line, so that they have the same length
+    start = min(line_y["tp"] + line_y["tn"])
+    return ring, rails, (start, start)
 
 
 # input pair and cascodes
 
 def draw_input(drawing, top, bottom, rails, rail_start):
-    piece_cell, strips, fingers = drawing.mos(INPUT_PIECE)
-    dummy_cell, dummy_strips, dummy_fingers = drawing.mos(END_DUMMY)
+    piece_cell, strips, fingers = drawing.mos(INPUT_PIECE, LENGTH)
+    dummy_cell, dummy_strips, dummy_fingers = drawing.mos(END_DUMMY, LENGTH)
     piece_width = piece_cell.dbbox().width()
     dummy_width = dummy_cell.dbbox().width()
     active = strips[0][2]
@@ -401,18 +375,26 @@ def draw_input(drawing, top, bottom, rails, rail_start):
     x0 = -span / 2
 
     # rows and tracks, from the bottom up
+    # Strips reach their tracks from one side, so both gates lie below both sources and each
+    # pair sits between vss shields: gp and gn (sp and sn) then cross and face the same nets.
     tracks = {}
+    shields = []
     y = bottom + 2 * RING_WIDTH + RING_GAP + 0.5
-    for net in ("gn", "gp", "sn", "sp"):
-        tracks[net] = y
+    for net in ("vss", "gp", "gn", "vss", "sn", "sp", "vss"):
+        if net == "vss":
+            shields.append(y)
+        else:
+            tracks[net] = y
         y += 0.55
     input_y = y + 0.7
     tracks["cp"] = input_y + active + 0.7
     tracks["cn"] = tracks["cp"] + 0.55
     cascode_y = tracks["cn"] + 0.7
-    tracks["tp"] = cascode_y + active + 1.2
+    shields.append(cascode_y + active + 1.2)
+    tracks["tp"] = shields[-1] + 0.6
     tracks["tn"] = tracks["tp"] + 0.6
-    tracks["vdd"] = tracks["tn"] + 0.6
+    shields.append(tracks["tn"] + 0.6)
+    tracks["vdd"] = shields[-1] + 0.6
     nets = {
         ("input", "A"): ("gp", "sp", "cp"), ("input", "B"): ("gn", "sn", "cn"),
         ("cascode", "A"): ("vdd", "cp", "tp"), ("cascode", "B"): ("vdd", "cn", "tn"),
@@ -467,6 +449,12 @@ def draw_input(drawing, top, bottom, rails, rail_start):
                 drawing.rect(top, "Metal1", dx + left, dy - 0.6, dx + right, dy + 0.1)
             drawing.rect(top, "Metal1", min(dx, toward), dy - 0.6, max(dx + dummy_width, toward), dy - 0.3)
 
+    # shields into the ring
+    for y in shields:
+        drawing.rect(top, "Metal2", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
+        for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
+            drawing.via(top, x, y, 1, 2)
+
     # tracks, with tp and tn out to their rails
     first = x0 - 0.6
     last = x0 + span + 0.6
@@ -498,10 +486,7 @@ def main():
     for x in (-5.0, 0.0, 5.0):
         drawing.rect(top, "Metal1", x - 0.5, qring[3] - RING_WIDTH + 0.14, x + 0.5, iring[1] + 0.14)
 
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    box = top.dbbox()
-    print(f"lna_core: {box.width():.2f} x {box.height():.2f} um, written to {OUTPUT}")
+    write(drawing.layout, top, OUTPUT)
 
 
 if __name__ == "__main__":

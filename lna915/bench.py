@@ -10,13 +10,20 @@ import numpy as np
 from . import measure
 from .report import cpu_seconds, emit
 from .session import Lna, netlist_base_units, open_session, print_steps
-from .testmode import run_kick, run_test_mode
+from .testmode import run_kick, run_kick_edges, run_test_mode
 from .trim import FCODE_MAX, TrimError, trim
 
 # At 40 ps the tone's gain moved 0.41 dB between reltol 1e-3 and 1e-4 (22.25 and 22.66 dB, extracted
 # core at tt); at 10 ps both give 22.894 dB.
 TONE_STEP = "10p"
 RING_STEP = "20p"
+# The tone settles in 150 ns and is read over the next 150 ns; the ring decays by about 9 dB
+# every 10 ns at the trimmed Q, so 150 ns of ring-down and 100 ns of free ring read far past
+# the 20 dB rows while keeping the runs short.
+TONE_STOP = 300e-9
+TONE_WINDOW = 150e-9
+RINGDOWN_DELAY = 150e-9
+RING_TIME = 100e-9
 RING_LARGE = 0.4
 RING_SMALL = 0.03
 
@@ -91,17 +98,16 @@ def main_bench(run_dir):
     lna.set_codes(result.fcode, result.qcode)
     lna.drive(0, 0)
     tone_emf = measure.emf_peak_from_dbm(-40.0, 100.0)
-    tone_stop = 400e-9
-    ng.alter(fcode=result.fcode, qcode=result.qcode, tone_emf=tone_emf, tone_stop=tone_stop)
+    ng.alter(fcode=result.fcode, qcode=result.qcode, tone_emf=tone_emf, tone_stop=TONE_STOP)
     ng.command("save v(outp) v(outn) i(vsupply)")
-    ng.run(f"tran {TONE_STEP} {tone_stop + 360e-9:.4e} 0 {TONE_STEP}")
+    ng.run(f"tran {TONE_STEP} {TONE_STOP + RINGDOWN_DELAY + 60e-9:.4e} 0 {TONE_STEP}")
     time = ng.scale().real
     out = ng.vector("v(outp)").real - ng.vector("v(outn)").real
-    amplitude = measure.tone_amplitude(time, out, 915e6, tone_stop - 150e-9, tone_stop)
+    amplitude = measure.tone_amplitude(time, out, 915e6, TONE_STOP - TONE_WINDOW, TONE_STOP)
     emit("gain_db", 20 * np.log10(2 * amplitude / tone_emf))
-    emit("ringdown_db", measure.ringdown_db(time, out, 915e6, tone_stop, 300e-9, 50e-9))
+    emit("ringdown_db", measure.ringdown_db(time, out, 915e6, TONE_STOP, RINGDOWN_DELAY, 50e-9))
     supply = -ng.vector("i(vsupply)").real
-    window = (time >= tone_stop - 150e-9) & (time <= tone_stop)
+    window = (time >= TONE_STOP - TONE_WINDOW) & (time <= TONE_STOP)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     current = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
     emit("supply_ma", 1e3 * current)
@@ -129,7 +135,7 @@ def blocker_ring(ng, lna, result, run_dir):
              tone_emf=measure.emf_peak_from_dbm(-20.0, 100.0), tone_stop=tone_stop)
     lna.drive(0, 0)
     ng.command("save v(xdut.tp) v(xdut.tn)")
-    ng.run(f"tran {RING_STEP} {tone_stop + 190e-9:.4e} 0 {RING_STEP}")
+    ng.run(f"tran {RING_STEP} {tone_stop + RING_TIME:.4e} 0 {RING_STEP}")
     time = ng.scale().real
     tank = ng.vector("v(xdut.tp)").real - ng.vector("v(xdut.tn)").real
     times, peaks = measure.ring_peaks(time, tank, tone_stop + 2e-9)
@@ -175,7 +181,14 @@ def kick_bench(run_dir):
     emit("cpu_s", cpu_seconds())
 
 
-BENCHES = {"rf": rf, "main": main_bench, "test": test_bench, "kick": kick_bench}
+def kick_edges_bench(run_dir):
+    ng = open_session(run_dir, "test.sp")
+    run_kick_edges(Lna(ng, qcode_param="qcode_hold"), run_dir)
+    ng.close()
+    emit("cpu_s", cpu_seconds())
+
+
+BENCHES = {"rf": rf, "main": main_bench, "test": test_bench, "kick": kick_bench, "kick-edges": kick_edges_bench}
 
 
 def main(argv=None):

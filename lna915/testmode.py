@@ -22,8 +22,16 @@ TIME_STEP = "50p"
 KICK_WINDOW = 50e-9
 SETTLE = 2e-9
 WATCH = 1e-6
-TAIL = 1.1e-6
+TAIL = 1e-6
+# The run above onset stops this long after DET rises, when the swing has passed 200 mVpp
+# at every corner, and reads the swing over its last cycles.
+DET_HOLD = 50e-9
+LAST_CYCLES = 10e-9
+KICK_SETTLE = 10e-9
 QSEL = [f"v(xdut.s{bit})" for bit in range(5)]
+# peak positions of the kick's edge runs: the ends of the trim's tolerance
+EDGE_PEAKS = (911e6, 919e6)
+PEAK_TOLERANCE = 0.3e6
 SAVED = ["v(outp)", "v(outn)", "v(xdut.det)", "v(xdut.kick)"] + QSEL
 
 
@@ -36,27 +44,45 @@ def first_true(time, flags, after):
     return None if index.size == 0 else time[index[0]]
 
 
-def transient(run_dir, fcode, hold, load, stop):
+def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0):
     """Child process: one transient in a fresh ngspice, waveforms to run_dir/wave.npz.
 
     Verilator's model keeps its state across an ngspice reset, so a second transient in
     one session starts the logic where the first left it. Each transient therefore gets
-    its own process, and the session's seed gives it the same mismatch draw.
+    its own process, and the session's seed gives it the same mismatch draw. With det_hold,
+    the run pauses when DET is first high after the kick and ends det_hold later.
     """
     ng = open_session(run_dir, "test.sp")
     lna = Lna(ng, qcode_param="qcode_hold")
     ng.alter(fcode=fcode, qcode_hold=hold, qcode_load=load,
-             test_rise=TEST_RISE, qcode_switch=QCODE_SWITCH)
+             test_rise=TEST_RISE, qcode_switch=QCODE_SWITCH, cshift=cshift)
     lna.drive(0, 0)
     ng.command("save " + " ".join(SAVED))
-    ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
+    if det_hold is None:
+        ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
+    else:
+        # DET can rise before the kick at onset+2, so the watch for DET opens after the kick.
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        ng.command(f"stop when time > {KICK_CLOCK + KICK_SETTLE:.4e}")
+        ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
+        for condition in (f"v(xdut.det) > {vdd / 2:.4f}", None):
+            now = ng.scale()[-1]
+            if now >= stop * (1 - 1e-9):
+                break
+            # delete also drops the save list, which only takes effect at the next analysis
+            ng.command("delete all")
+            ng.command(f"stop when {condition or f'time > {now + det_hold:.4e}'}")
+            ng.command("resume")
     save_waves(ng, SAVED, run_dir)
     ng.close()
 
 
-def step_run(run_dir, fcode, hold, load, stop, vdd):
+def step_run(run_dir, fcode, hold, load, stop, vdd, det_hold=None, cshift=0.0):
     """Hold the code four below onset, then load the code under test, in a child process."""
-    arguments = ["lna915.testmode", str(Path(run_dir)), str(fcode), str(hold), str(load), f"{stop:.6e}"]
+    arguments = ["lna915.testmode", str(Path(run_dir)), str(fcode), str(hold), str(load), f"{stop:.6e}",
+                 "--cshift", f"{cshift:.6e}"]
+    if det_hold is not None:
+        arguments += ["--det-hold", f"{det_hold:.6e}"]
     data = child_waves(run_dir, arguments, TestModeError, f"transient at Q{load} failed")
     time = data["time"]
     out = data["w0"] - data["w1"]
@@ -80,7 +106,7 @@ def step_run(run_dir, fcode, hold, load, stop, vdd):
     return time, out, det, t_load, t_kick
 
 
-def run_test_mode(ng, lna, run_dir):
+def run_test_mode(ng, lna, run_dir, det_hold=DET_HOLD):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     result = trim(lna)
     onset = result.onset
@@ -90,15 +116,17 @@ def run_test_mode(ng, lna, run_dir):
     if onset - 4 < 0 or onset + 2 > 31:
         raise TestModeError(f"onset {onset} leaves no room for onset-4 and onset+2")
 
-    # two codes above onset, timed from the QSEL change; the run ends just past that window
+    # two codes above onset, timed from the QSEL change, stopped soon after DET rises
     time, out, det, t_load, t_kick = step_run(Path(run_dir) / "above", result.fcode,
                                               onset - 4, onset + 2,
-                                              LOAD_CLOCK + WATCH + 50e-9, vdd)
-    end = t_load + WATCH
+                                              LOAD_CLOCK + WATCH + 50e-9, vdd, det_hold)
+    end = min(t_load + WATCH, time[-1])
     asserted = first_true(time, det, t_load)
-    emit("above_swing_mvpp", 1e3 * measure.peak_to_peak(time, out, end - 50e-9, end))
-    emit("above_detect", int(asserted is not None and asserted <= end))
+    emit("above_swing_mvpp", 1e3 * measure.peak_to_peak(time, out, end - LAST_CYCLES, end))
+    emit("above_detect", int(asserted is not None and asserted <= t_load + WATCH))
     emit("above_kick_delay_ns", 1e9 * (t_kick - t_load))
+    if asserted is not None:
+        emit("above_detect_ns", 1e9 * (asserted - t_load))
 
     # two codes below onset, to 1.1 us after the kick
     time, out, det, t_load, t_kick = step_run(Path(run_dir) / "below", result.fcode,
@@ -122,6 +150,62 @@ def run_kick(lna, run_dir):
     emit("kick_mvpp", 1e3 * measure.peak_to_peak(time, out, t_kick, t_kick + KICK_WINDOW))
 
 
+def shift_peak(lna, result, target):
+    """(fcode, capacitance per side) that put the tank's peak at target at the trimmed QCODE.
+
+    The bench's shunt capacitors only lower the peak, so a target above it starts from a
+    lower FCODE, one step at a time.
+    """
+    fcode = result.fcode
+    while True:
+        lna.ng.alter(cshift=0.0)
+        lna.codes = None
+        freq, y_diff = lna.probe_run(fcode, result.qcode)
+        f_res, _ = measure.tank_conductance(freq, y_diff, target)
+        if f_res >= target or fcode == 0:
+            break
+        fcode -= 1
+    if f_res < target:
+        raise TestModeError(f"the peak cannot reach {target / 1e6:.0f} MHz (FCODE 0 gives {f_res / 1e6:.1f})")
+    capacitance = measure.tank_capacitance(freq, 2.0 * y_diff, f_res)
+    shift = 0.0
+    # two Newton steps on C f^2 = constant
+    for _ in range(2):
+        shift += (capacitance + shift) * ((f_res / target) ** 2 - 1)
+        lna.ng.alter(cshift=shift)
+        lna.codes = None
+        freq, y_diff = lna.probe_run(fcode, result.qcode)
+        f_res, _ = measure.tank_conductance(freq, y_diff, target)
+    if abs(f_res - target) > PEAK_TOLERANCE:
+        raise TestModeError(f"the shifted peak is at {f_res / 1e6:.2f} MHz, not {target / 1e6:.0f}")
+    return fcode, shift, f_res
+
+
+def run_kick_edges(lna, run_dir):
+    """Ring after the kicking edge and after the return edge at the trimmed codes, with the
+    tank's peak moved to each end of the trim's tolerance."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    result = trim(lna)
+    emit("qcode", result.qcode)
+    worst = None
+    for target in EDGE_PEAKS:
+        fcode, shift, f_res = shift_peak(lna, result, target)
+        name = f"{target / 1e6:.0f}"
+        emit(f"peak_{name}_fcode", fcode)
+        emit(f"peak_{name}_shift_ff", 1e15 * shift)
+        time, out, _, _, t_kick = step_run(Path(run_dir) / f"edges_{name}", fcode, result.qcode,
+                                           result.qcode, KICK_CLOCK + CLOCK_PERIOD + KICK_WINDOW + 20e-9,
+                                           vdd, cshift=shift)
+        first = measure.peak_to_peak(time, out, t_kick, t_kick + KICK_WINDOW)
+        second = measure.peak_to_peak(time, out, t_kick + CLOCK_PERIOD, t_kick + CLOCK_PERIOD + KICK_WINDOW)
+        ratio = 20 * np.log10(second / first)
+        emit(f"first_{name}_mvpp", 1e3 * first)
+        emit(f"return_{name}_mvpp", 1e3 * second)
+        emit(f"return_{name}_db", ratio)
+        worst = ratio if worst is None else max(worst, ratio)
+    emit("return_db", worst)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna915.testmode")
     parser.add_argument("run_dir")
@@ -129,8 +213,11 @@ def main(argv=None):
     parser.add_argument("hold", type=int)
     parser.add_argument("load", type=int)
     parser.add_argument("stop", type=float)
+    parser.add_argument("--det-hold", type=float)
+    parser.add_argument("--cshift", type=float, default=0.0)
     args = parser.parse_args(argv)
-    transient(os.path.abspath(args.run_dir), args.fcode, args.hold, args.load, args.stop)
+    transient(os.path.abspath(args.run_dir), args.fcode, args.hold, args.load, args.stop,
+              args.det_hold, args.cshift)
     return 0
 
 
