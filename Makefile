@@ -88,17 +88,18 @@ layout:
 	@for block in $(DRAWN); do echo "$(KLAYOUT_PYTHON) layout/$$block.py"; $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done
 
 layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot_core.py
+	$(KLAYOUT_PYTHON) layout/plot_blocks.py
 
-# transistor two-tone after trim, outside CI: tt and ff_cold side by side
+# transistor two-tone after trim, outside CI, at every sign-off corner side by side
 IIP3_STEP ?= 10p
-iip3: cosim
+IIP3_CORNERS ?= tt ss_cold ss_hot ff_cold
+iip3: cosim extract
 	@mkdir -p $(BUILD)/iip3
-	for corner in tt ff_cold; do \
+	for corner in $(IIP3_CORNERS); do \
 		$(PYTHON) -m lna915.iip3 $$corner --step $(IIP3_STEP) --run-dir $(BUILD)/iip3/$$corner \
 			> $(BUILD)/iip3/$$corner.log 2>&1 & \
 	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	cat $(BUILD)/iip3/tt.log $(BUILD)/iip3/ff_cold.log | grep -v '^ *$$'; exit $$status
+	for corner in $(IIP3_CORNERS); do grep -v '^ *$$' $(BUILD)/iip3/$$corner.log; done; exit $$status
 
 # extracted blocks: Magic's netlist through signoff, then parallel fingers and units merged
 extract: layout

@@ -6,14 +6,12 @@ iref vdd iref_src 50u
 rref iref_src iref 1k
 
 * input port, quiet, behind the DC blocks
-xcbp inp ap cap_cmim w=81.6u l=81.6u
-xcbn inn an cap_cmim w=81.6u l=81.6u
 rsp inp 0 50
 rsn inn 0 50
 
 * core with its inductors, gate bias and Q DAC
 xind ap an gp gn sp sn tp tn vdd 0 inductors
-xpad gp gn sp sn vbin 0 input_pad
+xpad inp inn ap an gp gn sp sn vbin 0 input_pad
 xcore gp gn sp sn tp tn tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd 0 lna_core
 xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn vdd 0 q_dac
 xbias iref vbn vbin vdd 0 bias

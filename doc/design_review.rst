@@ -6,8 +6,10 @@ only the specification and the plan and each hunting one kind of failure (ordina
 limits and mode changes, the budgets). Their findings R1 to R9 came with failing cases worked by hand
 analysis, with no circuit run. A later reading of the plan, again with nothing simulated, added S1.
 The first landing was then read with two-tone runs of its own on its transistors (L1 to L6), and the
-revised plan had one more reading by one reader, with nothing simulated (M1 to M5). The plan was
-changed for every finding, and no limit of the specification was eased. The last column says
+revised plan had one more reading by one reader, with nothing simulated (M1 to M5). The drawn core,
+the model, the search and the flow were read after they landed, with the GDS and the extraction
+measured and one small deck run (N1 to N7). The plan was changed for every finding, and no limit
+of the specification was eased. The last column says
 whether the test or run that covers a finding exists in the project now.
 
 .. list-table::
@@ -202,4 +204,70 @@ whether the test or run that covers a finding exists in the project now.
        21.70 dB, a listed miss in signoff/pending, caused by the kit model's capacitance for
        one-gate finger devices (Linearity of the Q cell).
      - yes
-
+   * - N1
+     - In a fresh clone ``make main`` stops at once because the merged extraction is missing, so the
+       two commands a newcomer types do not do the set-up.
+     - medium
+     - ``make main`` builds the layouts, the extractions, the model and the d_cosim library before
+       it runs, and README's use section opens with ``make main`` and ``make test``.
+     - .ci/run starts with ``make clean``, ``make main`` and ``make test`` in its fresh clone, before
+       anything else is built.
+     - yes
+   * - N2
+     - Every Q-cell unit was drawn one way, so in all 35 units the wide device on tp sits 5.1 um
+       left of the one on tn and an x gradient adds up, and the strap swap left tp on the longer
+       stub in 21 of 35 units.
+     - medium
+     - Units right of the array's vertical axis are mirrored, the centre column splits by row, and
+       tp takes the upper bus above the horizontal axis and on the left of the centre row, so every
+       group of two or more units has equal halves of each orientation and bus order. Units whose bus
+       order differs from their row's lines jog to them on Metal3.
+     - ``make layout`` prints each group's counts. core.toml's row core_pair_balance holds tp/tn to
+       1% of the larger or 0.5 fF in the extraction.
+     - yes
+   * - N3
+     - The input row's tracks ran gn, gp, sn, sp (gp 14.6 against gn 11.0 fF, sn 20.5 against sp
+       16.5), and ta4 coupled 6.35 fF to tp against tb4's 0.37 fF to tn.
+     - low
+     - Both gates lie below both sources, each pair between vss shields; tp and tn sit between
+       shields too. In the Q cell each group's six tracks sit between vss shields, every strap of a
+       group spans the group's widest stub on both sides, and the dummy units right of the axis are
+       mirrored as well.
+     - core.toml's row core_pair_balance on gp/gn, sp/sn, tp/tn and each ta/tb pair, and the pair
+       table that ``make extract`` prints.
+     - yes
+   * - N4
+     - The kick's return edge 100 ns later rang the tank again, so the two rings added as
+       abs(1 - exp(j 2 pi f 100 ns)), 2 at 915.0 MHz and 0.56 at 911 or 919 MHz.
+     - low
+     - The kick's pull-up is a small PMOS behind 136 kohm of rhigh, so the driven plate returns over
+       5 to 18 ns and only the falling drive edge (KICK rising) rings the tank.
+     - Row kick_return of the kick_edges bench, at the trimmed codes with the peak moved to 911 and
+       919 MHz, at tt and ff_cold, and kick.toml's own row on the block in fixed tanks at every
+       corner.
+     - yes
+   * - N5
+     - The model's IIP3 margin rested on transistor two-tones at tt and ff_cold only, and the model
+       takes the input pair as linear.
+     - low
+     - ``make iip3`` runs the transistor two-tone at all four corners.
+     - The four corners side by side with the model's figures and IM3 slopes in the linearity notes.
+     - yes
+   * - N6
+     - CI cost 164 CPU minutes, about 85 wall minutes on 2 cores, 119 of them in the test bench's
+       onset+2 runs at full swing after DET had risen.
+     - high
+     - The onset+2 run pauses after the kick, waits for DET, stops 50 ns later and reads the swing
+       over its last 10 ns; the onset-2 run ends 1 us after its kick; the main bench's runs are
+       shorter; the kick ring is read from the test bench's onset-2 run.
+     - .ci/run prints its CPU minutes. Stopped against full-length test runs are compared once at
+       every corner in the test-mode notes, and one CI run under ``taskset -c 0,1`` is recorded.
+     - yes
+   * - N7
+     - README ran to 230 lines and gave its results last, and the same 43-row table stood again in
+       the datasheet.
+     - low
+     - README opens with what the IP is, its block diagram and the table of the specification's
+       rows; the project's own rows and the CPU table live in the datasheet only.
+     - Read in README and the datasheet.
+     - yes

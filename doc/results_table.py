@@ -1,41 +1,37 @@
-"""Generator of the results table in README.md, from a whole signoff run's values.csv.
+"""Generator of the results tables in README.md and doc/datasheet.md, from a whole sign-off run.
 
-Usage: python3 doc/results_table.py build/signoff/lna/spec/values.csv
-It prints a Markdown table with the typical figure and the worst corner of each row.
+Usage, from the project's root after `signoff run` on every configuration:
+    python3 doc/results_table.py spec     the specification's rows (README)
+    python3 doc/results_table.py own      the project's own rows of signoff/lna.toml (datasheet)
+    python3 doc/results_table.py blocks   each drawn block's own row (datasheet)
+    python3 doc/results_table.py cpu      the CPU seconds that each bench printed (datasheet)
+Each prints a Markdown table with the typical figure and the worst corner of each row.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
 
 
-def rows():
-    with open(ROOT / "signoff" / "lna.limits.toml", "rb") as handle:
-        locked = tomllib.load(handle)["spec"]
-    with open(ROOT / "signoff" / "lna.toml", "rb") as handle:
-        own = tomllib.load(handle).get("spec", [])
-    return locked + own
-
-
-def drawn_benches():
-    """Benches that simulate a drawn cell from its extraction, beside schematics of the rest."""
-    with open(ROOT / "signoff" / "lna.toml", "rb") as handle:
-        project = tomllib.load(handle)
-    drawn = {cell["name"] for cell in project.get("cell", []) if cell.get("layout")}
-    return {bench["name"] for bench in project.get("bench", [])
-            if drawn & set(bench.get("cell", []))}
+def load(path):
+    with open(ROOT / path, "rb") as handle:
+        return tomllib.load(handle)
 
 
 # Benches whose figures come from the model or the logic rather than from transistors
 SOURCES = {
-    "model": "model, fitted to the extracted core",
+    "model": "model, fitted to the extracted blocks",
     "search": "logic on the model",
     "flow": "routed layout",
+    "logic": "RTL",
 }
-COMPARED = {"model_gain": "model against extracted core", "model_g3": "model against extracted core"}
+COMPARED = {"model_gain": "model against extracted blocks", "model_g3": "model against extracted blocks"}
+NETLISTS = {"layout": "extracted", "extracted": "extracted", "schematic": "schematic"}
 
 
 def limit_text(row):
@@ -47,28 +43,30 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def main(path):
-    values = {}
-    with open(path, newline="") as handle:
+def values(config):
+    found = {}
+    with open(RUNS / config / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
-            values.setdefault(record["row"], []).append(record)
+            found.setdefault(record["row"], []).append(record)
+    return found
 
-    extracted = drawn_benches()
-    print("| Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |")
-    print("|---|---|---|---|---|---|---|")
-    for row in rows():
-        records = values.get(row["name"], [])
+
+def table(rows, found, bench_column=True):
+    head = "| Row | Limit | Typical (tt) | Worst | Worst at |" + (" Bench | From |" if bench_column else "")
+    print(head)
+    print("|" + "---|" * (head.count("|") - 1))
+    for row in rows:
+        records = found.get(row["name"], [])
         bench = row["figure"].split(".")[0]
         unit = row.get("unit", "")
+        tail = f" {bench} | |" if bench_column else ""
         if not records:
-            print(f"| {row['name']} | {limit_text(row)} {unit} | not built | | | {bench} | |")
+            print(f"| {row['name']} | {limit_text(row)} {unit} | not run | | |{tail}")
             continue
         numbers = [(float(r["value"]), r["where"], r["netlist"]) for r in records]
         typical = [n for n in numbers if n[1] == "tt"]
         shown = f"{typical[0][0]:.4g}" if typical else ""
-        kind = ", ".join(sorted({"RTL" if n[2] == "configured" else n[2] for n in numbers}))
-        if kind == "schematic" and bench in extracted:
-            kind = "extracted core"
+        kind = ", ".join(sorted({NETLISTS.get(n[2], n[2]) for n in numbers}))
         kind = COMPARED.get(row["name"], SOURCES.get(bench, kind))
         stretch = " (stretch)" if row.get("stretch") else ""
         if "min" in row and "max" in row:
@@ -77,9 +75,54 @@ def main(path):
         else:
             worst = min(numbers) if "min" in row else max(numbers)
             worst_text = f"{worst[0]:.4g} | {worst[1]}"
-        print(f"| {row['name']}{stretch} | {limit_text(row)} {unit} | {shown} | {worst_text} "
-              f"| {bench} | {kind} |")
+        tail = f" {bench} | {kind} |" if bench_column else ""
+        print(f"| {row['name']}{stretch} | {limit_text(row)} {unit} | {shown} | {worst_text} |{tail}")
+
+
+def blocks():
+    print("| Block | Row | Limit | tt | ss_cold | ss_hot | ff_cold |")
+    print("|---|---|---|---|---|---|---|")
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        config = load(path.relative_to(ROOT))
+        if config.get("kind") != "analog":
+            continue
+        found = values(path.stem)
+        for row in config.get("spec", []):
+            by_corner = {r["where"]: float(r["value"]) for r in found.get(row["name"], [])}
+            cells = [f"{by_corner[c]:.4g}" if c in by_corner else "" for c in
+                     ("tt", "ss_cold", "ss_hot", "ff_cold")]
+            print(f"| {config['cell'][0]['name']} | {row['name']} | {limit_text(row)} "
+                  f"{row.get('unit', '')} | " + " | ".join(cells) + " |")
+
+
+def cpu():
+    print("| Bench | Runs | CPU seconds |")
+    print("|---|---|---|")
+    for bench in load("signoff/lna.toml").get("bench", []):
+        logs = sorted((RUNS / "lna" / "spec" / bench["name"]).glob("**/command.log"))
+        seconds = []
+        for log in logs:
+            found = re.findall(r"^cpu_s = ([0-9.eE+-]+)", log.read_text(), re.M)
+            if found:
+                seconds.append(float(found[-1]))
+        if not logs:
+            continue
+        total = f"{sum(seconds):.0f}" if seconds else "not printed"
+        print(f"| {bench['name']} | {len(logs)} | {total} |")
+
+
+def main(mode):
+    if mode == "spec":
+        table(load("signoff/lna.limits.toml")["spec"], values("lna"))
+    elif mode == "own":
+        table(load("signoff/lna.toml").get("spec", []), values("lna"))
+    elif mode == "blocks":
+        blocks()
+    elif mode == "cpu":
+        cpu()
+    else:
+        raise SystemExit(f"unknown table {mode!r}: spec, own, blocks or cpu")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1] if len(sys.argv) > 1 else "spec")

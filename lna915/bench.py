@@ -1,4 +1,4 @@
-"""Command benches of lna915: rf, main and test."""
+"""Command benches of lna915: rf, main, test and the kick's edges."""
 
 import argparse
 import os
@@ -10,7 +10,7 @@ import numpy as np
 from . import measure
 from .report import cpu_seconds, emit
 from .session import Lna, netlist_base_units, open_session, print_steps
-from .testmode import run_kick, run_kick_edges, run_test_mode
+from .testmode import DET_HOLD, run_kick_edges, run_test_mode
 from .trim import FCODE_MAX, TrimError, trim
 
 # At 40 ps the tone's gain moved 0.41 dB between reltol 1e-3 and 1e-4 (22.25 and 22.66 dB, extracted
@@ -125,7 +125,8 @@ def blocker_ring(ng, lna, result, run_dir):
     The envelope's time constant tau(A) gives the net conductance per side, G_net(A) = 2C/tau(A),
     and the cell's own negative gm is the tank's loss less that.
     """
-    steps = lna.steps(result.fcode, result.onset, netlist_base_units(run_dir))
+    # only G_T is needed here, from the trim's conductances at QCODE 0 and 31 where it made them
+    g_tank = lna.tank_loss(result.fcode, netlist_base_units(run_dir))
     freq, y_diff = lna.probe_run(result.fcode, result.qcode)
     capacitance = measure.tank_capacitance(freq, 2.0 * y_diff)
     g_small = lna.conductance(result.fcode, result.qcode)
@@ -159,8 +160,8 @@ def blocker_ring(ng, lna, result, run_dir):
     emit("q_ac", q_ac)
     emit("q_ring_over_ac", q_ring / q_ac)
 
-    gm_small = steps["g_tank"] - g_ring
-    gm_large = steps["g_tank"] - g_large
+    gm_small = g_tank - g_ring
+    gm_large = g_tank - g_large
     emit("gm_rf_small_ms", 1e3 * gm_small)
     emit("gm_rf_large_ms", 1e3 * gm_large)
     emit("gm_rf_flat_pct", 100 * (gm_large / gm_small - 1))
@@ -169,14 +170,10 @@ def blocker_ring(ng, lna, result, run_dir):
 def test_bench(run_dir):
     ng = open_session(run_dir, "test.sp")
     lna = Lna(ng, qcode_param="qcode_hold")
-    run_test_mode(ng, lna, run_dir)
-    ng.close()
-    emit("cpu_s", cpu_seconds())
-
-
-def kick_bench(run_dir):
-    ng = open_session(run_dir, "test.sp")
-    run_kick(Lna(ng, qcode_param="qcode_hold"), run_dir)
+    # LNA915_TEST_FULL=1 runs the onset+2 transient to its full length, for the comparison
+    # with the stopped run in the test-mode notes; CI never sets it.
+    full = os.environ.get("LNA915_TEST_FULL") == "1"
+    run_test_mode(ng, lna, run_dir, det_hold=None if full else DET_HOLD)
     ng.close()
     emit("cpu_s", cpu_seconds())
 
@@ -188,7 +185,7 @@ def kick_edges_bench(run_dir):
     emit("cpu_s", cpu_seconds())
 
 
-BENCHES = {"rf": rf, "main": main_bench, "test": test_bench, "kick": kick_bench, "kick-edges": kick_edges_bench}
+BENCHES = {"rf": rf, "main": main_bench, "test": test_bench, "kick-edges": kick_edges_bench}
 
 
 def main(argv=None):

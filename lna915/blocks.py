@@ -80,7 +80,7 @@ LIMITS = {
     ),
     "kick": (
         Limit("ring_rise_out_mvpp", 2, 8, "Test mode: kick of 2 to 8 mVpp at the output"),
-        Limit("ring_fall_out_mvpp", 2, 8, "Test mode: kick of 2 to 8 mVpp at the output"),
+        Limit("return_ratio_db", high=-20, source="Test mode: the return edge rings 20 dB below the kick"),
     ),
     "out_buffer": (
         Limit("gain_diff", low=0.85, source="Blocks: gain of at least 0.85 into 0.5 pF"),
@@ -161,9 +161,8 @@ def derive(block, figures, entry, buffer_gain):
         if "det_off_max_mv" in figures:
             derived["det_off_low"] = float(figures["det_off_max_mv"] < 500 * entry["vdd"])
     if block == "kick":
-        for edge in ("rise", "fall"):
-            if f"ring_{edge}_mvpp" in figures:
-                derived[f"ring_{edge}_out_mvpp"] = figures[f"ring_{edge}_mvpp"] * buffer_gain
+        if "ring_rise_mvpp" in figures:
+            derived["ring_rise_out_mvpp"] = figures["ring_rise_mvpp"] * buffer_gain
     return derived
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd", "rhigh", "rsil")
+CAPACITOR_MODELS = ("cap_cmim",)
 SUMMED = ("w", "as", "ad", "ps", "pd")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15}
@@ -59,6 +60,7 @@ def merge(text):
     """(merged netlist text, counts) of one flat extracted subcircuit."""
     header, footer, floating = None, None, set()
     mos, resistors, capacitors = OrderedDict(), OrderedDict(), OrderedDict()
+    mims = []
     counts = {"mos_in": 0, "mos_out": 0, "res_in": 0, "res_out": 0, "dropped": 0}
 
     for card in cards(text):
@@ -108,6 +110,11 @@ def merge(text):
             key = (model.lower(), number(params["l"]), min(plus, minus), max(plus, minus), bulk,
                    _fixed(params), counts["res_in"])
             _add(resistors, key, params)
+        elif first == "x" and nodes and nodes[-1].lower() in CAPACITOR_MODELS:
+            # MIM units are kept one by one, as drawn
+            if len(nodes) != 3:
+                raise MergeError(f"capacitor card with {len(nodes) - 1} nodes: {card}")
+            mims.append((nodes, params))
         elif first == "c" and len(nodes) == 3 and not params:
             pair = tuple(sorted(nodes[:2]))
             capacitors[pair] = capacitors.get(pair, 0.0) + number(nodes[2])
@@ -127,6 +134,8 @@ def merge(text):
     for index, ((model, length, plus, minus, bulk, fixed, _), entry) in enumerate(resistors.items()):
         lines.append(f"xr{index} {plus} {minus} {bulk} {model} w={_si(entry['sum']['w'])} "
                      f"l={_si(length)}{_text(fixed)}")
+    for index, ((plus, minus, model), params) in enumerate(mims):
+        lines.append(f"xc{index} {plus} {minus} {model}{_text(tuple(params.items()))}")
     # Magic leaves a corner of each resistor body as a net of its own, which signoff ties off
     # through 1e15 ohm. Those nets and their sub-fF capacitors are dropped, since a thousand
     # femto-siemens nodes slowed every AC run tenfold.

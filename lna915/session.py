@@ -68,13 +68,17 @@ class Lna:
             self.conductances[key] = 2.0 * measure.tank_conductance(freq, y_diff)[1]
         return self.conductances[key]
 
+    def tank_loss(self, fcode, base_units):
+        """G_T per side: the conductance at QCODE 0 with the base group's share added back."""
+        unit = (self.conductance(fcode, 0) - self.conductance(fcode, QCODE_MAX)) / QCODE_MAX
+        return self.conductance(fcode, 0) + base_units * unit
+
     def steps(self, fcode, onset, base_units):
         """Q cell steps at the final FCODE: the four below onset, the 15-to-16 carry and G_T."""
         near = list(range(max(onset - 4, 0), min(onset, QCODE_MAX) + 1))
         codes = sorted(set(near + [0, 15, 16, QCODE_MAX]))
         conductance = {code: self.conductance(fcode, code) for code in codes}
-        unit = (conductance[0] - conductance[QCODE_MAX]) / QCODE_MAX
-        g_tank = conductance[0] + base_units * unit
+        g_tank = self.tank_loss(fcode, base_units)
         steps = [conductance[code - 1] - conductance[code] for code in near[1:]]
         carry = conductance[15] - conductance[16]
         return {

@@ -73,7 +73,7 @@ def header_text(entry, mismatch=False):
 
 
 def cells_text(schematic=None):
-    """The cells as signoff gives them: a drawn cell's extracted netlist, unless schematic is set.
+    """The cells as signoff gives them: a drawn cell's extraction, unless schematic is set.
 
     LNA915_SCHEMATIC=1 in the environment asks for the schematics throughout.
     """
@@ -81,8 +81,9 @@ def cells_text(schematic=None):
         schematic = os.environ.get("LNA915_SCHEMATIC") == "1"
     project = config()[0]
     pattern = project["library"]["schematic"]
-    extracted = {entry["name"]: entry["extracted"] for entry in project.get("cell", [])
-                 if "extracted" in entry}
+    # a drawn cell with no merged netlist of its own is simulated from Magic's (make extract)
+    extracted = {entry["name"]: entry.get("extracted", f"build/extracted/{entry['name']}.spice")
+                 for entry in project.get("cell", []) if "layout" in entry}
     parts = ["* The cells of lna915"]
     for cell in project["library"]["cells"]:
         if cell in extracted and not schematic:

@@ -136,20 +136,6 @@ def run_test_mode(ng, lna, run_dir, det_hold=DET_HOLD):
     emit("kick_mvpp", 1e3 * measure.peak_to_peak(time, out, t_kick, t_kick + KICK_WINDOW))
 
 
-def run_kick(lna, run_dir):
-    """The kick alone: two codes below onset, to the end of the ring's window."""
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    result = trim(lna)
-    emit("onset_code", result.onset)
-    if result.onset - 4 < 0:
-        raise TestModeError(f"onset {result.onset} leaves no room for onset-4")
-    time, out, _, _, t_kick = step_run(Path(run_dir) / "kick", result.fcode,
-                                       result.onset - 4, result.onset - 2,
-                                       KICK_CLOCK + KICK_WINDOW + 20e-9, vdd)
-    emit("kick_delay_ns", 1e9 * (t_kick - KICK_CLOCK))
-    emit("kick_mvpp", 1e3 * measure.peak_to_peak(time, out, t_kick, t_kick + KICK_WINDOW))
-
-
 def shift_peak(lna, result, target):
     """(fcode, capacitance per side) that put the tank's peak at target at the trimmed QCODE.
 
@@ -187,7 +173,7 @@ def run_kick_edges(lna, run_dir):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     result = trim(lna)
     emit("qcode", result.qcode)
-    worst = None
+    worst, weakest = None, None
     for target in EDGE_PEAKS:
         fcode, shift, f_res = shift_peak(lna, result, target)
         name = f"{target / 1e6:.0f}"
@@ -203,7 +189,9 @@ def run_kick_edges(lna, run_dir):
         emit(f"return_{name}_mvpp", 1e3 * second)
         emit(f"return_{name}_db", ratio)
         worst = ratio if worst is None else max(worst, ratio)
+        weakest = first if weakest is None else min(weakest, first)
     emit("return_db", worst)
+    emit("first_mvpp", 1e3 * weakest)
 
 
 def main(argv=None):

@@ -6,13 +6,15 @@
 * 1 kohm from the pin isolates the mirror gate from the bench's cable
 xrin iref vbn vss rppd w=1u l=3.5u
 * two 4u/1u units share the 50 uA, so vbn is the gate of a 25 uA unit
-xmref vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* Each mirror is drawn ABBA in one four-finger row, the diode on the outer fingers, so the
+* diode keeps the outer drains and the copy shares its diffusion on both sides.
+xmref vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
 
 * input pair bias
 * a 50 uA sink mirrored up through PMOS into a 1/16 replica of the 80u input device
-xmsk pd vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmpd pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmpo vbin pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmsk pd vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmpd pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+xmpo vbin pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xmrep vbin vbin vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * decoupling
@@ -20,9 +22,4 @@ xmrep vbin vbin vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u
 xcdn vbin vss cap_cmim w=36.5u l=36.5u
 xcdb vbn vss cap_cmim w=36.5u l=36.5u
 
-* wire loads
-xcwr iref vss cparasitic c=20f
-xcwn vbn vss cparasitic c=30f
-xcwi vbin vss cparasitic c=10f
-xcwp pd vss cparasitic c=5f
 .ends bias

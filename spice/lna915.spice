@@ -3,20 +3,19 @@
 .subckt lna915 inp inn outp outn iref clk test fcode3 fcode2 fcode1 fcode0
 + qcode4 qcode3 qcode2 qcode1 qcode0 sdo done vdd vss
 
-* input DC blocks
-* 10 pF per side is a small part of the input's series reactance, so Lg stays short
-xcbp inp ap cap_cmim w=81.6u l=81.6u
-xcbn inn an cap_cmim w=81.6u l=81.6u
-
 * inductors, off core
 xind ap an gp gn sp sn tp tn vdd vss inductors
 
 * signal path
-xpad gp gn sp sn vbin vss input_pad
+xpad inp inn ap an gp gn sp sn vbin vss input_pad
 xcore gp gn sp sn tp tn tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd vss lna_core
 xbank tp tn fcode0 fcode1 fcode2 fcode3 vdd vss cap_bank
 xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn vdd vss q_dac
 xbuf tp tn outp outn vbn vdd vss out_buffer
+* The followers' isolated wells are drawn in out_buffer, but neither its LVS nor Magic's
+* extraction sees their junction to the deep n-well, so the junctions stand here.
+xisop outp vdd vss isolbox w=15u l=11.5u
+xison outn vdd vss isolbox w=15u l=11.5u
 xbias iref vbn vbin vdd vss bias
 
 * oscillation test

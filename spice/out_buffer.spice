@@ -3,20 +3,17 @@
 
 * Followers
 * Each follower sits in its own isolated p-well tied to its source, because with the
-* body on vss the body effect alone holds the gain near 0.81. The isolbox instance is
-* the junction of that well to the deep n-well (on vdd), and it loads the output.
+* body on vss the body effect alone holds the gain near 0.81. The well's junction to the
+* deep n-well (the kit's isolbox, w=15u l=11.5u, outp or outn to vdd and vss) loads the
+* output and costs about 0.007 of gain. It is drawn, but it is not an instance here,
+* because signoff's LVS cannot read an isolbox and Magic does not extract one. Benches
+* and the level above add it at outp and outn.
 xmfp vdd tp outp outp sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ wide enough for gm near 20 mS at 1.4 mA, Cin stays near 65 fF
 xmfn vdd tn outn outn sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ matches xmfp
-xisop outp vdd vss isolbox w=15u l=11.5u $ well around 12 fingers of 10 um plus tap and ring
-xison outn vdd vss isolbox w=15u l=11.5u $ matches xisop
 
 * Sinks on vbn
-xmsp outp vbn vss vss sg13_lv_nmos w=208u l=1u ng=52 as=40.72p ad=39.52p ps=236.4u pd=227.8u $ 52 bias units of 4u/1u, 1.4 mA
-xmsn outn vbn vss vss sg13_lv_nmos w=208u l=1u ng=52 as=40.72p ad=39.52p ps=236.4u pd=227.8u $ matches xmsp
+* Each sink is drawn as four pieces of 13 fingers, so the areas are those of four odd pieces.
+xmsp outp vbn vss vss sg13_lv_nmos w=208u l=1u ng=52 as=41.92p ad=41.92p ps=244.96u pd=244.96u $ 52 bias units of 4u/1u, 1.4 mA
+xmsn outn vbn vss vss sg13_lv_nmos w=208u l=1u ng=52 as=41.92p ad=41.92p ps=244.96u pd=244.96u $ matches xmsp
 
-* Wire loads
-xcwtp tp vss cparasitic c=4f $ 20 um gate feed
-xcwtn tn vss cparasitic c=4f $ 20 um gate feed
-xcwop outp vss cparasitic c=7f $ 50 um to the output pin
-xcwon outn vss cparasitic c=7f $ 50 um to the output pin
 .ends out_buffer

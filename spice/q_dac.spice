@@ -7,12 +7,12 @@
 * cascode bias. The reference has its own cascode at vcas, so that its sink sits at the
 * same drain voltage as the tail sinks and the ratio holds at every corner.
 xmr pr vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpr pr pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xpq vbq pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xpr pr pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xpq vbq pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.12p ad=1.52p ps=13.06u pd=8.76u
 xcq vbq vcas dq vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * 24u/1u at 25 uA: the sinks run in weak inversion, 0.11 to 0.17 V saturation voltage
 xdq dq vbq vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xpc vcas pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xpc vcas pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.12p ad=1.52p ps=13.06u pd=8.76u
 * vcas puts the sinks' drains at 0.17 V cold and 0.22 V hot, following their saturation voltage:
 * a 2u/0.5u diode, whose drop rises with temperature, over 13.5 um of rppd (7.2 kohm)
 xdc vcas vcas xc vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -45,55 +45,33 @@ xop4 g4 sb4 vcas vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u
 * base group, 4 units, always on
 * Each unit tail of 84 uA is a 40u/0.13u cascode switch over an 80u/1u sink.
 xswab tab vcas dab vss sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
-xskab dab vbq vss vss sg13_lv_nmos w=320u l=1u ng=80 as=61.9p ad=60.8p ps=358.2u pd=350.4u
+xskab dab vbq vss vss sg13_lv_nmos w=320u l=1u ng=80 as=65.6p ad=60.8p ps=384.8u pd=350.4u
 xswbb tbb vcas dbb vss sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
-xskbb dbb vbq vss vss sg13_lv_nmos w=320u l=1u ng=80 as=61.9p ad=60.8p ps=358.2u pd=350.4u
+xskbb dbb vbq vss vss sg13_lv_nmos w=320u l=1u ng=80 as=65.6p ad=60.8p ps=384.8u pd=350.4u
 * bit 0, 1 unit
 xswa0 ta0 g0 da0 vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xska0 da0 vbq vss vss sg13_lv_nmos w=80u l=1u ng=20 as=16.3p ad=15.2p ps=95.43u pd=87.6u
+xska0 da0 vbq vss vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 xswb0 tb0 g0 db0 vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xskb0 db0 vbq vss vss sg13_lv_nmos w=80u l=1u ng=20 as=16.3p ad=15.2p ps=95.43u pd=87.6u
+xskb0 db0 vbq vss vss sg13_lv_nmos w=80u l=1u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
 * bit 1, 2 units
 xswa1 ta1 g1 da1 vss sg13_lv_nmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-xska1 da1 vbq vss vss sg13_lv_nmos w=160u l=1u ng=40 as=31.5p ad=30.4p ps=183u pd=175.2u
+xska1 da1 vbq vss vss sg13_lv_nmos w=160u l=1u ng=40 as=32.8p ad=30.4p ps=192.4u pd=175.2u
 xswb1 tb1 g1 db1 vss sg13_lv_nmos w=80u l=0.13u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-xskb1 db1 vbq vss vss sg13_lv_nmos w=160u l=1u ng=40 as=31.5p ad=30.4p ps=183u pd=175.2u
+xskb1 db1 vbq vss vss sg13_lv_nmos w=160u l=1u ng=40 as=32.8p ad=30.4p ps=192.4u pd=175.2u
 * bit 2, 4 units
 xswa2 ta2 g2 da2 vss sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
-xska2 da2 vbq vss vss sg13_lv_nmos w=320u l=1u ng=80 as=61.9p ad=60.8p ps=358.2u pd=350.4u
+xska2 da2 vbq vss vss sg13_lv_nmos w=320u l=1u ng=80 as=65.6p ad=60.8p ps=384.8u pd=350.4u
 xswb2 tb2 g2 db2 vss sg13_lv_nmos w=160u l=0.13u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
-xskb2 db2 vbq vss vss sg13_lv_nmos w=320u l=1u ng=80 as=61.9p ad=60.8p ps=358.2u pd=350.4u
+xskb2 db2 vbq vss vss sg13_lv_nmos w=320u l=1u ng=80 as=65.6p ad=60.8p ps=384.8u pd=350.4u
 * bit 3, 8 units
 xswa3 ta3 g3 da3 vss sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u
-xska3 da3 vbq vss vss sg13_lv_nmos w=640u l=1u ng=160 as=122.7p ad=121.6p ps=708.6u pd=700.8u
+xska3 da3 vbq vss vss sg13_lv_nmos w=640u l=1u ng=160 as=131.2p ad=121.6p ps=769.6u pd=700.8u
 xswb3 tb3 g3 db3 vss sg13_lv_nmos w=320u l=0.13u ng=32 as=63.8p ad=60.8p ps=352.76u pd=332.16u
-xskb3 db3 vbq vss vss sg13_lv_nmos w=640u l=1u ng=160 as=122.7p ad=121.6p ps=708.6u pd=700.8u
+xskb3 db3 vbq vss vss sg13_lv_nmos w=640u l=1u ng=160 as=131.2p ad=121.6p ps=769.6u pd=700.8u
 * bit 4, 16 units
 xswa4 ta4 g4 da4 vss sg13_lv_nmos w=640u l=0.13u ng=64 as=124.6p ad=121.6p ps=684.92u pd=664.32u
-xska4 da4 vbq vss vss sg13_lv_nmos w=1280u l=1u ng=320 as=244.3p ad=243.2p ps=1410u pd=1402u
+xska4 da4 vbq vss vss sg13_lv_nmos w=1280u l=1u ng=320 as=262.4p ad=243.2p ps=1539.2u pd=1401.6u
 xswb4 tb4 g4 db4 vss sg13_lv_nmos w=640u l=0.13u ng=64 as=124.6p ad=121.6p ps=684.92u pd=664.32u
-xskb4 db4 vbq vss vss sg13_lv_nmos w=1280u l=1u ng=320 as=244.3p ad=243.2p ps=1410u pd=1402u
+xskb4 db4 vbq vss vss sg13_lv_nmos w=1280u l=1u ng=320 as=262.4p ad=243.2p ps=1539.2u pd=1401.6u
 
-* wire loads
-xcwab dab vss cparasitic c=6f
-xcwbb dbb vss cparasitic c=6f
-xcwa0 da0 vss cparasitic c=3f
-xcwb0 db0 vss cparasitic c=3f
-xcwa1 da1 vss cparasitic c=4f
-xcwb1 db1 vss cparasitic c=4f
-xcwa2 da2 vss cparasitic c=6f
-xcwb2 db2 vss cparasitic c=6f
-xcwa3 da3 vss cparasitic c=10f
-xcwb3 db3 vss cparasitic c=10f
-xcwa4 da4 vss cparasitic c=18f
-xcwb4 db4 vss cparasitic c=18f
-xcg0 g0 vss cparasitic c=3f
-xcg1 g1 vss cparasitic c=4f
-xcg2 g2 vss cparasitic c=5f
-xcg3 g3 vss cparasitic c=6f
-xcg4 g4 vss cparasitic c=7f
-xcwr pr vss cparasitic c=5f
-xcwd dq vss cparasitic c=5f
-xcwq vbq vss cparasitic c=20f
-xcwc vcas vss cparasitic c=20f
 .ends q_dac

@@ -46,7 +46,7 @@ def test_derived_figures():
     env_det = derive("env_det", {"threshold_tank_mvpp": 100.0, "det_off_max_mv": 600.0}, entry, 0.9)
     assert env_det == {"threshold_out_mvpp": pytest.approx(90.0), "det_off_low": 0.0}
     kick = derive("kick", {"ring_rise_mvpp": 6.0, "ring_fall_mvpp": 5.0}, entry, 0.9)
-    assert kick == {"ring_rise_out_mvpp": pytest.approx(5.4), "ring_fall_out_mvpp": pytest.approx(4.5)}
+    assert kick == {"ring_rise_out_mvpp": pytest.approx(5.4)}
 
 
 def test_rows_of_one_bench():

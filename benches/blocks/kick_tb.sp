@@ -1,4 +1,4 @@
-* kick testbench: tank ring after each KICK edge
+* kick testbench: tank ring after each KICK edge, of which only the rising one should ring
 * header.spice holds the corner (kit sections, .temp, vdd), written by lna915.blocks
 .include header.spice
 .include kick.spice
@@ -38,7 +38,8 @@ meas tran fall_max max vdiff from=120n to=170n
 meas tran fall_min min vdiff from=120n to=170n
 let ring_rise_mvpp = 1e3*(rise_max-rise_min)
 let ring_fall_mvpp = 1e3*(fall_max-fall_min)
-print ring_rise_mvpp ring_fall_mvpp
+let return_ratio_db = 20*log10(ring_fall_mvpp/ring_rise_mvpp)
+print ring_rise_mvpp ring_fall_mvpp return_ratio_db
 
 * Capacitance the kick adds to tp with KICK low
 ac lin 1 915e6 915e6

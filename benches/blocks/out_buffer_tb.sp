@@ -16,6 +16,9 @@ rsp sp tp 480
 rsn sn tn 480
 
 xdut tp tn outp outn vbn vddb 0 out_buffer
+* the followers' well junctions, which the block's subcircuit leaves out
+xisop outp vddb 0 isolbox w=15u l=11.5u
+xison outn vddb 0 isolbox w=15u l=11.5u
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 

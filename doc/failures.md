@@ -241,3 +241,62 @@ Gear integration ran, but its damping near 915 MHz at a 50 ps step is about as l
 tank's net growth near onset, so it cannot serve the search. 0.1 ohm of supply routing between
 the source and the model's coils fixed it (`signoff sim signoff/lna.toml search --corner
 ff_cold,ss_cold`).
+
+## The kick's return edge rang the tank as hard as the kick
+The inverter returned the capacitor's driven plate as fast as it pulled it down, so the falling
+KICK edge 100 ns later rang the tank again (0 dB against the first ring with the peak at 911 and
+919 MHz, kick_edges bench on the schematic kick at tt). A long-channel PMOS alone reached only
+-18.5 dB, because its saturated current ramp still rings. The pull-up is now a small PMOS behind four
+rhigh segments of 34 kohm, which return the plate over 5 to 18 ns: -26 dB in the whole circuit and
+-27.7 to -30.5 dB on the block in fixed tanks.
+
+## The DC-block MIM broke the area rule
+The 81.6 um square MIM of each input DC block is over the kit's MIM.g limit of 5625 um2. Each side
+is now two parallel 57.685 um units, 10.001 pF in all.
+
+## The merge script stopped on MIM cards
+lna915.merge refused cap_cmim instances, which the bank, the pads and the bias carry. It now keeps
+each MIM unit as drawn.
+
+## The merged kick held half of Magic's wiring
+Merging drops the capacitance of the nets that Magic leaves at resistor body corners. In the core
+that is 206 of 2358 fF, but in the kick, whose wiring is mostly its rhigh chain, it left 6.4 of
+12.9 fF, which signoff rightly refuses. Blocks with few devices (input_pad, kick, bias) are now
+simulated from Magic's netlist as it stands.
+
+## The bank's LSB is wider at wcs
+At wcs the kit scales the MIM by 1.1, so one code moves the peak by 8.75 MHz at the slow corners
+(cap_bank.toml, extracted), and the trimmed peak can sit up to 4.4 MHz from 915 MHz, not the 4.1
+MHz the plan gave. The bank's own row holds the step to 9 MHz. The kick_edges bench moves the peak
+to 911 and 919 MHz, which covers 4 MHz either side.
+
+## LVS of the bias shorted vbin to vdd
+The PMOS PCell draws its first Metal1 strip and gate finger twice, which shifted the script's list
+of strips by one. Duplicates are now removed before nets are assigned. A second run left one MIM's
+bottom plate open, because the two Metal5 plates stood 0.8 um apart; a Metal5 bridge joins them.
+
+## The Q DAC's gate contacts failed DRC
+Metal1 over each gate contact started at the middle of the poly bar, so 314 contacts were half
+covered (Cnt.h, M1.c). It now starts at the bar's edge.
+
+## The first wide-reference fault moved the current sevenfold
+A planted Q DAC reference of four times the width drawn as wider fingers cut the unit current 7.8
+times, because the threshold depends on the finger width. The fault is now a slip of the finger
+count, which cuts it 3.65 times, as a fourfold device should.
+
+## The isolated wells of the followers failed DRC
+Active inside an isolated p-well must sit 1.24 um inside the buried layer (nmosi.b), and the two
+sides' substrate taps abutted with their contacts too close (Cnt.b, M1.b). The well tap and the
+follower moved inward, and the taps share one continuous Metal1.
+
+## signoff cannot read the isolbox
+LVS stopped with "xisop uses isolbox, which is neither a defined subcircuit nor a device of the
+kit", and Magic does not extract it. The isolbox left out_buffer's schematic; the drawn well and
+the follower's body on its source are still checked by LVS, and spice/lna915.spice and the block
+benches add the kit's isolbox junction at outp and outn. signoff/pending lists it as a tool row.
+
+## The drawn detector lost a third of its preamp gain
+Channel-and-spine routing left 9 to 15 fF on every node of the preamp-to-rectifier chain against
+the 2 to 4 fF that the schematic's estimate allowed, so the gain from the tank to the rectifier
+gates at tt fell from 2.55 to 1.87 on the merged netlist, and the threshold rose from 98.5 to 162
+mVpp at the tank (env_det.toml, extracted). Wider track pitch moved the gain only to 1.58.
