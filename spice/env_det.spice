@@ -14,17 +14,18 @@ xrbp gp vb vss rhigh w=0.5u l=18.4u $ 50 kohm, far above the gate reactance at 9
 xrbn gn vb vss rhigh w=0.5u l=18.4u $ matches xrbp
 
 * Preamp, two stages
-* About 2.4 from the tank to the rectifier gates at 915 MHz, so that the rectified step at
-* threshold stays well above the comparator's offset.
-xm1 an gp ts1 vss sg13_lv_nmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 75 uA, gm near 1 mS
-xm2 ap gn ts1 vss sg13_lv_nmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xm1
+* About 2.6 from the tank to the rectifier gates at 915 MHz with the drawn wiring, which
+* puts 9 to 15 fF on every node of the chain. Each pair is drawn ABBA from one-finger
+* halves, so both sides of every finger are end diffusions.
+xm1 an gp ts1 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ 75 uA, minimum length for gm per gate capacitance at 915 MHz
+xm2 ap gn ts1 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ matches xm1
 xrl1a vdd an1 vss rppd w=1u l=9.65u $ load unit, 2.67 kohm
 xrl1b an1 an vss rppd w=1u l=9.65u $ load unit
 xrl2a vdd ap1 vss rppd w=1u l=9.65u $ load unit
 xrl2b ap1 ap vss rppd w=1u l=9.65u $ load unit
 xmt1 ts1 vbe vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 6 bias units, 150 uA
-xm3 bn ap ts2 vss sg13_lv_nmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ same as xm1, DC-coupled
-xm4 bp an ts2 vss sg13_lv_nmos w=16u l=0.25u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ matches xm3
+xm3 bn ap ts2 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ same as xm1, DC-coupled
+xm4 bp an ts2 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ matches xm3
 xrl3a vdd bn1 vss rppd w=1u l=9.65u $ load unit
 xrl3b bn1 bn vss rppd w=1u l=9.65u $ load unit
 xrl4a vdd bp1 vss rppd w=1u l=9.65u $ load unit
@@ -37,42 +38,44 @@ xrr1 vdd rr1 vss rppd w=1u l=9.65u $ load unit
 xrr2 rr1 rr2 vss rppd w=1u l=9.65u $ load unit
 xrr3 rr2 rr3 vss rppd w=1u l=9.65u $ load unit
 xrr4 rr3 vb vss rppd w=1u l=9.65u $ load unit, 10.7 kohm in all
-xmrep vb vb vsr vss sg13_lv_nmos w=8u l=0.25u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half of xm1
+xmrep vb vb vsr vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half of xm1
 xmrs vsr vbe vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1.5 bias units, 37.5 uA
 
 * Rectifier coupling
 * AC coupling drops the preamp's own offset, so only the split below sets the threshold.
-xcrp bn rgn cap_cmim w=5.2u l=5.2u $ 40 fF against about 10 fF of rectifier gate
-xcrn bp rgp cap_cmim w=5.2u l=5.2u $ matches xcrp
-xrgn rgn vb vss rhigh w=0.5u l=36.8u $ 100 kohm, high-pass near 35 MHz
+xcrp bn rgn cap_cmim w=10u l=10u $ 150 fF against some 25 fF of rectifier gate and wiring, so 0.8 of bn reaches rgn
+xcrn bp rgp cap_cmim w=10u l=10u $ matches xcrp
+xrgn rgn vb vss rhigh w=0.5u l=36.8u $ 100 kohm, high-pass near 10 MHz
 xrgp rgp vb vss rhigh w=0.5u l=36.8u $ matches xrgn
 
 * Threshold reference
-* The replica rectifier's gates sit at vb split by +-45 mV, set by 5 uA through 9 kohm each way.
-xrxp rpx vb vss rppd w=0.5u l=17.3u $ 9 kohm
-xrxn vb rnx vss rppd w=0.5u l=17.3u $ matches xrxp
+* The replica rectifier's gates sit near 40 mV above and 50 mV below vb, from the 5 uA source
+* and sink through 7.3 kohm each. With the gain above, the threshold lands near 85 mVpp at the tank.
+xrxp rpx vb vss rppd w=0.5u l=14u $ 7.3 kohm
+xrxn vb rnx vss rppd w=0.5u l=14u $ matches xrxp
 xmix rnx vbe vss vss sg13_lv_nmos w=3.2u l=4u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 5 uA, the bias unit scaled to a fifth, long for matching
 xmpx rpx pb vdd vdd sg13_lv_pmos w=3.2u l=4u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 5 uA, the PMOS bias diode scaled to a fifth
 
 * Rectifier and replica
 xm5 vdd rgn hold vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ source-coupled peak follower
 xm6 vdd rgp hold vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xm5
-xmrt hold vbe vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 bias unit
-xch hold vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, ripple near 15 mV at 1.8 GHz
+xmrt hold vbe vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half a bias unit, so the followers sit nearer weak inversion and the reference step grows
+xch hold vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, ripple under 15 mV at 1.8 GHz
 xm7 vdd rpx refn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ replica of xm5
 xm8 vdd rnx refn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ replica of xm6
-xmrr refn vbe vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 bias unit
+xmrr refn vbe vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmrt
 xcr refn vss cap_cmim w=18.2u l=18.2u $ matches xch so both settle alike after enable
 
 * Comparator
 * The mirror and second-stage devices are 4u/2u, since their offset set most of the
-* threshold's spread under mismatch when they were 1u/0.5u.
+* threshold's spread under mismatch when they were 1u/0.5u. The input pair is drawn
+* ABBA from two-finger halves.
 xmpbs pb vbe vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 bias unit into the PMOS diode
 xmpb pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ PMOS bias diode
 xmpbu pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the PMOS bias at vdd when disabled
 xmct tc pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 25 uA tail
-xm9 cd hold tc tc sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ own well on tc, weak inversion for inputs at 0.3 to 0.7 V
-xm10 co refn tc tc sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ matches xm9
+xm9 cd hold tc tc sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u $ own well on tc, weak inversion for inputs at 0.3 to 0.7 V
+xm10 co refn tc tc sg13_lv_pmos w=16u l=1u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u $ matches xm9
 xm11 cd cd vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mirror load
 xm12 co cd vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xm11
 xmcoff co enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ keeps xm13 off when disabled
@@ -97,42 +100,4 @@ xmi1n db sy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xmi2p det db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the synchroniser input
 xmi2n det db vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the synchroniser input
 
-* Wire loads
-xcwtp tp vss cparasitic c=3f
-xcwtn tn vss cparasitic c=3f
-xcwgp gp vss cparasitic c=2f
-xcwgn gn vss cparasitic c=2f
-xcwan an vss cparasitic c=3f
-xcwap ap vss cparasitic c=3f
-xcwan1 an1 vss cparasitic c=2f
-xcwap1 ap1 vss cparasitic c=2f
-xcwbn bn vss cparasitic c=3f
-xcwbp bp vss cparasitic c=3f
-xcwbn1 bn1 vss cparasitic c=2f
-xcwbp1 bp1 vss cparasitic c=2f
-xcwts1 ts1 vss cparasitic c=2f
-xcwts2 ts2 vss cparasitic c=2f
-xcwvb vb vss cparasitic c=4f
-xcwrr1 rr1 vss cparasitic c=2f
-xcwrr2 rr2 vss cparasitic c=2f
-xcwrr3 rr3 vss cparasitic c=2f
-xcwvsr vsr vss cparasitic c=2f
-xcwrgn rgn vss cparasitic c=2f
-xcwrgp rgp vss cparasitic c=2f
-xcwrpx rpx vss cparasitic c=2f
-xcwrnx rnx vss cparasitic c=2f
-xcwhold hold vss cparasitic c=3f
-xcwrefn refn vss cparasitic c=3f
-xcwout2 out2 vss cparasitic c=2f
-xcwsx sx vss cparasitic c=1f
-xcwsy sy vss cparasitic c=2f
-xcwsz sz vss cparasitic c=1f
-xcwpb pb vss cparasitic c=3f
-xcwtc tc vss cparasitic c=2f
-xcwcd cd vss cparasitic c=2f
-xcwco co vss cparasitic c=2f
-xcwdb db vss cparasitic c=2f
-xcwdet det vss cparasitic c=3f
-xcwvbe vbe vss cparasitic c=6f
-xcwenb enb vss cparasitic c=3f
 .ends env_det
