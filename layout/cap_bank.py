@@ -16,7 +16,7 @@ BITS = [
     {"mim": 21.9, "switch": {"w": "100u", "ng": 8}, "driver": 3},
     {"mim": 31.0, "switch": {"w": "200u", "ng": 16}, "driver": 4},
 ]
-FIXED = 35.9
+FIXED = 36.3
 BIAS = {"w": "0.5u", "l": "18u"}
 
 # layers the shared helpers leave out

@@ -1,7 +1,10 @@
 """Shared drawing helpers of the lna915 layout scripts: kit PCells, via stacks, labels, tap rings."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -21,6 +24,12 @@ RING_WIDTH = 0.78
 
 # The kit's library imports pya and cni, so klayout.db stands in for pya.
 sys.modules["pya"] = db
+
+# The kit's library writes its preprocessed modules under fixed names in the temporary folder and
+# deletes them, so two scripts started together (as the fault builds are) race on the same files.
+# Each script gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna915-pycell-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 KIT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401

@@ -14,15 +14,17 @@ from .testmode import DET_HOLD, run_kick_edges, run_test_mode
 from .trim import FCODE_MAX, TrimError, trim
 
 # At 40 ps the tone's gain moved 0.41 dB between reltol 1e-3 and 1e-4 (22.25 and 22.66 dB, extracted
-# core at tt); at 10 ps both give 22.894 dB.
-TONE_STEP = "10p"
+# core at tt); at 10 ps both give 22.894 dB. 20 ps reads 0.07 to 0.09 dB below 10 ps (tt and ss_hot,
+# every block extracted, same codes) for 45% of the CPU time.
+TONE_STEP = "20p"
 RING_STEP = "20p"
-# The tone settles in 150 ns and is read over the next 150 ns; the ring decays by about 9 dB
-# every 10 ns at the trimmed Q, so 150 ns of ring-down and 100 ns of free ring read far past
-# the 20 dB rows while keeping the runs short.
-TONE_STOP = 300e-9
-TONE_WINDOW = 150e-9
-RINGDOWN_DELAY = 150e-9
+# The tone settles in 100 ns and is read over the next 100 ns; the ring decays by about 9 dB
+# every 10 ns at the trimmed Q, so 100 ns of ring-down and 100 ns of free ring read far past
+# the 20 dB rows. The blocker's tank swing is within 3% of its steady value after 120 ns.
+TONE_STOP = 200e-9
+TONE_WINDOW = 100e-9
+RINGDOWN_DELAY = 100e-9
+BLOCKER_STOP = 120e-9
 RING_TIME = 100e-9
 RING_LARGE = 0.4
 RING_SMALL = 0.03
@@ -120,7 +122,7 @@ def main_bench(run_dir):
 
 
 def blocker_ring(ng, lna, result, run_dir):
-    """A -20 dBm tone for 200 ns, then the free ring: the Q cell's describing function at RF.
+    """A -20 dBm tone for 120 ns, then the free ring: the Q cell's describing function at RF.
 
     The envelope's time constant tau(A) gives the net conductance per side, G_net(A) = 2C/tau(A),
     and the cell's own negative gm is the tank's loss less that.
@@ -131,7 +133,7 @@ def blocker_ring(ng, lna, result, run_dir):
     capacitance = measure.tank_capacitance(freq, 2.0 * y_diff)
     g_small = lna.conductance(result.fcode, result.qcode)
 
-    tone_stop = 210e-9
+    tone_stop = BLOCKER_STOP
     ng.alter(fcode=result.fcode, qcode=result.qcode,
              tone_emf=measure.emf_peak_from_dbm(-20.0, 100.0), tone_stop=tone_stop)
     lna.drive(0, 0)

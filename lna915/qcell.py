@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .report import cpu_seconds, emit
-from .session import netlist_base_units, open_session
+from .session import dac_devices, netlist_base_units, open_session
 
 CODES = range(32)
 QUOTED_CODES = (0, 8, 16, 31)
@@ -89,7 +89,7 @@ def current_change(current):
 
 
 def saturation(ng, device, points):
-    values = ng.vector(f"@n.xdac.{device}.nsg13_lv_nmos[vdss]").real
+    values = ng.vector(f"@n.xdac.{device.lower()}.nsg13_lv_nmos[vdss]").real
     if values.size != points or not np.all(values > 0):
         raise ValueError(f"{device}: no saturation voltage in the sweep")
     return values
@@ -112,6 +112,7 @@ def main(argv=None):
     gm_by_code = {}
     with open_session(run_dir, "qcell_dc.sp") as ng:
         emit("base_units", netlist_base_units(run_dir))
+        devices = dac_devices((run_dir / "cells.spice").read_text())
         ng.run("op")
         vdd = float(ng.vector("vdd").real[0])
         for code in CODES:
@@ -122,7 +123,8 @@ def main(argv=None):
                 for side in "ab":
                     ng.command(f"save t{side}{group} xdac.d{side}{group} i(vt{side}{group})")
                     for device in ("sk", "sw"):
-                        ng.command(f"save @n.xdac.x{device}{side}{group}.nsg13_lv_nmos[vdss]")
+                        name = devices[(device, side + group)].lower()
+                        ng.command(f"save @n.xdac.{name}.nsg13_lv_nmos[vdss]")
             ng.run(SWEEP)
             vd = ng.scale().real
             # current drawn from tp less that from tn, halved: the differential current
@@ -145,8 +147,8 @@ def main(argv=None):
                 for side in "ab":
                     tail = ng.vector(f"t{side}{group}").real
                     drain = ng.vector(f"xdac.d{side}{group}").real
-                    sink_sat = saturation(ng, f"xsk{side}{group}", vd.size)
-                    switch_sat = saturation(ng, f"xsw{side}{group}", vd.size)
+                    sink_sat = saturation(ng, devices[("sk", side + group)], vd.size)
+                    switch_sat = saturation(ng, devices[("sw", side + group)], vd.size)
                     tail_low = min(tail_low, tail.min())
                     # tail less switch drop, sink saturation and 50 mV is the sink drain's own margin
                     margin_low = min(margin_low, np.min(drain - sink_sat) - SINK_MARGIN)

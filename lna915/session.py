@@ -192,6 +192,28 @@ def base_units(text, core="lna_core", base_tail="tab", unit_tail="ta0"):
     return int(round(ratio))
 
 
+def dac_devices(text, dac="q_dac"):
+    """Instance names of each tail's sink and switch in the Q DAC, found by their nets.
+
+    The sink of tail tSG (side S, group G) runs from dSG to vss with its gate on vbq, and its
+    switch joins tSG to dSG, so the names need not survive extraction.
+    """
+    found = {}
+    for card in _cards(text, dac):
+        words = card.split()
+        nodes = [w.lower() for w in words[1:] if "=" not in w]
+        if len(nodes) != 5 or not nodes[-1].endswith("nmos"):
+            continue
+        channel = {nodes[0], nodes[2]}
+        for net in channel:
+            if net.startswith("d") and len(net) == 3:
+                if channel == {net, "vss"} and nodes[1] == "vbq":
+                    found[("sk", net[1:])] = words[0]
+                elif channel == {net, "t" + net[1:]}:
+                    found[("sw", net[1:])] = words[0]
+    return found
+
+
 def netlist_base_units(run_dir):
     return base_units(Path(run_dir, "cells.spice").read_text())
 

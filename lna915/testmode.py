@@ -18,7 +18,9 @@ TEST_RISE = 20e-9
 QCODE_SWITCH = 220e-9
 LOAD_CLOCK = 250e-9
 KICK_CLOCK = LOAD_CLOCK + 4 * CLOCK_PERIOD
-TIME_STEP = "50p"
+# At 100 ps against 50 ps (tt and two mismatch samples, same netlist) the swings agreed within 1%
+# and DET rose 5 to 12 ns later, for 30% less CPU time.
+TIME_STEP = "100p"
 KICK_WINDOW = 50e-9
 SETTLE = 2e-9
 WATCH = 1e-6

@@ -52,3 +52,13 @@ def test_extracted_base_group_from_resistor_widths():
 def test_missing_or_broken_base_group_fails(netlist):
     with pytest.raises(NetlistError):
         base_units(netlist)
+
+
+def test_dac_devices_found_by_their_nets():
+    from lna915.session import dac_devices
+
+    text = (Path(__file__).parent / "cases" / "dac_merged.spice").read_text()
+    devices = dac_devices(text)
+    assert devices == {("sk", "ab"): "xm0", ("sw", "ab"): "xm1", ("sw", "a0"): "xm2", ("sk", "a0"): "xm3"}
+    # the reference sink dq has no tail and is not a tail's sink
+    assert "xm5" not in devices.values()

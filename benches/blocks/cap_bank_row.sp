@@ -39,7 +39,7 @@ let k = 0
 while k < 16
   alterparam code = $&k
   reset
-  ac lin 601 780meg 1080meg
+  ac lin 681 740meg 1080meg
   let ydiff = 1/(v(tp)-v(tn))
   let bdiff = imag(ydiff)
   meas ac fres when bdiff=0 cross=1

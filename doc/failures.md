@@ -300,3 +300,12 @@ Channel-and-spine routing left 9 to 15 fF on every node of the preamp-to-rectifi
 the 2 to 4 fF that the schematic's estimate allowed, so the gain from the tank to the rectifier
 gates at tt fell from 2.55 to 1.87 on the merged netlist, and the threshold rose from 98.5 to 162
 mVpp at the tank (env_det.toml, extracted). Wider track pitch moved the gain only to 1.58.
+
+## The fast corner sat one code from the end of the bank
+With every block drawn, the wiring of the bank, detector and buffer added about half a code of
+capacitance at tp and tn, and the kick's lighter pull-up took some away, so the centre codes were 3
+at the slow corners, 8 at tt and 14 at ff_cold (whole sign-off run of lna.toml in a working copy of
+f240df6), a margin of one code at ff_cold against the row's two. A first try shrank the fixed MIMs,
+which raises the peak and so moved every centre one code up (4, 9 and 15, rf bench on the same
+copy). Each fixed MIM went instead from 35.9 to 36.3 um square (1.98 to 2.02 pF, 0.18 pF a side in
+all), which moves every corner one code down.
