@@ -109,6 +109,8 @@ def main_bench(run_dir):
     emit("gain_db", 20 * np.log10(2 * amplitude / tone_emf))
     emit("ringdown_db", measure.ringdown_db(time, out, 915e6, TONE_STOP, RINGDOWN_DELAY, 50e-9))
     supply = -ng.vector("i(vsupply)").real
+    # the save list would hold for the AC runs that follow unless a reset clears it
+    ng.command("delete all")
     window = (time >= TONE_STOP - TONE_WINDOW) & (time <= TONE_STOP)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     current = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])

@@ -23,7 +23,8 @@ TEST_RISE = 20e-9
 LOAD_TIME = 250e-9
 STEP_CLOCKS = 28
 RESULT_BITS = 6
-TIME_STEP = "50p"
+# 100 ps gave the same codes and DONE times as 50 ps at tt and ff_cold, for 25% less CPU time
+TIME_STEP = "100p"
 SAVED = ["v(done)", "v(sdo)", "v(det)", "v(kick)"] + [f"v(s{bit})" for bit in range(5)]
 
 DETECTOR_STEP = "40p"

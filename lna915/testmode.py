@@ -29,7 +29,7 @@ TAIL = 1e-6
 # at every corner, and reads the swing over its last cycles.
 DET_HOLD = 50e-9
 LAST_CYCLES = 10e-9
-KICK_SETTLE = 10e-9
+LOAD_SETTLE = 10e-9
 QSEL = [f"v(xdut.s{bit})" for bit in range(5)]
 # peak positions of the kick's edge runs: the ends of the trim's tolerance
 EDGE_PEAKS = (911e6, 919e6)
@@ -63,9 +63,10 @@ def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0):
     if det_hold is None:
         ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
     else:
-        # DET can rise before the kick at onset+2, so the watch for DET opens after the kick.
+        # onset+2 grows from the code switch alone, so DET can rise before the kick; the watch
+        # opens once the load has passed, after DET's own start-up glitch
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        ng.command(f"stop when time > {KICK_CLOCK + KICK_SETTLE:.4e}")
+        ng.command(f"stop when time > {LOAD_CLOCK + LOAD_SETTLE:.4e}")
         ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
         for condition in (f"v(xdut.det) > {vdd / 2:.4f}", None):
             now = ng.scale()[-1]
@@ -79,7 +80,7 @@ def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0):
     ng.close()
 
 
-def step_run(run_dir, fcode, hold, load, stop, vdd, det_hold=None, cshift=0.0):
+def step_run(run_dir, fcode, hold, load, stop, vdd, det_hold=None, cshift=0.0, need_kick=True):
     """Hold the code four below onset, then load the code under test, in a child process."""
     arguments = ["lna915.testmode", str(Path(run_dir)), str(fcode), str(hold), str(load), f"{stop:.6e}",
                  "--cshift", f"{cshift:.6e}"]
@@ -103,7 +104,7 @@ def step_run(run_dir, fcode, hold, load, stop, vdd, det_hold=None, cshift=0.0):
     if t_load is None:
         raise TestModeError(f"QSEL never took the load code {load}")
     t_kick = first_true(time, kick, t_load)
-    if t_kick is None:
+    if t_kick is None and need_kick:
         raise TestModeError("no KICK after the load")
     return time, out, det, t_load, t_kick
 
@@ -121,12 +122,15 @@ def run_test_mode(ng, lna, run_dir, det_hold=DET_HOLD):
     # two codes above onset, timed from the QSEL change, stopped soon after DET rises
     time, out, det, t_load, t_kick = step_run(Path(run_dir) / "above", result.fcode,
                                               onset - 4, onset + 2,
-                                              LOAD_CLOCK + WATCH + 50e-9, vdd, det_hold)
+                                              LOAD_CLOCK + WATCH + 50e-9, vdd, det_hold,
+                                              need_kick=det_hold is None)
     end = min(t_load + WATCH, time[-1])
     asserted = first_true(time, det, t_load)
     emit("above_swing_mvpp", 1e3 * measure.peak_to_peak(time, out, end - LAST_CYCLES, end))
     emit("above_detect", int(asserted is not None and asserted <= t_load + WATCH))
-    emit("above_kick_delay_ns", 1e9 * (t_kick - t_load))
+    # a run stopped on DET before the kick has none; the onset-2 run checks the kick
+    if t_kick is not None:
+        emit("above_kick_delay_ns", 1e9 * (t_kick - t_load))
     if asserted is not None:
         emit("above_detect_ns", 1e9 * (asserted - t_load))
 

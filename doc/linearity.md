@@ -29,7 +29,7 @@ with about 0.26 V, less than the sink and its cascode switch need together.
 ## At 915 MHz
 
 A DC sweep cannot see the extracted capacitance of the source and tail nodes, so the main bench
-drives a -20 dBm tone for 200 ns at the trimmed code and fits the ring that follows. Each peak of
+drives a -20 dBm tone for 120 ns at the trimmed code and fits the ring that follows. Each peak of
 the tank's differential voltage gives the envelope, and its time constant tau(A) at 0.4 V and at
 30 mV gives the net conductance per side, G_net(A) = 2C/tau(A), with C from the slope of the tank's
 susceptance in an AC run. The cell's own gm is the tank's loss less G_net. On the extracted core at
@@ -50,26 +50,30 @@ blocker_ringdown (20 dB) hold these at every corner in the sign-off run.
 
 ## Transistor two-tone (make iip3)
 
-`make iip3` trims the whole amplifier at tt and ff_cold, applies tones at 914 and 916 MHz of -50
-and -40 dBm each, and reads the IM3 products at 912 and 918 MHz by a joint least-squares fit of
-every mixing product up to fifth order on the raw time points (resampling onto a grid left spurs
-near -80 dBc). A reading counts only where the IM3 slope between the two levels lies between 2.5
-and 3.5. The runs below used a 10 ps step on commit b1ef153, with the schematic core
-(LNA915_SCHEMATIC=1) and with the merged extracted core (make extract), each trimmed by the
-product search at its own corner. The intercept is the lower of those read at -50 and -40 dBm per
-tone.
+`make iip3` trims the whole amplifier at each of the four sign-off corners, applies tones at 914
+and 916 MHz of -50 and -40 dBm each, and reads the IM3 products at 912 and 918 MHz by a joint
+least-squares fit of every mixing product up to fifth order on the raw time points (resampling onto
+a grid left spurs near -80 dBc). A reading counts only where the IM3 slope between the two levels
+lies between 2.5 and 3.5. The intercept is the lower of those read at 912 and 918 MHz.
 
-| Core | Corner | Codes (F, Q, onset) | Gain at -50 dBm | IIP3 912 / 918 MHz | IM3 slope |
-|---|---|---|---|---|---|
-| schematic | tt | 7, 11, 17 | 23.7 dB | -15.2 / -15.1 dBm | 2.96 / 2.96 |
-| schematic | ff_cold | 13, 9, 14 | 24.8 dB | -16.8 / -16.7 dBm | 2.96 / 2.96 |
-| extracted | tt | 8, 10, 17 | 23.0 dB | -15.4 / -14.9 dBm | 2.96 / 2.96 |
-| extracted | ff_cold | 13, 8, 13 | 24.1 dB | -16.6 / -16.7 dBm | 2.96 / 2.96 |
+The runs below used a 10 ps step with every analog block extracted, on a working copy of commit
+f240df6 whose env_det was the first drawn one (its threshold was later re-sized; the detector is off
+in normal mode and only loads the tank) and whose fixed tank MIM was 35.9 um square (later 36.3,
+one code of centring). The four corners ran side by side, 26 to 28 CPU minutes each.
 
-So the transistors give -15.4 dBm at tt and -16.7 dBm at ff_cold on the extracted core, better than
-the -19 dBm that the plan budgets at ff_cold and the specification's -22 dBm, against -20.7 and
--22.9 dBm for the first cut. The specification's iip3 row is judged on the Verilog-A model (next
-section). Each run took 13 to 17 CPU minutes.
+| Corner | Codes (F, Q, onset) | Gain at -50 dBm | IIP3 912 / 918 MHz | IM3 slope 912 / 918 MHz |
+|---|---|---|---|---|
+| tt | 8, 10, 17 | 23.17 dB | -15.87 / -15.47 dBm | 2.96 / 2.96 |
+| ss_cold | 3, 9, 15 | 20.98 dB | -13.29 / -13.07 dBm | 2.99 / 2.98 |
+| ss_hot | 3, 11, 19 | 20.79 dB | -12.54 / -12.13 dBm | 2.98 / 2.98 |
+| ff_cold | 14, 8, 13 | 23.79 dB | -16.27 / -15.92 dBm | 2.96 / 2.96 |
+
+The transistors give -15.9 dBm at tt and -16.3 dBm at ff_cold, better than the -19 dBm that the
+plan budgets at ff_cold and the specification's -22 dBm. The slow corners, where the model claims
+its largest margin, now have transistor runs too: -13.3 dBm at ss_cold and -12.5 dBm at ss_hot,
+about 1 dB below the model there (next section) and 9 dB above the specification. The model takes
+the input pair as linear, and these runs include it. An earlier edition with the core drawn and the
+other blocks as schematics (commit b1ef153) gave -15.4 and -16.7 dBm at tt and ff_cold.
 
 ## The model against the transistors
 
@@ -81,24 +85,25 @@ only the tanh scale to follow the describing function up to 0.85 V. Each code bi
 is fitted to the tank's real admittance at resonance, so the model's onset is the extracted one.
 The two-tone on the model uses the same tones, levels, window and 10 ps step as `make iip3`.
 
-The figures below are from the model bench in the whole sign-off run of commit fe3d5f5 (CI, merged
-extracted core), beside `make iip3` on the same core and circuits (commit b1ef153).
+The figures below are from the model bench in a whole sign-off run of lna.toml on the same working
+copy and netlists as the transistor runs above, beside them, at the same codes.
 
-| Corner | Codes (F, Q, onset) | Gain, model against transistors | Model IIP3 | IM3 slope | Transistor IIP3 | g3 model / transistors | IIP3, offset ratio -20% |
+| Corner | Gain, model against transistors | Model IIP3 | IM3 slope | Transistor IIP3 | IM3 slope | g3 model / transistors | Model IIP3, offset ratio -20% |
 |---|---|---|---|---|---|---|---|
-| tt | 8, 10, 17 | 22.92 against 22.95 dB | -15.0 dBm | 3.04 | -15.4 dBm | 1.09 | -18.4 dBm |
-| ss_cold | 3, 9, 15 | 20.67 against 20.87 dB | -12.3 dBm | 3.05 | not run | 1.10 | -16.1 dBm |
-| ss_hot | 3, 11, 19 | 20.40 against 20.62 dB | -11.2 dBm | 3.03 | not run | 1.10 | -15.1 dBm |
-| ff_cold | 13, 8, 13 | 23.78 against 24.18 dB | -16.2 dBm | 3.03 | -16.7 dBm | 1.07 | -19.2 dBm |
+| tt | 23.09 against 23.11 dB | -15.28 dBm | 3.03 | -15.87 dBm | 2.96 | 1.10 | -18.71 dBm |
+| ss_cold | 20.75 against 20.94 dB | -12.45 dBm | 3.05 | -13.29 dBm | 2.99 | 1.12 | -16.27 dBm |
+| ss_hot | 20.54 against 20.76 dB | -11.54 dBm | 3.03 | -12.54 dBm | 2.98 | 1.12 | -15.37 dBm |
+| ff_cold | 23.35 against 23.74 dB | -15.58 dBm | 3.03 | -16.27 dBm | 2.96 | 1.08 | -18.79 dBm |
 
 The model's onset by AC equals the extracted one at every corner, since its conductance at each
 code is fitted there.
 
-At tt and ff_cold the model reads 0.4 to 0.5 dB above the transistors. Its input pair and buffer are linear, because
-the gate swing is about 20 dB below the tank's, and its Q cell is fitted at DC, so the extracted
-source capacitance that the RF scale stands for (1.06 to 1.08) enters g3 only through that scale.
-With the offset ratio moved up by 20% the IM3 slope at ff_cold falls to 2.2, so that reading is no
-intercept and is printed as such.
+The model reads 0.6 to 1.0 dB above the transistors at every corner. Its input pair and buffer are
+linear, because the gate swing is about 20 dB below the tank's, and its Q cell is fitted at DC, so
+the extracted source capacitance that the RF scale stands for enters g3 only through that scale.
+The transistor margin to the specification is 9.5 dB at the slow corners and 5.7 dB at ff_cold, so
+the model's optimism does not reach the limit. With the offset ratio moved up by 20% the IM3 slope
+at ff_cold falls to 2.3, so that reading is no intercept and is printed as such.
 
 ## Merged and unmerged extraction
 
