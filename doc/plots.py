@@ -23,7 +23,7 @@ from lna915.trim import trim  # noqa: E402
 
 DOC = ROOT / "doc"
 RUNS = ROOT / "build" / "run"
-CORE = "schematic core" if os.environ.get("LNA915_SCHEMATIC") == "1" else "extracted core"
+CORE = "schematics" if os.environ.get("LNA915_SCHEMATIC") == "1" else "every block extracted"
 NOTE = f"{CORE}, tt (1.2 V, 27 C), make plots"
 DPI = 90
 BAND = (902, 928)
@@ -196,7 +196,7 @@ def two_tone_plot():
     axis.set_ylabel("OUTP-OUTN (dBV peak)")
     axis.set_title(f"Two tones of -40 dBm at 914 and 916 MHz, FCODE {fit.fcode}, QCODE {fit.qcode}", fontsize=10)
     axis.grid(True, color="0.8")
-    figure.suptitle(f"Verilog-A model fitted to the {CORE}, tt (1.2 V, 27 C), make plots", fontsize=9)
+    figure.suptitle(f"Verilog-A model fitted to the transistors, {NOTE}", fontsize=9)
     figure.tight_layout()
     figure.savefig(DOC / "two_tone_tt.png", dpi=DPI)
     plt.close(figure)

@@ -8,8 +8,7 @@ kit's OSDI models, and judges the figures. At most two simulations run at a time
 bench runs through its own module (`python3 -m lna915.qcell`) on a header and netlist written the
 same way.
 
-Every figure on this page is from the schematic (junction areas and estimated wire loads), and the
-run that made it is named above its table.
+Each table names the run that made it and whether its netlists were schematics or extractions.
 
 | Target | What it runs |
 |---|---|
@@ -32,7 +31,8 @@ for its bench (qcell_flatness, qcell_rise, qcell_tail_change, qcell_tail_margin)
 | env_det | threshold_out_mvpp | 35 to 140 mVpp | Test mode |
 | env_det | idle_high, asserted_20mvpp | 0 | DET low with no signal and at 20 mVpp for 1 us (Test mode, two codes below onset) |
 | env_det | det_off_low | 1 | DET low with TEST low (detector off in normal mode) |
-| kick | ring_rise_out_mvpp, ring_fall_out_mvpp | 2 to 8 mVpp | Test mode, ring in the 50 ns after each edge |
+| kick | ring_rise_out_mvpp | 2 to 8 mVpp | Test mode, ring in the 50 ns after the kicking edge |
+| kick | return_ratio_db | at most -20 dB | the return edge must not ring the tank again |
 | test_ctrl | cosim_failures, found and code of both searches | 0, and codes 10 and 5 found | the bench's own checks |
 | qcell | flat_04_pct, df_peak_1v_pct, tail_change_pct, tail_margin_mv | 5 %, 102 %, 1 %, 0 mV | the project's rows |
 
@@ -56,27 +56,35 @@ corners of the limits file.
 
 ## Results at the crossings
 
-Run: `make crossings`. All four blocks of the test path pass at every crossing. The Q cell misses
-three of its rows at the two hot, low-supply crossings.
+Run: `make crossings` on a working copy of commit 21963d0, with every drawn block taken from its
+extraction (merged fingers for lna_core, cap_bank, q_dac, out_buffer and env_det, Magic's netlist for
+the others) and the re-sized detector and kick. The blocks of the test path pass at every crossing.
+The Q cell misses three of its rows at the two hot, low-supply crossings, as it did on the schematic.
 
 | out_buffer | ss_cold_high | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
 | gain_diff | 0.916 | 0.880 | 0.885 | 0.911 |
-| Supply current (mA) | 2.80 | 2.81 | 2.67 | 2.98 |
-| 1-dB point at the tank (mV peak) | 517 | 455 | 469 | 523 |
+| 1-dB point at the tank (mV peak) | 519 | 455 | 470 | 524 |
 
 | env_det | ss_cold_high | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
-| Threshold at the tank (mVpp) | 83.6 | 133.2 | 96.2 | 95.9 |
-| Threshold at the output (mVpp) | 76.6 | 117.2 | 85.1 | 87.4 |
-| Assert time at 200 mVpp (ns) | 5.3 | 16.2 | 12.2 | 5.2 |
+| Threshold at the tank (mVpp) | 41.7 | 58.5 | 43.7 | 51.0 |
+| Threshold at the output (mVpp) | 38.2 | 51.5 | 38.7 | 46.4 |
+| Assert time at 200 mVpp (ns) | 3.7 | 6.9 | 6.7 | 3.7 |
 | DET with no signal, at 20 mVpp, with TEST low | low | low | low | low |
+
+The block bench's burst method reads the merged detector's threshold lower than the ramp of its own
+configuration (env_det.toml, Magic's netlist, 75 to 92 mVpp at the tank over the sign-off corners),
+because the merged fingers carry less gate capacitance (gain to the rectifier 3.09 against 2.61 at
+tt) and a burst reaches its level at once. It stays inside 35 to 140 mVpp at the output, with its
+lowest margin at the slow-cold and hot-bcs crossings.
 
 | kick | ss_cold_high | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
-| Ring at the tank, rising edge (mVpp) | 7.63 | 5.09 | 4.99 | 7.71 |
-| Ring at the output, rising edge (mVpp) | 6.99 | 4.48 | 4.41 | 7.02 |
-| Ring at the output, falling edge (mVpp) | 6.80 | 4.45 | 4.28 | 6.93 |
+| Ring at the tank, kicking edge (mVpp) | 7.65 | 5.08 | 4.99 | 7.72 |
+| Ring at the output, kicking edge (mVpp) | 7.01 | 4.48 | 4.41 | 7.03 |
+| Ring at the tank, return edge (mVpp) | 0.29 | 0.34 | 0.35 | 0.28 |
+| Return edge over kicking edge (dB, at most -20) | -28.4 | -23.4 | -23.0 | -28.7 |
 
 | test_ctrl | ss_cold_high | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
@@ -86,24 +94,22 @@ three of its rows at the two hot, low-supply crossings.
 
 | qcell | ss_cold_high | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
-| flat_04_pct (max 5) | 3.84 | **9.17** | 4.78 | 3.31 |
+| flat_04_pct (max 5) | 3.95 | **9.22** | 4.92 | 3.41 |
 | df_peak_1v_pct (max 102) | 100.0 | 100.0 | 100.0 | 100.0 |
-| tail_change_pct (max 1) | 0.49 | **1.49** | 0.92 | 0.62 |
-| tail_margin_mv (min 0) | 65.2 | 16.0 | **-0.84** | 87.9 |
-| cascode_margin_mv (no row) | 141 | -96 | -52 | 101 |
+| tail_change_pct (max 1) | 0.49 | **1.45** | 0.90 | 0.62 |
+| tail_margin_mv (min 0) | 65.4 | 17.1 | **-0.16** | 88.3 |
+| cascode_margin_mv (no row) | 144 | -93 | -48 | 107 |
 
-The Q cell figures are for the lna_core and q_dac netlists in the tree at the time of the run, while
-they were still being changed (their digests are in build/blocks/crossings.txt). The same run at the
-sign-off corners (`make blocks CORNER="tt ss_cold ss_hot ff_cold"`) also misses tail_change_pct at
-ss_hot, with 1.79 %, and gives a cascode margin of -113 mV there. So the Q cell's failures at the
-crossings are the same shortage of headroom at 1.08 V and 105 C that ss_hot shows, and not a case
-that only the crossings reach. The cell's tail and cascode lose saturation as the pair steers, and
-at ff_hot_low the gm at 0.4 V falls 9 % below its small-signal value at code 0. These belong to the
-Q cell and its DAC and are listed, not mended here.
+The Q cell's failures at the crossings are the same shortage of headroom at 1.08 V and 105 C that
+ss_hot shows in the sign-off run (tail_change_pct 1.67 % there), and not a case that only the
+crossings reach. The cell's tail and cascode lose saturation as the pair steers, and at ff_hot_low
+the gm at 0.4 V falls 9 % below its small-signal value at code 0. These belong to the Q cell and its
+DAC and are listed in signoff/pending, not mended here.
 
 ## Sign-off corners
 
-Run: `make blocks CORNER="tt ss_cold ss_hot ff_cold"`, the same netlists as above. Every test-path
+Run: `make blocks CORNER="tt ss_cold ss_hot ff_cold"` on the schematics of an earlier edition, with the
+first kick and detector; it was not repeated on the extracted blocks. Every test-path
 block passes at every corner.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
@@ -116,7 +122,9 @@ block passes at every corner.
 
 ## Detector threshold under mismatch
 
-Run: `make detector-mismatch`. The header takes the kit's mismatch sections (mos, res and cap with
+Run: `make detector-mismatch` on the schematic of the first detector, in an earlier edition, before it was
+drawn and re-sized; it was not repeated. The drawn detector's own configuration has a row under four
+fixed mismatch seeds at tt instead (datasheet). The header takes the kit's mismatch sections (mos, res and cap with
 the _mismatch suffix), and `.options seed=N` fixes each draw, so a seed gives the same figures on
 every run. The threshold is the lowest burst level that raises DET within 300 ns, found by bisection
 between the bracketing levels, so it reads up to 2.5 mVpp high between 80 and 120 mVpp at the source

@@ -58,108 +58,93 @@ response in this order:
 
 The trim takes at most 30 AC runs. It stops with an error, and prints the runs it made, when no
 legal code gives a bandwidth of 45 MHz or less, or when FCODE saturates with the peak more than
-4.1 MHz from 915 MHz. On the extracted core at tt it picks FCODE 8 and QCODE 10, with the onset at
-QCODE 17 (make plots).
+4.1 MHz from 915 MHz. With every block extracted at tt it picks FCODE 7 and QCODE 10, with the
+onset at QCODE 15 (make plots, commit @@COMMIT@@).
 
 ## Results
 
-The figures below are from the whole sign-off run (`signoff run signoff/lna.toml`) in CI, in a
-fresh clone of commit fe3d5f5. A second whole run, on commit 8c4962a, gave the same table. The drawn core is simulated from its extraction, capacitance only,
-with its parallel fingers merged (make extract), and the other blocks from their schematics with
-junction areas and estimated wire loads, which the From column calls "extracted core". The model
-rows come from the Verilog-A model fitted at each corner to the same netlist, and onset_search from
-the test logic's whole search on that model. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
--40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C). Worst is the worst corner, or the worst
-of 8 mismatch samples at tt for the _mismatch rows. The stretch rows gate nothing, and the rows from
-kick_ring down are the project's own. qcell_tail_change is missed at ss_hot, the one row not met.
+The specification's rows are in README. The tables below come from the same whole CI run, @@CI_RUN@@
+Every analog block is simulated from its extraction, capacitance only: lna_core, cap_bank, q_dac,
+out_buffer and env_det from the merged netlist of make extract, input_pad, kick and bias from
+Magic's netlist as signoff extracts it. The inductors are lumped models and test_ctrl runs as RTL in
+d_cosim, so signoff labels these runs "schematic"; the From column says "extracted" for them. The
+model rows come from the Verilog-A model fitted at each corner to the same netlists, and
+onset_search from the logic's whole search on that model. Worst is the worst corner, or the worst
+of 8 mismatch samples at tt for the _mismatch rows, and both ends for a row with two limits.
 
-| Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
-|---|---|---|---|---|---|---|
-| gain_915 | >= 18 dB | 22.95 | 20.62 | ss_hot | rf | extracted core |
-| gain_band | >= 15 dB | 20.64 | 18.74 | ss_hot | rf | extracted core |
-| bandwidth | <= 45 MHz | 32.82 | 37.93 | ss_cold | rf | extracted core |
-| s11 | <= -8 dB | -20.34 | -11.47 | ff_cold | rf | extracted core |
-| noise_figure | <= 8 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
-| noise_figure_stretch (stretch) | <= 6 dB | 4.475 | 6.031 | ss_hot | rf | extracted core |
-| rejection_775 (stretch) | >= 18 dB | 19.13 | 17.36 | ss_cold | rf | extracted core |
-| tank_margin | >= 4 codes | 7 | 5 | ff_cold | rf | extracted core |
-| main_typical | >= 18 dB | 22.89 | 22.89 | tt | main | extracted core |
-| main | >= 18 dB | 22.89 | 20.59 | ss_hot | main | extracted core |
-| ringdown | >= 20 dB | 187 | 184.4 | ff_cold | main | extracted core |
-| power | <= 18 mW | 8.889 | 8.889 | tt | main | extracted core |
-| test_above_swing | >= 200 mVpp | 1126 | 764.4 | ss_cold | test | extracted core |
-| test_above_detect | >= 1  | 1 | 1 | ff_cold | test | extracted core |
-| test_below_swing | <= 20 mVpp | 7.387 | 7.387 | tt | test | extracted core |
-| test_below_detect | <= 0  | 0 | 0 | tt | test | extracted core |
-| test_above_swing_mismatch | >= 200 mVpp |  | 951.7 | tt sample 6 | test | extracted core |
-| test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | extracted core |
-| test_below_swing_mismatch | <= 20 mVpp |  | 7.259 | tt sample 8 | test | extracted core |
-| test_below_detect_mismatch | <= 0  |  | 0 | tt sample 8 | test | extracted core |
-| iip3 | >= -22 dBm | -14.98 | -16.21 | ff_cold | model | model, fitted to the extracted core |
-| model_gain | <= 1.5 dB | 0.03165 | 0.3957 | ff_cold | model | model against extracted core |
-| onset_search | <= 1 LSB | 0 | 1 | ss_cold | search | logic on the model |
-| logic_bench | <= 0  | 0 | 0 | tt | logic | RTL |
-| logic_reset | <= 0  | 0 | 0 | tt | logic | RTL |
-| flow_setup_slack | >= 0 ns | 78.67 | 78.67 | tt | flow | routed layout |
-| flow_hold_slack | >= 0 ns | 0.1237 | 0.1237 | tt | flow | routed layout |
-| flow_route_violations | <= 0  | 0 | 0 | tt | flow | routed layout |
-| kick_ring | >= 2 and <= 8 mVpp | 6.642 | 6.243 to 6.642 | ss_hot, tt | kick | extracted core |
-| model_g3 | >= 0.6 and <= 1.4  | 1.091 | 1.074 to 1.105 | ff_cold, ss_hot | model | model against extracted core |
-| q_step | <= 0.065  | 0.0559 | 0.06365 | ff_cold | rf | extracted core |
-| q_step_mismatch | <= 0.065  |  | 0.05812 | tt sample 6 | test | extracted core |
-| onset_window | >= 5 and <= 28 codes | 17 | 13 to 19 | ff_cold, ss_hot | rf | extracted core |
-| onset_window_mismatch | >= 5 and <= 28 codes |  | 15 to 17 | tt sample 6, tt sample 8 | test | extracted core |
-| bank_margin | >= 2 codes | 7 | 2 | ff_cold | rf | extracted core |
-| q_cell_rf_flatness | >= -5 and <= 2 % | -3.247 | -4.238 to -2.036 | ff_cold, ss_hot | main | extracted core |
-| ring_q | >= 0.8 and <= 1.2  | 0.9962 | 0.9956 to 0.9969 | ss_hot, ff_cold | main | extracted core |
-| blocker_ringdown | >= 20 dB | 124.2 | 122.6 | ff_cold | main | extracted core |
-| qcell_flatness | <= 5 % | 3.941 | 4.846 | ss_cold | qcell | extracted core |
-| qcell_rise | <= 102 % | 100 | 100 | ss_hot | qcell | extracted core |
-| qcell_tail_change | <= 1 % | 0.6928 | 1.674 | ss_hot | qcell | extracted core |
-| qcell_tail_margin | >= 0 mV | 42.77 | 13.76 | ss_hot | qcell | extracted core |
-| flow_release | <= 0  | 0 | 0 | tt | flow | routed layout |
+### The project's own rows
 
-The IIP3 of the transistors themselves, from a two-tone transient after trim (make iip3, extracted
-core, outside CI), is -15.4 dBm at tt and -16.7 dBm at ff_cold, against -15.0 and -16.2 dBm on the
-model in the same run as the table.
+@@OWN_TABLE@@
+
+### The drawn blocks
+
+Each drawn block has a configuration of its own (signoff/BLOCK.toml, core.toml for lna_core) with
+the kit's DRC, LVS, a capacitance-only extraction and one row of the project's own on that block
+alone, from a short deck in benches/blocks, at every corner. env_det adds its row under four fixed
+mismatch seeds at tt, and lna_core a row on the balance of its matched nets. Every configuration
+gave SIGNOFF PASS in the same CI run.
+
+| Block | Size (um) | Matching drawn | Simulated from |
+|---|---|---|---|
+| lna_core | 96.4 x 192.3 | input pair ABBA with end dummies; Q-cell units common-centroid by group, half of each group mirrored, bus order balanced, dummy ring | merged netlist |
+| cap_bank | 171.0 x 186.5 | tp and tn halves mirrored, each switch on the axis between its two MIMs, LSB nearest | merged netlist |
+| q_dac | 166.7 x 219.3 | unit sinks in one common-centroid array around the reference, dummies around, each cascode switch beside its sinks | merged netlist |
+| input_pad | 124.6 x 149.0 | the two sides mirrored; each 10 pF DC block as two MIMs | Magic's netlist |
+| env_det | 59.0 x 177.6 | preamp and comparator pairs ABBA, replica rectifier mirrored beside the main one | merged netlist |
+| bias | 76.2 x 52.6 | each mirror one ABBA device | Magic's netlist |
+| out_buffer | 46.2 x 43.5 | followers mirrored, each in its own isolbox, sinks mirrored | merged netlist |
+| kick | 22.6 x 15.8 | compact | Magic's netlist |
+
+@@BLOCK_TABLE@@
+
+The layout script of lna_core prints, for each Q-cell group, how many units it drew plain and
+mirrored and how many carry tp on the upper bus: 2 and 2 for the base group, 1 and 1 for b1, 2 and 2
+for b2, 4 and 4 for b3 and 8 and 8 for b4 (b0 is one unit). The extraction's matched pairs
+(make extract):
+
+@@PAIR_TABLE@@
+
+### CPU time
+
+@@CPU_TABLE@@
+
+Each figure is the sum of the cpu_s that the bench printed over its runs, which counts its ngspice
+processes and their children; logic prints none. @@CPU_TOTAL@@
 
 ## Response at tt
 
-The plots below were made by `make plots` (doc/plots.py) on the extracted core at tt (1.2 V,
-27 C), after the same trim as the table's. Their figures agree with the typical column above.
+The plots below were made by `make plots` (doc/plots.py) at tt (1.2 V, 27 C) with every block
+extracted, on commit @@COMMIT@@, after the same trim as the sign-off run's.
 
 ![Gain and S11 against frequency](response_tt.png)
 
-The gain is shown at the trimmed codes, at onset - 4 (QCODE 13) and at QCODE 0. It reaches
-22.95 dB at 915 MHz, and S11 stays at or below -20.3 dB over 902 to 928 MHz, from the `make plots`
-run on the extracted core.
+The gain is shown at the trimmed codes, at onset - 4 and at QCODE 0. It reaches 23.31 dB at
+915 MHz, and S11 stays at or below -20.4 dB over 902 to 928 MHz.
 
 ![Noise figure against frequency](noise_tt.png)
 
 The noise figure comes from ngspice's .noise at the trimmed codes, against the 100 ohm source at
-290 K, in the same run on the extracted core. It is 4.47 dB at 915 MHz.
+290 K, in the same run. It is 4.49 dB at 915 MHz.
 
 ![Test mode at onset + 2 and onset - 2](test_mode_tt.png)
 
-This plot is the test bench's two transients, run by `make plots` on the extracted core at tt, and
-shows one step of the search each. QCODE is held at onset - 4 and switched to the code under test 30
-ns before the logic loads it. At onset + 2 (QCODE 19) the change of code is enough to start the
-tank, so DET rises 307 ns after QSEL changes, before the kick, and the output reaches 1126 mVpp. At
-onset - 2 (QCODE 15) the first edge of KICK rings the tank by 6.6 mVpp and the second adds a little.
-The ring decays, the swing stays at 7.4 mVpp or less and DET stays low. DET's short pulse as the
-detector starts up after TEST rises is not shown, because the logic is still in reset then and
-ignores it.
+This plot is the test bench's two transients, one step of the search each. QCODE is held at
+onset - 4 and switched to the code under test 30 ns before the logic loads it. At onset + 2 (QCODE
+17) the tank grows from the code switch and the kick, DET rises 561 ns after QSEL changes, and the
+run stops 50 ns later with the output at 247 mVpp. At onset - 2 (QCODE 13) the kicking edge of KICK
+rings the tank by 6.5 mVpp at the output, the return edge 100 ns later adds almost nothing, the ring
+decays and DET stays low. DET's short pulse as the detector starts up after TEST rises is not shown,
+because the logic is still in reset then and ignores it.
 
 ![Two-tone spectrum on the model](two_tone_tt.png)
 
-The two-tone spectrum is the Verilog-A model's output, fitted to the extracted core at tt and
-trimmed as above, with tones of -40 dBm at 914 and 916 MHz (`make plots`). The IM3 products at 912
-and 918 MHz lie 50 dB below the tones.
+The two-tone spectrum is the Verilog-A model's output, fitted to the extracted blocks at tt and
+trimmed as above, with tones of -40 dBm at 914 and 916 MHz. The IM3 products at 912 and 918 MHz lie 49 dB below the tones.
 
-![Layout of the drawn core](lna_core_layout.png)
+![Every drawn block at one scale](layout_blocks.png)
 
-The drawn core (the input pairs, their cascodes and the Q cell's doublet array) is plotted from its
-layout by `make layout-plot`.
+Every drawn block at one scale, from left to right lna_core, cap_bank, q_dac, input_pad, env_det,
+bias, out_buffer and kick, plotted from their layouts by `make layout-plot`.
 
 ## Production test
 
@@ -177,9 +162,9 @@ or to the typical centre, code 8, when the test runs before the trim.
 The search starts at the code on QCODE and only steps up, so the start code must lie at least
 three codes below the die's onset. With TEST low, QSEL follows QCODE, so a start code already past
 onset would set the tank oscillating before the search begins, and that start code would be
-reported as the onset. In the whole sign-off run the onset lay between codes 13 and 19 over the
-corners and between 15 and 17 over the mismatch samples at tt. A production start code of 8 keeps
-at least five codes below every onset seen, at the cost of a few steps of test time.
+reported as the onset. In the whole sign-off run the onset lay between codes @@ONSET_CORNERS@@ over
+the corners and between @@ONSET_SAMPLES@@ over the mismatch samples at tt. A production start code of
+8 keeps at least five codes below every onset seen, at the cost of a few steps of test time.
 
 ### Search sequence
 
@@ -212,36 +197,28 @@ the lowest code at which its real part at resonance is negative. The search benc
 every corner: the test logic, in d_cosim, steps the Verilog-A model fitted to the extracted core
 from start code 8, with CLK and TEST through source resistors with 200 ps edges.
 
-| Corner | Onset by AC, extracted core | Fractional onset | Code shifted out | DONE after TEST rises |
+| Corner | Onset by AC, extracted blocks | Fractional onset | Code shifted out | DONE after TEST rises |
 |---|---|---|---|---|
-| tt (1.2 V, 27 C) | 17 | 16.04 | 17 | 26.2 us |
-| ss_cold (1.08 V, -40 C) | 15 | 14.95 | 16 | 24.7 us |
-| ss_hot (1.08 V, 105 C) | 19 | 18.12 | 19 | 32.0 us |
-| ff_cold (1.32 V, -40 C) | 13 | 12.80 | 13 | 15.7 us |
+@@PASS_TABLE@@
 
-At ss_cold, code 15 is only 0.05 of a step past the crossing, so its swing grows too slowly to reach
-the detector within its own step and the next code is reported. That is the one code of model and
-search error that the window allows. Over the 8 mismatch samples at tt the onset by AC lay between
-15 and 17 (test bench). A reading of onset - 1 to onset + 1 at the die's corner is the expected one.
+@@PASS_TEXT@@
 
 ### Test time
 
 Each step takes 2.8 us. The load takes up to 3 clocks after TEST rises and the shift-out 6 clocks,
 0.9 us together. From start code 8 on a die whose onset is 17, a search that lands within one code
 reads out by code 18 at the latest, which is 11 steps, so the test takes at most 30.8 + 0.9 = 31.7
-us. A search that ends at the onset code needs 10 steps, 28.9 us at most. The search bench's DONE at
-26.2 us at tt, onset 17, fits that bound. The longest search starts
+us. A search that ends at the onset code needs 10 steps, 28.9 us at most. The longest search starts
 at code 0 and finds no onset, 32 steps, so it takes 89.6 + 0.9 = 90.5 us. These are upper bounds,
-because a step that sees DET ends as soon as it does.
+because a step that sees DET ends as soon as it does. @@TEST_TIME@@
 
 ### Dies with a low tank Q
 
 A lossier tank needs more negative conductance to start, so its onset moves up. The onset is the
 code at which the Q cell's negative conductance per side, that of the always-on group plus the code
 times the step dg, first exceeds the tank's loss G_T, so a rise of G_T by dg moves the onset up by
-one code. At tt dg/G_T is about 0.056 (0.0559 in the whole sign-off run), so each code of onset is
-about 5.6% of the tank's loss. For example, a die at tt that reads 20 instead of 17 has about 17%
-more tank loss than typical, so the Q of its tank, with the tank's loading, is about 15% low. A die
-with no onset by code 31 reports found = 0. The reading compares the tank's loss with the Q cell's
-own conductance, so a shift of the Q cell's gm moves it as well, which is why the window is wide
-across the corners.
+one code. At tt dg/G_T is about @@DG@@ in the whole sign-off run, so each code of onset is about
+@@DGPCT@@% of the tank's loss. For example, a die at tt that reads 18 instead of 15 has about
+@@DG3@@% more tank loss than typical. A die with no onset by code 31 reports found = 0. The reading
+compares the tank's loss with the Q cell's own conductance, so a shift of the Q cell's gm moves it
+as well, which is why the window is wide across the corners.
