@@ -51,7 +51,17 @@ def values(config):
     return found
 
 
+def drawn_benches():
+    """Benches whose listed cells are all drawn, but for the lumped inductors and the logic."""
+    project = load("signoff/lna.toml")
+    drawn = {cell["name"] for cell in project.get("cell", []) if cell.get("layout")}
+    undrawable = {"inductors", "test_ctrl"}
+    return {bench["name"] for bench in project.get("bench", [])
+            if bench.get("cell") and set(bench["cell"]) - undrawable <= drawn}
+
+
 def table(rows, found, bench_column=True):
+    extracted = drawn_benches()
     head = "| Row | Limit | Typical (tt) | Worst | Worst at |" + (" Bench | From |" if bench_column else "")
     print(head)
     print("|" + "---|" * (head.count("|") - 1))
@@ -67,6 +77,9 @@ def table(rows, found, bench_column=True):
         typical = [n for n in numbers if n[1] == "tt"]
         shown = f"{typical[0][0]:.4g}" if typical else ""
         kind = ", ".join(sorted({NETLISTS.get(n[2], n[2]) for n in numbers}))
+        # signoff calls a run schematic while any listed cell (the inductors, the logic) has no layout
+        if kind == "schematic" and bench in extracted:
+            kind = "every block extracted (signoff: schematic)"
         kind = COMPARED.get(row["name"], SOURCES.get(bench, kind))
         stretch = " (stretch)" if row.get("stretch") else ""
         if "min" in row and "max" in row:
@@ -88,9 +101,13 @@ def blocks():
             continue
         found = values(path.stem)
         for row in config.get("spec", []):
-            by_corner = {r["where"]: float(r["value"]) for r in found.get(row["name"], [])}
+            records = found.get(row["name"], [])
+            by_corner = {r["where"]: float(r["value"]) for r in records}
             cells = [f"{by_corner[c]:.4g}" if c in by_corner else "" for c in
                      ("tt", "ss_cold", "ss_hot", "ff_cold")]
+            samples = [float(r["value"]) for r in records if "sample" in r["where"]]
+            if samples:
+                cells[0] = f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)"
             print(f"| {config['cell'][0]['name']} | {row['name']} | {limit_text(row)} "
                   f"{row.get('unit', '')} | " + " | ".join(cells) + " |")
 

@@ -52,7 +52,7 @@ def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0):
     Verilator's model keeps its state across an ngspice reset, so a second transient in
     one session starts the logic where the first left it. Each transient therefore gets
     its own process, and the session's seed gives it the same mismatch draw. With det_hold,
-    the run pauses when DET is first high after the kick and ends det_hold later.
+    the run pauses when DET is first high after the load and ends det_hold later.
     """
     ng = open_session(run_dir, "test.sp")
     lna = Lna(ng, qcode_param="qcode_hold")

@@ -59,22 +59,45 @@ response in this order:
 The trim takes at most 30 AC runs. It stops with an error, and prints the runs it made, when no
 legal code gives a bandwidth of 45 MHz or less, or when FCODE saturates with the peak more than
 4.1 MHz from 915 MHz. With every block extracted at tt it picks FCODE 7 and QCODE 10, with the
-onset at QCODE 15 (make plots, commit @@COMMIT@@).
+onset at QCODE 15 (make plots, commit 4a21e57).
 
 ## Results
 
-The specification's rows are in README. The tables below come from the same whole CI run, @@CI_RUN@@
+The specification's rows are in README. The tables come from one whole CI run (.ci/run) in a fresh
+clone of commit 710f037 with an empty HOME, on six cores (taskset -c 2-7): exit 0, 1200 s wall and
+82.3 CPU minutes. Every configuration gave SIGNOFF PASS except lna.toml, which gave SIGNOFF OPEN on
+qcell_tail_change alone, a row listed in signoff/pending; every planted fault was caught and 315
+tests passed. The same CI under `taskset -c 0,1`, as on a 2-core machine, took 2714 s wall and 84.3
+CPU minutes.
 Every analog block is simulated from its extraction, capacitance only: lna_core, cap_bank, q_dac,
 out_buffer and env_det from the merged netlist of make extract, input_pad, kick and bias from
 Magic's netlist as signoff extracts it. The inductors are lumped models and test_ctrl runs as RTL in
-d_cosim, so signoff labels these runs "schematic"; the From column says "extracted" for them. The
+d_cosim, so signoff labels these runs "schematic", and the From column gives both. The
 model rows come from the Verilog-A model fitted at each corner to the same netlists, and
 onset_search from the logic's whole search on that model. Worst is the worst corner, or the worst
 of 8 mismatch samples at tt for the _mismatch rows, and both ends for a row with two limits.
 
 ### The project's own rows
 
-@@OWN_TABLE@@
+| Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
+|---|---|---|---|---|---|---|
+| kick_ring | >= 2 and <= 8 mVpp | 6.455 | 6.246 to 6.663 | ss_hot, ff_cold | test | every block extracted (signoff: schematic) |
+| kick_return | <= -20 dB | -26.08 | -24.77 | ff_cold | kick_edges | every block extracted (signoff: schematic) |
+| kick_edge_ring | >= 2 and <= 8 mVpp | 6.097 | 6.097 to 6.19 | tt, ff_cold | kick_edges | every block extracted (signoff: schematic) |
+| model_g3 | >= 0.6 and <= 1.4  | 1.106 | 1.084 to 1.122 | ff_cold, ss_hot | model | model against extracted blocks |
+| q_step | <= 0.065  | 0.0576 | 0.06479 | ff_cold | rf | every block extracted (signoff: schematic) |
+| q_step_mismatch | <= 0.065  |  | 0.0592 | tt sample 2 | test | every block extracted (signoff: schematic) |
+| onset_window | >= 5 and <= 28 codes | 15 | 13 to 19 | ff_cold, ss_hot | rf | every block extracted (signoff: schematic) |
+| onset_window_mismatch | >= 5 and <= 28 codes |  | 15 to 17 | tt sample 2, tt sample 8 | test | every block extracted (signoff: schematic) |
+| bank_margin | >= 2 codes | 7 | 2 | ss_cold | rf | every block extracted (signoff: schematic) |
+| q_cell_rf_flatness | >= -5 and <= 2 % | -3.365 | -4.072 to -2.246 | ff_cold, ss_hot | main | every block extracted (signoff: schematic) |
+| ring_q | >= 0.8 and <= 1.2  | 0.9965 | 0.9959 to 0.9968 | ss_cold, ff_cold | main | every block extracted (signoff: schematic) |
+| blocker_ringdown | >= 20 dB | 84.49 | 84.49 | tt | main | every block extracted (signoff: schematic) |
+| qcell_flatness | <= 5 % | 3.941 | 4.846 | ss_cold | qcell | every block extracted (signoff: schematic) |
+| qcell_rise | <= 102 % | 100 | 100 | ss_hot | qcell | every block extracted (signoff: schematic) |
+| qcell_tail_change | <= 1 % | 0.6928 | 1.674 | ss_hot | qcell | every block extracted (signoff: schematic) |
+| qcell_tail_margin | >= 0 mV | 42.77 | 13.76 | ss_hot | qcell | every block extracted (signoff: schematic) |
+| flow_release | <= 0  | 0 | 0 | tt | flow | routed layout |
 
 ### The drawn blocks
 
@@ -95,26 +118,59 @@ gave SIGNOFF PASS in the same CI run.
 | out_buffer | 46.2 x 43.5 | followers mirrored, each in its own isolbox, sinks mirrored | merged netlist |
 | kick | 22.6 x 15.8 | compact | Magic's netlist |
 
-@@BLOCK_TABLE@@
+| Block | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| bias | input_bias | >= 0.6 and <= 1.2 mA | 0.8735 | 0.6556 | 0.7466 | 1.014 |
+| cap_bank | bank_step | <= 9 MHz | 7.878 | 8.749 | 8.756 | 7.007 |
+| lna_core | onset_estimate | >= 5 and <= 28 codes | 15.15 | 15.14 | 17.41 | 12.92 |
+| lna_core | core_pair_balance | <= 1  | 0.662 |  |  |  |
+| env_det | detector_threshold | >= 41 and <= 140 mVpp | 86.28 | 74.66 | 91.57 | 84.13 |
+| env_det | detector_threshold_mismatch | >= 41 and <= 140 mVpp | 80.75 to 117.1 (4 samples) |  |  |  |
+| input_pad | padding_capacitance | >= 0.9 and <= 1.1  | 1.006 | 1.005 | 1.005 | 1.006 |
+| kick | return_ring | <= -20 dB | -28.78 | -30.52 | -28.84 | -27.75 |
+| out_buffer | buffer_gain | >= 0.85 V/V | 0.8944 | 0.9047 | 0.8802 | 0.908 |
+| q_dac | step_error | <= 0.1 LSB | 0.001934 | 0.001572 | 0.001361 | 0.0005081 |
 
 The layout script of lna_core prints, for each Q-cell group, how many units it drew plain and
 mirrored and how many carry tp on the upper bus: 2 and 2 for the base group, 1 and 1 for b1, 2 and 2
 for b2, 4 and 4 for b3 and 8 and 8 for b4 (b0 is one unit). The extraction's matched pairs
 (make extract):
 
-@@PAIR_TABLE@@
+| Pair | Wiring (fF) | Difference (fF) |
+|---|---|---|
+| gp / gn | 15.06 / 14.73 | +0.33 |
+| sp / sn | 20.45 / 20.58 | -0.13 |
+| tp / tn | 227.32 / 228.45 | -1.13 |
+| tab / tbb | 43.81 / 43.71 | +0.11 |
+| ta0 / tb0 | 21.84 / 21.91 | -0.07 |
+| ta1 / tb1 | 52.88 / 53.06 | -0.19 |
+| ta2 / tb2 | 97.47 / 97.66 | -0.19 |
+| ta3 / tb3 | 160.85 / 160.97 | -0.12 |
+| ta4 / tb4 | 203.64 / 203.20 | +0.44 |
 
 ### CPU time
 
-@@CPU_TABLE@@
+| Bench | Runs | CPU seconds |
+|---|---|---|
+| rf | 4 | 146 |
+| main | 4 | 679 |
+| test | 12 | 1811 |
+| qcell | 4 | 108 |
+| model | 4 | 221 |
+| search | 4 | 410 |
+| logic | 1 | not printed |
+| kick_edges | 2 | 210 |
+| flow | 1 | 64 |
 
 Each figure is the sum of the cpu_s that the bench printed over its runs, which counts its ngspice
-processes and their children; logic prints none. @@CPU_TOTAL@@
+processes and their children; logic prints none. The whole CI took 82.3 CPU minutes, including make
+main (its main bench again at tt), the tests, the builds, every block's configuration and the
+planted faults.
 
 ## Response at tt
 
 The plots below were made by `make plots` (doc/plots.py) at tt (1.2 V, 27 C) with every block
-extracted, on commit @@COMMIT@@, after the same trim as the sign-off run's.
+extracted, on commit 4a21e57, after the same trim as the sign-off run's.
 
 ![Gain and S11 against frequency](response_tt.png)
 
@@ -139,7 +195,8 @@ because the logic is still in reset then and ignores it.
 ![Two-tone spectrum on the model](two_tone_tt.png)
 
 The two-tone spectrum is the Verilog-A model's output, fitted to the extracted blocks at tt and
-trimmed as above, with tones of -40 dBm at 914 and 916 MHz. The IM3 products at 912 and 918 MHz lie 49 dB below the tones.
+trimmed as above, with tones of -40 dBm at 914 and 916 MHz. The IM3 products at 912 and 918 MHz lie
+49 dB below the tones.
 
 ![Every drawn block at one scale](layout_blocks.png)
 
@@ -162,8 +219,8 @@ or to the typical centre, code 8, when the test runs before the trim.
 The search starts at the code on QCODE and only steps up, so the start code must lie at least
 three codes below the die's onset. With TEST low, QSEL follows QCODE, so a start code already past
 onset would set the tank oscillating before the search begins, and that start code would be
-reported as the onset. In the whole sign-off run the onset lay between codes @@ONSET_CORNERS@@ over
-the corners and between @@ONSET_SAMPLES@@ over the mismatch samples at tt. A production start code of
+reported as the onset. In the whole sign-off run the onset lay between codes 13 and 19 over
+the corners and between 15 and 17 over the mismatch samples at tt. A production start code of
 8 keeps at least five codes below every onset seen, at the cost of a few steps of test time.
 
 ### Search sequence
@@ -199,9 +256,16 @@ from start code 8, with CLK and TEST through source resistors with 200 ps edges.
 
 | Corner | Onset by AC, extracted blocks | Fractional onset | Code shifted out | DONE after TEST rises |
 |---|---|---|---|---|
-@@PASS_TABLE@@
+| tt | 15 | 14.96 | 16 | 24.0 us |
+| ss_cold | 15 | 14.74 | 15 | 21.1 us |
+| ss_hot | 19 | 18.03 | 19 | 31.6 us |
+| ff_cold | 13 | 12.72 | 13 | 15.4 us |
 
-@@PASS_TEXT@@
+At tt the search reports 16, one code past the onset by AC: code 15 is only 0.04 of a step past the
+crossing (fractional onset 14.96), so its swing grows too slowly to reach the detector within its
+own step and the next code is reported. That is the one code of model and search error that the
+window allows. Over the 8 mismatch samples at tt the onset by AC lay between 15 and 17 (test bench).
+A reading of onset - 1 to onset + 1 at the die's corner is the expected one.
 
 ### Test time
 
@@ -210,15 +274,16 @@ Each step takes 2.8 us. The load takes up to 3 clocks after TEST rises and the s
 reads out by code 18 at the latest, which is 11 steps, so the test takes at most 30.8 + 0.9 = 31.7
 us. A search that ends at the onset code needs 10 steps, 28.9 us at most. The longest search starts
 at code 0 and finds no onset, 32 steps, so it takes 89.6 + 0.9 = 90.5 us. These are upper bounds,
-because a step that sees DET ends as soon as it does. @@TEST_TIME@@
+because a step that sees DET ends as soon as it does. The search bench's DONE at 24.0 us at tt,
+onset 15, fits that bound.
 
 ### Dies with a low tank Q
 
 A lossier tank needs more negative conductance to start, so its onset moves up. The onset is the
 code at which the Q cell's negative conductance per side, that of the always-on group plus the code
 times the step dg, first exceeds the tank's loss G_T, so a rise of G_T by dg moves the onset up by
-one code. At tt dg/G_T is about @@DG@@ in the whole sign-off run, so each code of onset is about
-@@DGPCT@@% of the tank's loss. For example, a die at tt that reads 18 instead of 15 has about
-@@DG3@@% more tank loss than typical. A die with no onset by code 31 reports found = 0. The reading
+one code. At tt dg/G_T is about 0.058 in the whole sign-off run, so each code of onset is about
+5.8% of the tank's loss. For example, a die at tt that reads 18 instead of 15 has about
+17% more tank loss than typical. A die with no onset by code 31 reports found = 0. The reading
 compares the tank's loss with the Q cell's own conductance, so a shift of the Q cell's gm moves it
 as well, which is why the window is wide across the corners.

@@ -309,3 +309,25 @@ f240df6), a margin of one code at ff_cold against the row's two. A first try shr
 which raises the peak and so moved every centre one code up (4, 9 and 15, rf bench on the same
 copy). Each fixed MIM went instead from 35.9 to 36.3 um square (1.98 to 2.02 pF, 0.18 pF a side in
 all), which moves every corner one code down.
+
+## The qcell bench could not find the DAC's devices
+The bench reads each tail sink's and switch's saturation voltage by instance name (xskab and so on),
+which the merged extraction of the drawn q_dac renumbers, so every run stopped with "no saturation
+voltage in the sweep". The bench now finds each tail's sink and switch by their nets in the netlist
+it simulates, which works on the schematic and on both extractions.
+
+## Two fault builds drew their layouts at once and one failed
+The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+and deletes them after import, so the two fault builds that signoff ran side by side removed each
+other's files, and one `make extract` stopped with FileNotFoundError. Each layout script now gives the
+library a temporary folder of its own.
+
+## An AC run after the tone transient lost its tank nodes
+The main bench's tone run saves only the output and supply nodes, and that save list stays in force
+until a reset. Once the blocker run stopped asking for new Q codes (and so stopped resetting), the
+AC run that follows the tone found no v(xdut.tp), at ff_cold only, where the codes it needed were
+already known. The bench now deletes the save list after reading the tone run.
+
+## The CPU time that CI printed was zero
+`times` ran in a pipeline's subshell, which has no children, so the first green CI printed 0.0 CPU
+minutes. It now writes to a file from CI's own shell.

@@ -32,19 +32,19 @@ A DC sweep cannot see the extracted capacitance of the source and tail nodes, so
 drives a -20 dBm tone for 120 ns at the trimmed code and fits the ring that follows. Each peak of
 the tank's differential voltage gives the envelope, and its time constant tau(A) at 0.4 V and at
 30 mV gives the net conductance per side, G_net(A) = 2C/tau(A), with C from the slope of the tank's
-susceptance in an AC run. The cell's own gm is the tank's loss less G_net. On the extracted core at
-tt (`signoff sim signoff/lna.toml main --corner tt`, same commit as the table above):
+susceptance in an AC run. The cell's own gm is the tank's loss less G_net. With every block
+extracted at tt (main bench of the whole CI run of commit 710f037):
 
 | Figure | Value |
 |---|---|
-| Tank peak after the tone | 0.456 V |
-| C per side | 9.90 pF |
-| G_net from AC / ring, small / ring, 0.4 V | 2.14 / 2.10 / 2.27 mS |
-| Loaded Q from the ring / from the AC bandwidth | 27.0 / 27.1 |
-| Cell gm at RF, small / 0.4 V | 5.46 / 5.29 mS, -3.0% |
-| Ring after the tone | 124 dB down in 190 ns |
+| Tank peak after the tone | 0.455 V |
+| C per side | 9.89 pF |
+| G_net from AC / ring, small / ring, 0.4 V | 2.01 / 1.97 / 2.16 mS |
+| Loaded Q from the ring / from the AC bandwidth | 28.8 / 28.9 |
+| Cell gm at RF, small / 0.4 V | 5.58 / 5.39 mS, -3.4% |
+| Ring after the tone | 84 dB down in 100 ns |
 
-So the drop at 0.4 V is about the same at RF as at DC (-3.0% against -3.8% at the worst code),
+So the drop at 0.4 V is about the same at RF as at DC (-3.4% against -3.9% at the worst code),
 and the ring dies out. The rows q_cell_rf_flatness (-5% to +2%), ring_q (0.8 to 1.2) and
 blocker_ringdown (20 dB) hold these at every corner in the sign-off run.
 

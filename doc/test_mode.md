@@ -16,20 +16,23 @@ rose 5 to 12 ns later.
 
 ## Stopped against full length
 
-Both runs below used the same working copy of commit 21963d0, every block extracted: the stopped
-run is the test bench of a whole `signoff run signoff/lna.toml`, and the full-length run is
-`LNA915_TEST_FULL=1 signoff sim signoff/lna.toml test --corner tt,ss_cold,ss_hot,ff_cold --samples 0`,
-which runs onset+2 to 1 us after the load and reads its last 10 ns. CPU seconds are each run's own
-cpu_s, with other runs sharing the machine.
+The stopped runs are the test bench of the whole CI run of commit 710f037 (.ci/run in a fresh clone
+on six cores). The full-length runs are `LNA915_TEST_FULL=1 signoff sim signoff/lna.toml test
+--corner tt,ss_cold,ss_hot,ff_cold --samples 0` on a working copy of commit 21963d0, whose netlists
+and test transients are the same but for the stopping rule; those run onset+2 to 1 us after the load
+and read its last 10 ns. Every block is extracted in both. CPU seconds are each run's own cpu_s; the
+full-length runs shared the machine with other runs, which raises CPU time by up to a third.
 
 | Corner | Onset | Above swing, stopped / full (mVpp) | Above detect | DET after the load | Below swing (mVpp) | Below detect | Kick ring (mVpp) | CPU s, stopped / full |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15 | 246 / 821 | 1 / 1 | 561 ns | 6.46 / 6.46 | 0 / 0 | 6.46 / 6.46 | 250 / 543 |
-| ss_cold | 15 | 229 / 775 | 1 / 1 | 546 ns | 6.42 / 6.42 | 0 / 0 | 6.42 / 6.42 | 252 / 550 |
-| ss_hot | 19 | 1092 / 1092 | 1 / 1 | 285 ns | 6.25 / 6.25 | 0 / 0 | 6.25 / 6.25 | 339 / 701 |
-| ff_cold | 13 | 1028 / 1031 | 1 / 1 | 201 ns | 6.66 / 6.66 | 0 / 0 | 6.66 / 6.66 | 398 / 809 |
+| tt | 15 | 247 / 821 | 1 / 1 | 561 ns | 6.46 / 6.46 | 0 / 0 | 6.46 / 6.46 | 152 / 543 |
+| ss_cold | 15 | 229 / 775 | 1 / 1 | 546 ns | 6.42 / 6.42 | 0 / 0 | 6.42 / 6.42 | 148 / 550 |
+| ss_hot | 19 | 1094 / 1092 | 1 / 1 | 285 ns | 6.25 / 6.25 | 0 / 0 | 6.25 / 6.25 | 146 / 701 |
+| ff_cold | 13 | 939 / 1031 | 1 / 1 | 201 ns | 6.66 / 6.66 | 0 / 0 | 6.66 / 6.66 | 133 / 809 |
 
 Every test row and the kick ring give the same verdict both ways, and the onset-2 figures are the
-same to the last digit, since that run is unchanged. The stopped swing is lower where DET rises
-after the kick (tt and ss_cold), because the oscillation is still growing when the run ends, and it
-still clears 200 mVpp. Where DET rises before the kick the tank has already reached its full swing.
+same to the last digit, since that run is unchanged. Where DET rises after the kick (tt and ss_cold)
+the oscillation is still growing when the stopped run ends, so its swing is the lowest and closest
+to the limit, and it still clears 200 mVpp. Where DET rises before the kick the tank is at or near
+its full swing by then. Over the 8 mismatch samples at tt the lowest stopped swing was 378 mVpp
+(README).
