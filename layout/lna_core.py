@@ -157,6 +157,13 @@ class Unit:
 
 # Q-cell array
 
+def vss_track(drawing, top, ring, y):
+    """A Metal2 vss track across the ring's inside, tied to the ring at both ends."""
+    drawing.rect(top, "Metal2", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
+    for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
+        drawing.via(top, x, y, 1, 2)
+
+
 def orientation(row, column, rows, columns):
     """(mirrored, swapped) of the active unit at row, column of the floor plan, top row first.
 
@@ -278,9 +285,7 @@ def draw_qcell(drawing, top):
         # vss track and shields across the row and into the ring, dummy rows too, because
         # the bus lines of the row below face the first shield
         for y in shields + [vss]:
-            drawing.rect(top, "Metal2", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
-            for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
-                drawing.via(top, x, y, 1, 2)
+            vss_track(drawing, top, ring, y)
 
         reach = {}
         for i, place in enumerate(line):
@@ -451,9 +456,7 @@ def draw_input(drawing, top, bottom, rails, rail_start):
 
     # shields into the ring
     for y in shields:
-        drawing.rect(top, "Metal2", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
-        for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
-            drawing.via(top, x, y, 1, 2)
+        vss_track(drawing, top, ring, y)
 
     # tracks, with tp and tn out to their rails
     first = x0 - 0.6

@@ -134,7 +134,7 @@ def run_test_mode(ng, lna, run_dir, det_hold=DET_HOLD):
     if asserted is not None:
         emit("above_detect_ns", 1e9 * (asserted - t_load))
 
-    # two codes below onset, to 1.1 us after the kick
+    # two codes below onset, to 1 us after the kick
     time, out, det, t_load, t_kick = step_run(Path(run_dir) / "below", result.fcode,
                                               onset - 4, onset - 2, KICK_CLOCK + TAIL, vdd)
     emit("below_swing_mvpp", 1e3 * measure.peak_to_peak(time, out, t_load, time[-1]))
@@ -143,7 +143,7 @@ def run_test_mode(ng, lna, run_dir, det_hold=DET_HOLD):
 
 
 def shift_peak(lna, result, target):
-    """(fcode, capacitance per side) that put the tank's peak at target at the trimmed QCODE.
+    """(fcode, capacitance per side, peak) that put the tank's peak at target at the trimmed QCODE.
 
     The bench's shunt capacitors only lower the peak, so a target above it starts from a
     lower FCODE, one step at a time.
