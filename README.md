@@ -32,7 +32,9 @@ The tables come from one whole CI run (.ci/run) in a fresh clone of commit 710f0
 HOME, on six cores (taskset -c 2-7): exit 0, 1200 s wall and 82.3 CPU minutes. Every configuration
 gave SIGNOFF PASS except lna.toml, which gave SIGNOFF OPEN on qcell_tail_change alone, a row listed
 in signoff/pending; every planted fault was caught and 315 tests passed. The same CI under `taskset
--c 0,1`, as on a 2-core machine, took 2714 s wall and 84.3 CPU minutes. Every analog block is
+-c 0,1`, as on a 2-core machine, took 2714 s wall and 84.3 CPU minutes. A later run on six cores of commit 1cce667, whose only change was a GDS-identical
+refactor of the core's layout script, gave the same table to every digit in 1581 s wall and 112.6
+CPU minutes: the CPU time of identical work varies with the host's load (signoff/pending). Every analog block is
 simulated from its extraction (Sign-off, below); the inductors are lumped models and the test logic
 is RTL in d_cosim. The model rows come from the Verilog-A model fitted at each corner to the same
 netlists, and onset_search from the logic's whole search on that model. All figures are after trim.
