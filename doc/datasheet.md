@@ -68,7 +68,9 @@ clone of commit 710f037 with an empty HOME, on six cores (taskset -c 2-7): exit 
 82.3 CPU minutes. Every configuration gave SIGNOFF PASS except lna.toml, which gave SIGNOFF OPEN on
 qcell_tail_change alone, a row listed in signoff/pending; every planted fault was caught and 315
 tests passed. The same CI under `taskset -c 0,1`, as on a 2-core machine, took 2714 s wall and 84.3
-CPU minutes.
+CPU minutes. A later run on six cores of commit 1cce667, whose only change was a GDS-identical refactor of
+the core's layout script, gave the same results in 1581 s wall and 112.6 CPU minutes: the CPU time
+of identical work varies with the host's load (signoff/pending).
 Every analog block is simulated from its extraction, capacitance only: lna_core, cap_bank, q_dac,
 out_buffer and env_det from the merged netlist of make extract, input_pad, kick and bias from
 Magic's netlist as signoff extracts it. The inductors are lumped models and test_ctrl runs as RTL in
