@@ -10,13 +10,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Asynchronous inputs
-# TEST clears the reset synchroniser, whose two flops may take its release at
-# either edge, and DET enters a two-flop synchroniser of its own. QCODE is static while TEST is low and is taken on the
+# TEST and PD clear the reset synchroniser, whose two flops may take its release
+# at either edge, and DET enters a two-flop synchroniser of its own. QCODE is static while TEST is low and is taken on the
 # first clock after the release.
 set_false_path -from [get_ports test]
+set_false_path -from [get_ports pd]
 set_false_path -from [get_ports det]
 set_false_path -from [get_ports {qcode[*]}]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {test det qcode[*]}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {test pd det qcode[*]}]
 
 # Outputs
 # QSEL, KICK, DONE and SDO drive the tank trims, the kick driver and the pads,

@@ -3,14 +3,15 @@
 // While TEST is high we step the tank's Q code up from QCODE, kick the tank
 // once per step and watch the envelope detector for the rest of the step. The
 // first step that sees DET ends the search, and the result {found, code} is
-// shifted out on SDO under DONE. With TEST low the block is held in reset and
-// passes QCODE straight through to QSEL.
+// shifted out on SDO under DONE. With TEST low or PD high the block is held in
+// reset and passes QCODE straight through to QSEL.
 
 `timescale 1ns / 1ps
 
 module test_ctrl (
     input  logic       clk,
     input  logic       test,
+    input  logic       pd,
     input  logic [4:0] qcode,
     input  logic       det,
     output logic [4:0] qsel,
@@ -28,12 +29,15 @@ module test_ctrl (
     localparam logic [1:0] FINISH = 2'b10;
 
     // Reset synchroniser
+    // Power-down resets the logic as TEST low does, and its release is
+    // synchronised by the same two flops.
     logic [1:0] reset_sync;
     logic       reset_n;
+    wire        run = test & ~pd;
 
-    always_ff @(posedge clk or negedge test) begin
-        if (!test) reset_sync <= 2'b00;
-        else       reset_sync <= {reset_sync[0], 1'b1};
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) reset_sync <= 2'b00;
+        else      reset_sync <= {reset_sync[0], 1'b1};
     end
 
     assign reset_n = reset_sync[1];

@@ -1,5 +1,5 @@
 * test_ctrl: Q-search logic in d_cosim with kit-device pin buffers
-.subckt test_ctrl clk test q4 q3 q2 q1 q0 det s4 s3 s2 s1 s0 kick sdo done ten vdd vss
+.subckt test_ctrl clk test pd q4 q3 q2 q1 q0 det s4 s3 s2 s1 s0 kick sdo done ten vdd vss
 
 * input buffers
 xclk_in1n clk_n clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small gate, about 2 fF on the pin
@@ -15,6 +15,13 @@ xtest_in2n test_b test_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 xtest_in2p test_b test_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as the clk buffer
 xc_test_n test_n vss cparasitic c=2.5f $ 5 um local wire
 xc_test_b test_b vss cparasitic c=4f $ 20 um, bridge and ten buffer
+
+xpd_in1n pd_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as the clk buffer
+xpd_in1p pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as the clk buffer
+xpd_in2n pd_b pd_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as the clk buffer
+xpd_in2p pd_b pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as the clk buffer
+xc_pd_n pd_n vss cparasitic c=4f $ 20 um, ten gate and second stage
+xc_pd_b pd_b vss cparasitic c=3f $ 10 um to the bridge
 
 xq4_in1n q4_n q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ same as the clk buffer
 xq4_in1p q4_n q4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same as the clk buffer
@@ -52,8 +59,12 @@ xc_q0_n q0_n vss cparasitic c=2.5f $ 5 um local wire
 xc_q0_b q0_b vss cparasitic c=3f $ 10 um to the bridge
 
 * ten buffer
-xten1n ten_n test_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on test_b
-xten1p ten_n test_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the nmos for mobility
+* ten is TEST and not PD, so the detector is off in power-down whatever TEST does.
+xten1n ten_n test_b ten_x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stack of two, twice the inverter width
+xten1m ten_x pd_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as xten1n
+xten1p ten_n test_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the inverter nmos for mobility
+xten1q ten_n pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as xten1p
+xc_ten_x ten_x vss cparasitic c=1f $ stack node
 xten2n ten ten_n vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ 100 fF of analog switches in about 0.15 ns
 xten2p ten ten_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ twice the nmos for mobility
 xc_ten_n ten_n vss cparasitic c=2.5f $ 5 um local wire
@@ -61,8 +72,8 @@ xc_ten_n ten_n vss cparasitic c=2.5f $ 5 um local wire
 * logic
 * The pin order of acore must follow the bit order of test_ctrl_cosim, whose
 * vectors take the first pin as the MSB.
-abridge_in [clk_b test_b q4_b q3_b q2_b q1_b q0_b det] [clk_d test_d q4_d q3_d q2_d q1_d q0_d det_d] test_ctrl_adc
-acore [clk_d test_d q4_d q3_d q2_d q1_d q0_d det_d] [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] test_ctrl_logic
+abridge_in [clk_b test_b pd_b q4_b q3_b q2_b q1_b q0_b det] [clk_d test_d pd_d q4_d q3_d q2_d q1_d q0_d det_d] test_ctrl_adc
+acore [clk_d test_d pd_d q4_d q3_d q2_d q1_d q0_d det_d] [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] test_ctrl_logic
 abridge_out [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] [s4_a s3_a s2_a s1_a s0_a kick_a sdo_a done_a] test_ctrl_dac
 .model test_ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 * Keep the d_cosim delay at its 1 ps minimum. When two input edges closer

@@ -5,7 +5,7 @@
 .include test_ctrl.spice
 
 vsup vdd 0 {vdd}
-xdut clk test q4 q3 q2 q1 q0 det s4 s3 s2 s1 s0 kick sdo done ten vdd 0 test_ctrl
+xdut clk test pd q4 q3 q2 q1 q0 det s4 s3 s2 s1 s0 kick sdo done ten vdd 0 test_ctrl
 
 * loads
 cs4 s4 0 200f
@@ -21,7 +21,8 @@ cten ten 0 100f
 * pin drivers
 * QCODE is 5 and then 10 in normal mode, 8 for the first search and 5 for
 * the second. DET rises inside the watch of code 10 and at the first watch
-* of the second search.
+* of the second search. PD then rises under TEST after the second result and
+* falls again, which must give a third search that ends at code 5 too.
 vclk clk_src 0 pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 vtest test_src 0 pwl(0 0 1.52u 0 1.5202u {vdd} 9.72u {vdd} 9.7202u 0 10.52u 0 10.5202u {vdd})
 vq4 q4_src 0 0
@@ -29,6 +30,7 @@ vq3 q3_src 0 pwl(0 0 0.75u 0 0.7502u {vdd} 9.9u {vdd} 9.9002u 0)
 vq2 q2_src 0 pwl(0 {vdd} 0.75u {vdd} 0.7502u 0 9.9u 0 9.9002u {vdd})
 vq1 q1_src 0 pwl(0 0 0.75u 0 0.7502u {vdd} 1.3u {vdd} 1.3002u 0)
 vq0 q0_src 0 pwl(0 {vdd} 0.75u {vdd} 0.7502u 0 9.9u 0 9.9002u {vdd})
+vpd pd_src 0 pwl(0 0 12.42u 0 12.4202u {vdd} 12.82u {vdd} 12.8202u 0)
 vdet det_src 0 pwl(0 0 8.5u 0 8.5002u {vdd} 9.72u {vdd} 9.7202u 0 11.3u 0 11.3002u {vdd})
 rclk clk_src clk 1k
 rtest test_src test 1k
@@ -37,11 +39,12 @@ rq3 q3_src q3 1k
 rq2 q2_src q2 1k
 rq1 q1_src q1 1k
 rq0 q0_src q0 1k
+rpd pd_src pd 1k
 rdet det_src det 1k
 
 .control
 set num_threads=1
-tran 10n 12.6u 0 1n
+tran 10n 15.6u 0 1n
 linearize
 
 * logic levels, one sample every 10 ns
@@ -51,6 +54,7 @@ let kick_level = v(kick) gt half
 let sdo_level = v(sdo) gt half
 let done_level = v(done) gt half
 let test_level = v(test) gt half
+let pd_level = v(pd) gt half
 let ten_level = v(ten) gt half
 let failures = 0
 
@@ -72,13 +76,14 @@ let step_min = 99
 let step_max = 0
 let done_clock_1 = -1
 let done_clock_2 = -1
+let done_clock_3 = -1
 let first_code_1 = -1
 let first_code_2 = -1
 let ten_mismatches = 0
-repeat 126
+repeat 156
   let index = 10 * clock
   let previous = 10 * (clock - 1)
-  if ten_level[$&index] ne test_level[$&index]
+  if ten_level[$&index] ne (test_level[$&index] and not pd_level[$&index])
     let ten_mismatches = ten_mismatches + 1
   end
   if clock > 0
@@ -117,7 +122,11 @@ repeat 126
         if clock lt 100
           let done_clock_1 = clock
         else
-          let done_clock_2 = clock
+          if clock lt 124
+            let done_clock_2 = clock
+          else
+            let done_clock_3 = clock
+          end
         end
       end
     else
@@ -164,6 +173,16 @@ if done_clock_2 gt 0
     let bit = bit + 1
   end
 end
+let sdo_result_3 = -1
+if done_clock_3 gt 0
+  let sdo_result_3 = 0
+  let bit = 0
+  repeat 6
+    let index = 10 * (done_clock_3 + bit)
+    let sdo_result_3 = 2 * sdo_result_3 + sdo_level[$&index]
+    let bit = bit + 1
+  end
+end
 let found_1 = -1
 let code_1 = -1
 let found_2 = -1
@@ -176,6 +195,11 @@ if sdo_result_2 ge 0
   let found_2 = floor(sdo_result_2 / 32)
   let code_2 = sdo_result_2 - 32 * found_2
 end
+
+* held in reset by PD under TEST
+let qsel_pd = code[1260]
+let done_pd = done_level[1260]
+let ten_pd = ten_level[1260]
 
 * hold after the search and reset by TEST low
 let qsel_hold_1 = code[960]
@@ -199,7 +223,7 @@ end
 if first_code_2 ne 5
   let failures = failures + 1
 end
-if kick_count ne 4
+if kick_count ne 5
   let failures = failures + 1
 end
 if kick_width_min ne 1 or kick_width_max ne 1
@@ -223,6 +247,12 @@ end
 if qsel_test_low ne 8 or done_test_low ne 0
   let failures = failures + 1
 end
+if qsel_pd ne 5 or done_pd ne 0 or ten_pd ne 0
+  let failures = failures + 1
+end
+if sdo_result_3 ne 37
+  let failures = failures + 1
+end
 if ten_mismatches ne 0
   let failures = failures + 1
 end
@@ -243,6 +273,10 @@ echo code_2 = $&code_2
 echo qsel_hold_1 = $&qsel_hold_1
 echo qsel_test_low = $&qsel_test_low
 echo done_test_low = $&done_test_low
+echo qsel_pd = $&qsel_pd
+echo done_pd = $&done_pd
+echo ten_pd = $&ten_pd
+echo result_after_pd = $&sdo_result_3
 echo ten_mismatches = $&ten_mismatches
 echo cosim_failures = $&failures
 .endc

@@ -19,6 +19,7 @@ module tb_gate_release;
 
     logic       clk   = 1'b0;
     logic       test  = 1'b0;
+    logic       pd    = 1'b0;
     logic [4:0] qcode = 5'd0;
     logic       det   = 1'b0;
     wire  [4:0] qsel;
@@ -31,6 +32,7 @@ module tb_gate_release;
     test_ctrl dut (
         .clk   (clk),
         .test  (test),
+        .pd    (pd),
         .qcode (qcode),
         .det   (det),
         .qsel  (qsel),

@@ -16,6 +16,7 @@ module tb_test_ctrl;
 
     logic       clk  = 1'b0;
     logic       test = 1'b1;
+    logic       pd = 1'b0;
     logic [4:0] qcode = 5'd0;
     logic       det = 1'b0;
     logic [4:0] qsel;
@@ -32,6 +33,7 @@ module tb_test_ctrl;
     test_ctrl dut (
         .clk   (clk),
         .test  (test),
+        .pd    (pd),
         .qcode (qcode),
         .det   (det),
         .qsel  (qsel),
@@ -44,7 +46,7 @@ module tb_test_ctrl;
 
     // Behavioural tank
     // DET rises a growth delay after a KICK at or above the onset code and
-    // stays up until the code drops below onset.
+    // stays up until the code drops below onset or the tank is powered down.
     int onset       = NO_ONSET;
     int onset_delay = 20;
     int growth_left = 0;
@@ -56,8 +58,8 @@ module tb_test_ctrl;
         return 4;
     endfunction
 
-    always @(posedge clk or negedge test) begin
-        if (!test || int'(qsel) < onset) begin
+    always @(posedge clk or negedge test or posedge pd) begin
+        if (!test || pd || int'(qsel) < onset) begin
             tank_up     <= 1'b0;
             growth_left <= 0;
         end else if (kick && !tank_up) begin
@@ -135,7 +137,10 @@ module tb_test_ctrl;
     endtask
 
     // One search, checked clock by clock against the step schedule
-    task automatic run_search(input int start, input int onset_code, input int delay_at_onset);
+    // With wake set the search starts when PD falls under a TEST that is
+    // already high, rather than when TEST rises.
+    task automatic run_search(input int start, input int onset_code, input int delay_at_onset,
+                              input bit wake = 1'b0);
         logic [5:0] expected;
         logic [5:0] shifted;
         int         expected_done;
@@ -152,7 +157,8 @@ module tb_test_ctrl;
         shifted     = 6'd0;
 
         @(negedge clk);
-        #10 test = 1'b1;
+        #10 if (wake) pd = 1'b0;
+            else      test = 1'b1;
         rise_time = $realtime;
 
         for (int clock = 1; clock <= MAX_CLOCKS; clock++) begin
@@ -223,6 +229,37 @@ module tb_test_ctrl;
         end_test_mode();
     endtask
 
+    // PD raised part way through a search, then held
+    task automatic power_down_search(input int start, input int onset_code, input int clocks);
+        onset       = onset_code;
+        onset_delay = 20;
+        qcode       = 5'(start);
+
+        @(negedge clk);
+        #10 test = 1'b1;
+        repeat (clocks) @(negedge clk);
+        qcode = 5'(start ^ 5'b10101);
+        #23 pd = 1'b1;
+        #1;
+        if (done !== 1'b0 || kick !== 1'b0 || sdo !== 1'b0 || qsel !== qcode)
+            fail($sformatf("outputs not reset at once by PD (qsel %0d qcode %0d done %b)",
+                           qsel, qcode, done));
+        repeat (40) begin
+            @(negedge clk);
+            if (done !== 1'b0 || kick !== 1'b0 || sdo !== 1'b0 || qsel !== qcode)
+                fail("search went on under PD");
+        end
+    endtask
+
+    // Sleep with TEST low, then the next TEST
+    task automatic sleep;
+        @(negedge clk);
+        #23 test = 1'b0;
+        repeat (3) @(negedge clk);
+        #17 pd = 1'b0;
+        repeat (2) @(negedge clk);
+    endtask
+
     // Unused state of the search
     task automatic unused_state;
         onset = NO_ONSET;
@@ -289,6 +326,22 @@ module tb_test_ctrl;
         abort_search(6, 6, 31);
         abort_search(6, 6, 33);
         run_search(3, 7, 20);
+
+        // PD in the middle of a search and of the result, then the next TEST
+        // or the release of PD under TEST starts a fresh search from QCODE
+        power_down_search(0, NO_ONSET, 2);
+        sleep();
+        run_search(5, 9, 20);
+        power_down_search(4, NO_ONSET, 150);
+        sleep();
+        run_search(0, 14, 20);
+        power_down_search(6, 6, 31);
+        sleep();
+        run_search(2, 4, 22);
+        power_down_search(6, 6, 33);
+        run_search(10, 12, 20, 1'b1);
+        power_down_search(0, 3, 880);
+        run_search(0, 3, 21, 1'b1);
 
         unused_state();
 
