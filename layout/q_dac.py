@@ -1,4 +1,4 @@
-"""lna915 Q DAC: common-centroid sink array, cascode switches, bit drivers and local reference."""
+"""lna915 Q DAC: common-centroid sink array, cascode switches, bit drivers, local reference and power-down."""
 
 import os
 import sys
@@ -280,7 +280,7 @@ def main():
     # control row: local reference and bit drivers over one bus
     base = max(gate_y.values()) + 1.0
     dy = base + TAP + 1.0
-    bus = ["vbn", "pr", "vbq", "vcas", "dq", "xc"]
+    bus = ["vbn", "pd", "pdb", "pr", "vbq", "vcas", "dq", "xc"]
     bus += [f"s{k}" for k in range(5)] + [f"sb{k}" for k in range(5)] + [f"g{k}" for k in range(5)]
     bus_y = {net: dy + 16.0 + 0.8 + k * TRACK_PITCH for k, net in enumerate(bus)}
     vss_bar = None
@@ -297,6 +297,15 @@ def main():
                  ("nmos", {"w": "12u", "l": "0.13u", "ng": 2}, ["dq", "vbq", "dq"], "vcas"),
                  ("nmos", {"w": "4u", "l": "1u", "ng": 1}, ["vss", "pr"], "vbn")]
     pmos_list = []
+
+    # power-down inverter and parking switches
+    switch = {"w": "1u", "l": "0.13u", "ng": 1}
+    nmos_list.append(("nmos", switch, ["vss", "pdb"], "pd"))
+    nmos_list.append(("nmos", switch, ["vss", "vbq"], "pd"))
+    nmos_list.append(("nmos", switch, ["vss", "vcas"], "pd"))
+    nmos_list += [("nmos", switch, ["vss", f"g{k}"], "pd") for k in range(5)]
+    pmos_list.append(("pmos", {"w": "2u", "l": "0.13u", "ng": 1}, ["vdd", "pdb"], "pd"))
+    pmos_list.append(("pmos", switch, ["vdd", "pr"], "pdb"))
     widths = {"0": 1, "1": 1, "2": 2, "3": 4, "4": 8}
     for k in range(5):
         n = widths[str(k)]
@@ -355,7 +364,7 @@ def main():
 
     # ring and ports
     ring = dac.drawing.ring(dac.top, inner_left, -1.0, inner_right, bus_y[bus[-1]] + 1.0)
-    for net in ["vbn"] + [f"s{k}" for k in range(5)]:
+    for net in ["vbn", "pd"] + [f"s{k}" for k in range(5)]:
         dac.label("Metal2", bus_left + 0.5, bus_y[net], net)
     dac.label("Metal1", well_left + 2.0, (vdd_bar + base) / 2, "vdd")
     dac.label("Metal1", ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2, "vss")

@@ -1,6 +1,6 @@
 * lna915 Q DAC: tail sinks of the Q cell's doublet groups, switched by QSEL
 
-.subckt q_dac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn vdd vss
+.subckt q_dac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn pd vdd vss
 
 * local references
 * A 25 uA copy of vbn feeds two PMOS mirrors: one into the sinks' reference, one into the
@@ -17,6 +17,22 @@ xpc vcas pr vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.12p ad=1.52p ps=13.06u pd
 * a 2u/0.5u diode, whose drop rises with temperature, over 13.5 um of rppd (7.2 kohm)
 xdc vcas vcas xc vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrc xc vss vss rppd w=0.5u l=13.5u
+
+* power-down
+* pr is parked at VDD and vbq and vcas at VSS, so the 5600 um of sinks sit off under switches
+* that are off too, and no leakage of the reference is mirrored up by the DAC's ratio.
+xpdn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xspr pr pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbq vbq pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 48 pF of sink gates in about 10 ns
+xscas vcas pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* With vcas at VSS the second inverter of a selected bit is off at both ends, so its switch gate
+* would float up on leakage and open the switch over its sink.
+xsg0 g0 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsg1 g1 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsg2 g2 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsg3 g3 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsg4 g4 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bit drivers
 * The second inverter of each bit runs from vcas, so that an on switch is also its
