@@ -73,8 +73,10 @@ blocks: cosim
 $(addprefix block-,$(BLOCK_BENCHES)): block-%: cosim
 	$(PYTHON) -m lna915.blocks run $* $(BLOCK_CORNERS)
 
+# The power-down current at the hot crossing comes from the whole circuit, extracted (make extract).
 crossings: cosim
 	$(PYTHON) -m lna915.blocks crossings
+	$(PYTHON) -m lna915.power_down --corner ff_hot_low --current-only --run-dir $(BUILD)/power_down/ff_hot_low
 
 detector-mismatch:
 	$(PYTHON) -m lna915.blocks mismatch --corner ss_hot --corner ff_cold --seeds 1-9

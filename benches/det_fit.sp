@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 iref vdd iref_src 50u
 rref iref_src iref 1k
 .nodeset v(iref)=0.6 v(vbn)=0.55
-xbias iref vbn vbin vdd 0 bias
+xbias iref vbn vbin 0 vdd 0 bias
 
 * tank sides from VDD through the loaded tank's 480 ohm
 * The differential peak-to-peak rises by 0.2 V a microsecond from 100 ns, after the enable settles.

@@ -1,7 +1,9 @@
-* lna915 bench fixture: supply, reference, 100 ohm port, mixer load and FCODE pins
+* lna915 bench fixture: supply, reference, 100 ohm port, mixer load, FCODE and PD pins
 
 * supply and reference
+* vip reads the IP's own supply current, without the bench's reference source.
 vsupply vdd 0 {vdd}
+vip vdd vdd_ip 0
 iref vdd iref_src 50u
 rref iref_src iref 1k
 * A starting guess for the reference: from zero, the first step at ss_hot leaves the bias
@@ -28,8 +30,13 @@ rf2 fp2 fcode2 1k
 rf1 fp1 fcode1 1k
 rf0 fp0 fcode0 1k
 
+* PD pin, static unless a deck sets pd_fall inside its transient
+.param pd=0 pd_fall=1
+vpd pdp 0 pwl(0 {vdd*pd} {pd_fall} {vdd*pd} {pd_fall+1n} 0)
+rpd pdp pd 1k
+
 * device under test
-xdut inp inn outp outn iref clk test fcode3 fcode2 fcode1 fcode0
-+ qcode4 qcode3 qcode2 qcode1 qcode0 sdo done vdd 0 lna915
+xdut inp inn outp outn iref clk test pd fcode3 fcode2 fcode1 fcode0
++ qcode4 qcode3 qcode2 qcode1 qcode0 sdo done vdd_ip 0 lna915
 csdo sdo 0 50f
 cdone done 0 50f

@@ -23,7 +23,9 @@ vq0 q0 0 {vdd*(qcode-2*floor(qcode/2))}
 
 * model in normal mode, with the mixer load and the tank probe
 vten ten 0 0
-nlna inp inn outp outn tp tn det ten q4 q3 q2 q1 q0 vdd 0 lna915_fit
+.param pd=0
+vpd pd 0 {vdd*pd}
+nlna inp inn outp outn tp tn det ten pd q4 q3 q2 q1 q0 vdd 0 lna915_fit
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 itank tn tp dc 0 ac 0
@@ -34,5 +36,5 @@ btpo tpo_src 0 v=v(vdd)+v(vdo)/2
 btno tno_src 0 v=v(vdd)-v(vdo)/2
 vopenp tpo_src tpo 0
 vopenn tno_src tno 0
-nopen 0 0 outpo outno tpo tno deto 0 q4 q3 q2 q1 q0 vdd 0 lna915_open
+nopen 0 0 outpo outno tpo tno deto 0 0 q4 q3 q2 q1 q0 vdd 0 lna915_open
 .end

@@ -24,6 +24,11 @@ vtest tp_src 0 pwl(0 0 {test_rise} 0 {test_rise+200p} {vdd})
 rtest tp_src test 1k
 ctest test 0 10f
 
+* PD pin, low
+vpd pdp 0 0
+rpd pdp pd 1k
+cpd pd 0 10f
+
 * QCODE pins at the start code
 .param start_code=8
 vq4 qp4 0 {vdd*floor(start_code/16)}
@@ -39,8 +44,8 @@ rq0 qp0 qcode0 1k
 
 * logic
 * The pin order follows the bit order of test_ctrl_cosim, whose vectors take the first pin as the MSB.
-abridge_in [clk test qcode4 qcode3 qcode2 qcode1 qcode0 det] [clk_d test_d q4_d q3_d q2_d q1_d q0_d det_d] logic_adc
-acore [clk_d test_d q4_d q3_d q2_d q1_d q0_d det_d] [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] logic_core
+abridge_in [clk test pd qcode4 qcode3 qcode2 qcode1 qcode0 det] [clk_d test_d pd_d q4_d q3_d q2_d q1_d q0_d det_d] logic_adc
+acore [clk_d test_d pd_d q4_d q3_d q2_d q1_d q0_d det_d] [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] logic_core
 abridge_out [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] [s4 s3 s2 s1 s0 kick sdo done] logic_dac
 .model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model logic_core d_cosim simulation="./test_ctrl.so" delay=1p
@@ -49,7 +54,7 @@ csdo sdo 0 50f
 cdone done 0 50f
 
 * model in TEST, with the kick block on tp and the mixer load
-nlna inp inn outp outn tp tn det test s4 s3 s2 s1 s0 vdd 0 lna915_fit
+nlna inp inn outp outn tp tn det test pd s4 s3 s2 s1 s0 vdd 0 lna915_fit
 xkick kick tp vdd 0 kick
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p

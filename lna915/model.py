@@ -310,6 +310,21 @@ class Model:
         out = self.ng.vector("v(outp)") - self.ng.vector("v(outn)")
         return float(measure.gain_db(out, 1.0)[0])
 
+    def power_down(self, qcode):
+        """Voltage gain at 915 MHz (as a ratio, which may be exactly zero), supply current and
+        output level with PD high."""
+        self.ng.alter(pd=1)
+        try:
+            self.set(qcode=qcode, port=1.0)
+            self.ng.run("ac lin 1 915meg 915meg")
+            gain = 2 * float(np.abs(self.ng.vector("v(outp)") - self.ng.vector("v(outn)"))[0])
+            self.ng.run("op")
+            current = -float(self.ng.vector("i(vsupply)").real[0])
+            level = float(self.ng.vector("v(outp)").real[0])
+        finally:
+            self.ng.alter(pd=0)
+        return gain, current, level
+
     def conductance(self, qcode):
         self.set(qcode=qcode, probe=1.0)
         self.ng.run("ac lin 261 850meg 980meg")
@@ -366,6 +381,10 @@ def model_bench(run_dir):
         gain = model.gain_915(fit.qcode)
         emit("gain_model_db", gain)
         emit("gain_error_db", abs(gain - fit.gain_915))
+        pd_gain, pd_current, pd_level = model.power_down(fit.qcode)
+        emit("pd_gain_model", pd_gain)
+        emit("pd_current_model_ua", pd_current, 1e6)
+        emit("pd_out_model_v", pd_level)
 
         # onset of the model against the extracted one
         conductances = [model.conductance(code) for code in range(QCODE_MAX + 1)]

@@ -8,9 +8,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, q4, q3, q2, q1, q0, vdd, vss);
-    inout inp, inn, outp, outn, tp, tn, det, ten, q4, q3, q2, q1, q0, vdd, vss;
-    electrical inp, inn, outp, outn, tp, tn, det, ten, q4, q3, q2, q1, q0, vdd, vss;
+module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, pd, q4, q3, q2, q1, q0, vdd, vss);
+    inout inp, inn, outp, outn, tp, tn, det, ten, pd, q4, q3, q2, q1, q0, vdd, vss;
+    electrical inp, inn, outp, outn, tp, tn, det, ten, pd, q4, q3, q2, q1, q0, vdd, vss;
     electrical coil_p, coil_n, env;
 
     // input stage
@@ -47,13 +47,19 @@ module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, q4, q3, q2, q1, q0, 
     parameter real c_env = 1.0e-12 from (0:inf);
     parameter real r_det = 200.0 from (0:inf);
 
+    // power-down: supply current, and the outputs' drop below the supply, with PD high
+    parameter real i_off = 0.4e-6 from [0:inf);
+    parameter real v_out_pd_drop = 0.14;
+
     // code inputs switch over 20 mV around half the supply
     parameter real v_logic_width = 0.02 from (0:inf);
 
-    real supply, vd, b0, b1, b2, b3, b4, g_q, amplitude, norm, i_cell, rectified, enable;
+    real supply, vd, b0, b1, b2, b3, b4, g_q, amplitude, norm, i_cell, rectified, enable, on;
 
     analog begin
         supply = V(vdd, vss);
+        on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * supply) / v_logic_width));
+        I(vdd, vss) <+ (1 - on) * i_off;
 
         // code bits
         b0 = 0.5 * (1 + tanh((V(q0, vss) - 0.5 * supply) / v_logic_width));
@@ -61,14 +67,14 @@ module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, q4, q3, q2, q1, q0, 
         b2 = 0.5 * (1 + tanh((V(q2, vss) - 0.5 * supply) / v_logic_width));
         b3 = 0.5 * (1 + tanh((V(q3, vss) - 0.5 * supply) / v_logic_width));
         b4 = 0.5 * (1 + tanh((V(q4, vss) - 0.5 * supply) / v_logic_width));
-        g_q = g_base + b0 * g_bit0 + b1 * g_bit1 + b2 * g_bit2 + b3 * g_bit3 + b4 * g_bit4;
+        g_q = on * (g_base + b0 * g_bit0 + b1 * g_bit1 + b2 * g_bit2 + b3 * g_bit3 + b4 * g_bit4);
 
         // input stage
         // The port sees r_in per side. The gate swing is about 20 dB below the tank's, so the
         // input pair is taken as linear and the Q cell carries the whole nonlinearity.
         I(inp, vss) <+ V(inp, vss) / r_in;
         I(inn, vss) <+ V(inn, vss) / r_in;
-        I(tn, tp) <+ gm_in * V(inp, inn);
+        I(tn, tp) <+ on * gm_in * V(inp, inn);
 
         // tank
         V(vdd, coil_p) <+ l_t * ddt(I(vdd, coil_p));
@@ -88,14 +94,14 @@ module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, q4, q3, q2, q1, q0, 
         I(tn, tp) <+ i_cell;
 
         // buffer
-        I(outp, vss) <+ (V(outp, vss) - 0.5 * a_buf * vd) / r_out;
-        I(outn, vss) <+ (V(outn, vss) + 0.5 * a_buf * vd) / r_out;
+        I(outp, vss) <+ (V(outp, vss) - on * 0.5 * a_buf * vd - (1 - on) * (supply - v_out_pd_drop)) / r_out;
+        I(outn, vss) <+ (V(outn, vss) + on * 0.5 * a_buf * vd - (1 - on) * (supply - v_out_pd_drop)) / r_out;
 
         // detector
         rectified = max(abs(vd) - V(env, vss), 0.0);
         I(env, vss) <+ c_env * ddt(V(env, vss)) + c_env * V(env, vss) / tau_decay
                        - c_env * rectified / tau_attack;
-        enable = 0.5 * (1 + tanh((V(ten, vss) - 0.5 * supply) / v_logic_width));
+        enable = on * 0.5 * (1 + tanh((V(ten, vss) - 0.5 * supply) / v_logic_width));
         I(det, vss) <+ (V(det, vss) - enable * supply * 0.5
                         * (1 + tanh((V(env, vss) - v_det) / v_det_width))) / r_det;
     end

@@ -1,6 +1,6 @@
 * lna915 top level
 
-.subckt lna915 inp inn outp outn iref clk test fcode3 fcode2 fcode1 fcode0
+.subckt lna915 inp inn outp outn iref clk test pd fcode3 fcode2 fcode1 fcode0
 + qcode4 qcode3 qcode2 qcode1 qcode0 sdo done vdd vss
 
 * inductors, off core
@@ -10,16 +10,16 @@ xind ap an gp gn sp sn tp tn vdd vss inductors
 xpad inp inn ap an gp gn sp sn vbin vss input_pad
 xcore gp gn sp sn tp tn tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd vss lna_core
 xbank tp tn fcode0 fcode1 fcode2 fcode3 vdd vss cap_bank
-xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn vdd vss q_dac
+xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn pd vdd vss q_dac
 xbuf tp tn outp outn vbn vdd vss out_buffer
 * The followers' isolated wells are drawn in out_buffer, but neither its LVS nor Magic's
 * extraction sees their junction to the deep n-well, so the junctions stand here.
 xisop outp vdd vss isolbox w=15u l=11.5u
 xison outn vdd vss isolbox w=15u l=11.5u
-xbias iref vbn vbin vdd vss bias
+xbias iref vbn vbin pd vdd vss bias
 
 * oscillation test
 xdet tp tn ten det vbn vdd vss env_det
 xkick kick tp vdd vss kick
-xctl clk test qcode4 qcode3 qcode2 qcode1 qcode0 det s4 s3 s2 s1 s0 kick sdo done ten vdd vss test_ctrl
+xctl clk test pd qcode4 qcode3 qcode2 qcode1 qcode0 det s4 s3 s2 s1 s0 kick sdo done ten vdd vss test_ctrl
 .ends lna915
