@@ -13,7 +13,7 @@ rsn inn 0 50
 xind ap an gp gn sp sn tp tn vdd 0 inductors
 xpad inp inn ap an gp gn sp sn vbin 0 input_pad
 xcore gp gn sp sn tp tn tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd 0 lna_core
-xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn 0 vdd 0 q_dac
+xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn 0 pdb vdd 0 q_dac
 xbias iref vbn vbin 0 vdd 0 bias
 
 * QCODE pins

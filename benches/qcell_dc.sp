@@ -42,6 +42,6 @@ vtb4 cb4 tb4 0
 xind ap an gp gn sp sn tpl tnl vdd 0 inductors
 xpad 0 0 ap an gp gn sp sn vbin 0 input_pad
 xcore gp gn sp sn tp tn cab cbb ca0 cb0 ca1 cb1 ca2 cb2 ca3 cb3 ca4 cb4 vdd 0 lna_core
-xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn 0 vdd 0 q_dac
+xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn 0 pdb vdd 0 q_dac
 xbias iref vbn vbin 0 vdd 0 bias
 .end

@@ -11,6 +11,7 @@ FOLLOWER = {"w": "120u", "ng": 12}
 SINK_PIECE = {"w": "52u", "ng": 13}
 SINK_PIECES = 4
 ISOLBOX = {"w": "15u", "l": "11.5u", "cont_ring": "O"}
+HOLD = {"w": "2u", "ng": 1}
 WELL = 1.05
 
 OUTPUT = "build/layout/out_buffer.gds"
@@ -147,9 +148,66 @@ class Side:
         self.ends = {net: (columns[net], high) for net, (low, high) in self.spans.items()}
 
 
+def draw_hold(drawing, top, side):
+    """The power-down pull-ups above the followers: one n-well row on the axis, with its tap
+    on vdd, the drains taken out to the output spines and the gates to the pdb port."""
+    cell, strips, fingers = drawing.mos(HOLD, "0.13u", "pmos")
+    width = strips[-1][1]
+    height = strips[0][2]
+    offset = AXIS_X + HALF_GAP
+    spine_top = side.ends["out"][1]
+    row = spine_top + 1.5
+    dy = row + 1.8
+    bar = (dy + height + 0.25, dy + height + 0.55)
+    track = dy + height + 1.0
+
+    # tap and well
+    tap = drawing.device("ntap1", {"w": "6u", "l": "1u"})[0]
+    drawing.place(top, tap, -3.0, row)
+    drawing.rect(top, "Metal1", -2.86, row + 0.14, 2.86, row + 0.86)
+    drawing.rect(top, "NWell", -3.4, row - 0.45, 3.4, dy + height + 0.45)
+
+    # vdd from the left spine, carried up to the tap
+    vdd_x = -(offset - AXIS_X)
+    drawing.rect(top, "Metal3", vdd_x - 0.2, spine_top - 0.2, vdd_x + 0.2, row + 0.5 + PAD / 2)
+    drawing.via(top, vdd_x, row + 0.5, 1, 3)
+
+    # Each device has its drain on the outer strip and its gate contact on the inner end.
+    for sign, x in ((-1, -2.0), (1, 2.0 - width)):
+        drawing.place(top, cell, x, dy)
+        outer, inner = (strips[0], strips[-1]) if sign < 0 else (strips[-1], strips[0])
+        for left, right in fingers:
+            drawing.rect(top, "GatPoly", x + left, dy + height, x + right, bar[0] + 0.01)
+        gate_x = x + width + 0.45 if sign < 0 else x - 0.45
+        if sign < 0:
+            low, high = x + fingers[0][0] - 0.1, gate_x + 0.15
+        else:
+            low, high = gate_x - 0.15, x + fingers[-1][1] + 0.1
+        drawing.rect(top, "GatPoly", low, bar[0], high, bar[1])
+        drawing.rect(top, "Cont", gate_x - 0.08, bar[0] + 0.07, gate_x + 0.08, bar[1] - 0.07)
+        drawing.rect(top, "Metal1", gate_x - 0.08, bar[0] + 0.02, gate_x + 0.08, track + PAD / 2)
+        drawing.via(top, gate_x, track, 1, 2)
+        drawing.rect(top, "Metal1", x + inner[0], row + 0.5, x + inner[1], dy + 0.1)
+        drain_x = x + (outer[0] + outer[1]) / 2
+        drawing.rect(top, "Metal1", x + outer[0], dy + height - 0.1, x + outer[1], track + PAD / 2)
+        drawing.via(top, drain_x, track, 1, 2)
+        out_x = sign * (offset - OUT_X)
+        drawing.rect(top, "Metal2", min(out_x, drain_x) - PAD / 2, track - TRACK / 2,
+                     max(out_x, drain_x) + PAD / 2, track + TRACK / 2)
+        drawing.via(top, out_x, track, 2, 3)
+        drawing.rect(top, "Metal3", out_x - 0.2, spine_top - 0.2, out_x + 0.2, track + PAD / 2)
+        if sign < 0:
+            pdb_left = gate_x
+        else:
+            pdb_right = gate_x
+    drawing.rect(top, "Metal2", pdb_left - PAD / 2, track - TRACK / 2, pdb_right + PAD / 2, track + TRACK / 2)
+    drawing.label(top, "Metal2", 0.0, track, "pdb")
+
+
 def main():
     drawing = Drawing()
     drawing.index["pSD"] = drawing.layout.layer(14, 0)
+    drawing.index["NWell"] = drawing.layout.layer(31, 0)
     top = drawing.layout.create_cell("out_buffer")
     side = Side(drawing)
     offset = AXIS_X + HALF_GAP
@@ -159,6 +217,8 @@ def main():
     # shared nets across the axis
     for net, y in (("vbn", 1.3), ("vdd", side.spans["vdd"][1])):
         drawing.rect(top, "Metal3", -HALF_GAP - 0.2, y - 0.2, HALF_GAP + 0.2, y + 0.2)
+
+    draw_hold(drawing, top, side)
 
     # ports
     labels = {"outp": ("out", -1), "outn": ("out", 1), "tp": ("tank", -1), "tn": ("tank", 1), "vdd": ("vdd", -1)}

@@ -364,7 +364,7 @@ def main():
 
     # ring and ports
     ring = dac.drawing.ring(dac.top, inner_left, -1.0, inner_right, bus_y[bus[-1]] + 1.0)
-    for net in ["vbn", "pd"] + [f"s{k}" for k in range(5)]:
+    for net in ["vbn", "pd", "pdb"] + [f"s{k}" for k in range(5)]:
         dac.label("Metal2", bus_left + 0.5, bus_y[net], net)
     dac.label("Metal1", well_left + 2.0, (vdd_bar + base) / 2, "vdd")
     dac.label("Metal1", ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2, "vss")

@@ -49,7 +49,7 @@ module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, pd, q4, q3, q2, q1, 
 
     // power-down: supply current, and the outputs' drop below the supply, with PD high
     parameter real i_off = 0.4e-6 from [0:inf);
-    parameter real v_out_pd_drop = 0.14;
+    parameter real v_out_pd_drop = 0.0;
 
     // code inputs switch over 20 mV around half the supply
     parameter real v_logic_width = 0.02 from (0:inf);

@@ -10,8 +10,8 @@ xind ap an gp gn sp sn tp tn vdd vss inductors
 xpad inp inn ap an gp gn sp sn vbin vss input_pad
 xcore gp gn sp sn tp tn tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 vdd vss lna_core
 xbank tp tn fcode0 fcode1 fcode2 fcode3 vdd vss cap_bank
-xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn pd vdd vss q_dac
-xbuf tp tn outp outn vbn vdd vss out_buffer
+xdac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn pd pdb vdd vss q_dac
+xbuf tp tn outp outn vbn pdb vdd vss out_buffer
 * The followers' isolated wells are drawn in out_buffer, but neither its LVS nor Magic's
 * extraction sees their junction to the deep n-well, so the junctions stand here.
 xisop outp vdd vss isolbox w=15u l=11.5u

@@ -1,6 +1,6 @@
 * lna915 Q DAC: tail sinks of the Q cell's doublet groups, switched by QSEL
 
-.subckt q_dac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn pd vdd vss
+.subckt q_dac tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn pd pdb vdd vss
 
 * local references
 * A 25 uA copy of vbn feeds two PMOS mirrors: one into the sinks' reference, one into the
@@ -19,6 +19,7 @@ xdc vcas vcas xc vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xrc xc vss vss rppd w=0.5u l=13.5u
 
 * power-down
+* pdb also holds the buffer's outputs at VDD.
 * pr is parked at VDD and vbq and vcas at VSS, so the 5600 um of sinks sit off under switches
 * that are off too, and no leakage of the reference is mirrored up by the DAC's ratio.
 xpdn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

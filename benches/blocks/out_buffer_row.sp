@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref_src 50u
 rref iref_src iref 1k
-xbias iref vbn vbin vdd 0 bias
+xbias iref vbn vbin 0 vdd 0 bias
 
 * Tank sides at vdd through the loaded tank's 480 ohm, driven in antiphase
 vsp sp vdd dc 0 ac 1
@@ -12,7 +12,7 @@ vsn sn vdd dc 0 ac 1 180
 rsp sp tp 480
 rsn sn tn 480
 
-xdut tp tn outp outn vbn vdd 0 out_buffer
+xdut tp tn outp outn vbn vdd vdd 0 out_buffer
 
 * Each follower's well junction, which the extraction leaves out, and the 0.5 pF loads
 xisop outp vdd 0 isolbox w=15u l=11.5u

@@ -15,7 +15,7 @@ vsn sn vdd dc 0 ac 1 180 sin(0 -0.01 915e6)
 rsp sp tp 480
 rsn sn tn 480
 
-xdut tp tn outp outn vbn vddb 0 out_buffer
+xdut tp tn outp outn vbn vddb vddb 0 out_buffer
 * the followers' well junctions, which the block's subcircuit leaves out
 xisop outp vddb 0 isolbox w=15u l=11.5u
 xison outn vddb 0 isolbox w=15u l=11.5u

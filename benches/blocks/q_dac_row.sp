@@ -29,7 +29,7 @@ vta3 qa3 ta3 0
 vtb3 qb3 tb3 0
 vta4 qa4 ta4 0
 vtb4 qb4 tb4 0
-xdut tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn 0 vdd 0 q_dac
+xdut tab tbb ta0 tb0 ta1 tb1 ta2 tb2 ta3 tb3 ta4 tb4 s0 s1 s2 s3 s4 vbn 0 pdb vdd 0 q_dac
 
 * QSEL bits from one swept code, each through 1 kohm
 vcode code 0 0
