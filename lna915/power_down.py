@@ -70,7 +70,7 @@ class Device:
     @property
     def vector(self):
         """ngspice's name of the kit's inner PSP device, under the bench's xdut."""
-        return "n." + ".".join(("xdut",) + self.path) + ".n" + self.model
+        return "n." + ".".join((INSTANCE,) + self.path) + ".n" + self.model
 
     def describe(self, blocks):
         name = ".".join(self.path[1:]) or self.path[0]
