@@ -50,7 +50,7 @@ cdone done 0 50f
 
 * model in TEST, with the kick block on tp and the mixer load
 nlna inp inn outp outn tp tn det test s4 s3 s2 s1 s0 vdd 0 lna915_fit
-xkick kick tp vdd 0 kick
+xkick kick tp tn vdd 0 kick
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 .end

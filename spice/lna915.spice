@@ -20,6 +20,6 @@ xbias iref vbn vbin vdd vss bias
 
 * oscillation test
 xdet tp tn ten det vbn vdd vss env_det
-xkick kick tp vdd vss kick
+xkick kick tp tn vdd vss kick
 xctl clk test qcode4 qcode3 qcode2 qcode1 qcode0 det s4 s3 s2 s1 s0 kick sdo done ten vdd vss test_ctrl
 .ends lna915

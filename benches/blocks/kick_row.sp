@@ -11,12 +11,12 @@ rkh kicksrc kickh 1k
 ll vdd llr 3.0n
 rll llr tl 2.16
 cl tl 0 10.17p
-xlow kickl tl vdd 0 kick
+xlow kickl tl vdd vdd 0 kick
 
 lh vdd lhr 3.0n
 rlh lhr th 2.16
 ch th 0 9.99p
-xhigh kickh th vdd 0 kick
+xhigh kickh th vdd vdd 0 kick
 
 .control
 set num_threads=1

@@ -19,11 +19,12 @@ rtn tn vdd 560
 vkick kicksrc 0 pulse(0 {vdd} 20n 100p 100p 100n 400n)
 rkick kicksrc kick 100
 
-xdut kick tp vdd 0 kick
+xdut kick tp tn vdd 0 kick
 
-* Second copy, KICK held low, for the load it puts on a tank node
+* Second copy, KICK held low, for the load it puts on each tank node
 vprobe probe vdd dc 0 ac 1
-xload 0 probe vdd 0 kick
+vprobe_n probe_n vdd dc 0 ac 1
+xload 0 probe probe_n vdd 0 kick
 
 .control
 set num_threads=1
@@ -41,10 +42,12 @@ let ring_fall_mvpp = 1e3*(fall_max-fall_min)
 let return_ratio_db = 20*log10(ring_fall_mvpp/ring_rise_mvpp)
 print ring_rise_mvpp ring_fall_mvpp return_ratio_db
 
-* Capacitance the kick adds to tp with KICK low
+* Capacitance the kick adds to tp and tn with KICK low
 ac lin 1 915e6 915e6
 let cload_ff = 1e15*imag(-i(vprobe))/(2*pi*915e6)
 let gload_us = 1e6*real(-i(vprobe))
-print cload_ff gload_us
+let cload_tn_ff = 1e15*imag(-i(vprobe_n))/(2*pi*915e6)
+let cload_diff_ff = cload_ff-cload_tn_ff
+print cload_ff gload_us cload_tn_ff cload_diff_ff
 .endc
 .end
