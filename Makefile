@@ -105,8 +105,9 @@ iip3: cosim extract
 extract: layout
 	@for block in $(DRAWN); do \
 		config=signoff/$$block.toml; test $$block = lna_core && config=signoff/core.toml; \
-		echo "signoff extract $$config $$block"; \
-		signoff extract $$config $$block || exit 1; \
+		unmerged=; test $$block = env_det && unmerged="-D netlist="; \
+		echo "signoff extract $$unmerged $$config $$block"; \
+		signoff extract $$unmerged $$config $$block || exit 1; \
 		$(PYTHON) -m lna915.merge $(BUILD)/extracted/$$block.spice $(BUILD)/extracted/$${block}_merged.spice || exit 1; \
 	done
 	$(PYTHON) -m lna915.pairs $(BUILD)/extracted/lna_core_merged.spice

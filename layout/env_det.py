@@ -9,18 +9,23 @@ from drawing import PAD, Drawing, write  # noqa: E402
 OUTPUT = "build/layout/env_det.gds"
 PORTS = ["tp", "tn", "en", "det", "vbn", "vdd", "vss"]
 
-# Devices: name, PCell, size, nets. A MOS has (drain, gate, source) and a resistor (bottom, top).
-# Pairs split into halves (a, b) are placed ABBA; the schematic's device is their sum.
-PREAMP = {"w": "8u", "l": "0.13u", "ng": 1}
+# device sizes
 PAIR = {"w": "8u", "l": "1u", "ng": 2}
 UNIT = {"w": "4u", "l": "1u", "ng": 1}
-HALF_UNIT = {"w": "2u", "l": "1u", "ng": 1}
 MIRROR = {"w": "4u", "l": "2u", "ng": 1}
 SMALL_N = {"w": "0.5u", "l": "0.13u", "ng": 1}
 SMALL_P = {"w": "1u", "l": "0.13u", "ng": 1}
-LOAD = {"w": "1u", "l": "9.65u"}
+FOLLOWER = {"w": "8u", "l": "1u", "ng": 2}
+LOAD = {"w": "1u", "l": "7.5u"}
+STRING = {"w": "1u", "l": "9.65u"}
+HALF = {"w": "16u", "l": "0.13u", "ng": 2}
+TAIL = {"w": "48u", "l": "1u", "ng": 12}
+SWITCH = {"w": "8u", "l": "0.13u", "ng": 4}
 
-# rows from the bottom; each a well ("p", "n" or "tc" for the comparator pair's own n-well) and its devices
+# Rows from the bottom, each a well ("p", "n" or "tc" for the comparator pair's own n-well) and its
+# devices: name, PCell, size, nets. A MOS has (drain, gate, source) and a resistor (bottom, top).
+# A MOS reaches the channel below its row; a resistor reaches both channels. Pairs split into
+# halves (a, b) are placed ABBA, and the schematic's device is their sum.
 ROWS = [
     ("p", [
         ("tap", "ptap", None, ("vss",)),
@@ -52,7 +57,7 @@ ROWS = [
         ("xmpb", "pmos", UNIT, ("pb", "pb", "vdd")),
         ("xmct", "pmos", UNIT, ("tc", "pb", "vdd")),
         ("xmld", "pmos", {"w": "2u", "l": "1u", "ng": 1}, ("out2", "pb", "vdd")),
-        ("xmpx", "pmos", {"w": "3.2u", "l": "4u", "ng": 1}, ("rpx", "pb", "vdd")),
+        ("xmpx", "pmos", {"w": "3.5u", "l": "4u", "ng": 1}, ("rpx", "pb", "vdd")),
         ("tap", "ntap", None, ("vdd",)),
     ]),
     ("tc", [
@@ -69,81 +74,108 @@ ROWS = [
         ("xm12", "nmos", MIRROR, ("co", "cd", "vss")),
         ("xm13", "nmos", MIRROR, ("out2", "co", "vss")),
         ("xmix", "nmos", {"w": "3.2u", "l": "4u", "ng": 1}, ("rnx", "vbe", "vss")),
-        ("tap", "ptap", None, ("vss",)),
-    ]),
-    ("p", [
-        ("tap", "ptap", None, ("vss",)),
-        ("xmt1", "nmos", {"w": "24u", "l": "1u", "ng": 6}, ("ts1", "vbe", "vss")),
         ("xmrs", "nmos", {"w": "6u", "l": "1u", "ng": 1}, ("vsr", "vbe", "vss")),
         ("xmpbs", "nmos", UNIT, ("pb", "vbe", "vss")),
-        ("xmt2", "nmos", {"w": "24u", "l": "1u", "ng": 6}, ("ts2", "vbe", "vss")),
         ("tap", "ptap", None, ("vss",)),
     ]),
     ("p", [
         ("tap", "ptap", None, ("vss",)),
-        ("xmrt", "nmos", HALF_UNIT, ("hold", "vbe", "vss")),
-        ("xm5", "nmos", {"w": "8u", "l": "0.5u", "ng": 2}, ("vdd", "rgn", "hold")),
-        ("xm6", "nmos", {"w": "8u", "l": "0.5u", "ng": 2}, ("vdd", "rgp", "hold")),
-        ("xm8", "nmos", {"w": "8u", "l": "0.5u", "ng": 2}, ("vdd", "rnx", "refn")),
-        ("xm7", "nmos", {"w": "8u", "l": "0.5u", "ng": 2}, ("vdd", "rpx", "refn")),
-        ("xmrr", "nmos", HALF_UNIT, ("refn", "vbe", "vss")),
+        ("xmrep", "nmos", {"w": "8u", "l": "0.13u", "ng": 1}, ("vb", "vb", "vsr")),
+        ("xmrt", "nmos", MIRROR, ("hold", "vbe", "vss")),
+        ("xm5", "nmos", FOLLOWER, ("vdd", "rgn", "hold")),
+        ("xm6", "nmos", FOLLOWER, ("vdd", "rgp", "hold")),
+        ("xm8", "nmos", FOLLOWER, ("vdd", "rnx", "refn")),
+        ("xm7", "nmos", FOLLOWER, ("vdd", "rpx", "refn")),
+        ("xmrr", "nmos", MIRROR, ("refn", "vbe", "vss")),
         ("tap", "ptap", None, ("vss",)),
     ]),
     ("p", [
-        ("xrxp", "rppd", {"w": "0.5u", "l": "14u"}, ("rpx", "vb")),
-        ("xrxn", "rppd", {"w": "0.5u", "l": "14u"}, ("rnx", "vb")),
-        ("xrbp", "rhigh", {"w": "0.5u", "l": "18.4u"}, ("vb", "gp")),
-        ("xrbn", "rhigh", {"w": "0.5u", "l": "18.4u"}, ("vb", "gn")),
+        ("xrxp1", "rppd", LOAD, ("rpx", "rx1")),
+        ("xrxp2", "rppd", LOAD, ("rx2", "rx1")),
+        ("xrxp3", "rppd", LOAD, ("rx2", "rx3")),
+        ("xrxp4", "rppd", LOAD, ("vb", "rx3")),
+        ("xrxn1", "rppd", LOAD, ("vb", "rx4")),
+        ("xrxn2", "rppd", LOAD, ("rx5", "rx4")),
+        ("xrxn3", "rppd", LOAD, ("rx5", "rx6")),
+        ("xrxn4", "rppd", LOAD, ("rnx", "rx6")),
         ("xrgn", "rhigh", {"w": "0.5u", "l": "36.8u"}, ("rgn", "vb")),
         ("xrgp", "rhigh", {"w": "0.5u", "l": "36.8u"}, ("rgp", "vb")),
     ]),
     ("p", [
-        ("tap", "ptap", None, ("vss",)),
-        ("xmrep", "nmos", PREAMP, ("vb", "vb", "vsr")),
-        ("xm1a", "nmos", PREAMP, ("an", "gp", "ts1")),
-        ("xm2a", "nmos", PREAMP, ("ap", "gn", "ts1")),
-        ("xm2b", "nmos", PREAMP, ("ap", "gn", "ts1")),
-        ("xm1b", "nmos", PREAMP, ("an", "gp", "ts1")),
-        ("xm3a", "nmos", PREAMP, ("bn", "ap", "ts2")),
-        ("xm4a", "nmos", PREAMP, ("bp", "an", "ts2")),
-        ("xm4b", "nmos", PREAMP, ("bp", "an", "ts2")),
-        ("xm3b", "nmos", PREAMP, ("bn", "ap", "ts2")),
-        ("tap", "ptap", None, ("vss",)),
+        ("xrr1", "rppd", STRING, ("vdd", "rr1")),
+        ("xrr2", "rppd", STRING, ("rr2", "rr1")),
+        ("xrr3", "rppd", STRING, ("rr2", "rr3")),
+        ("xrr4", "rppd", STRING, ("vb", "rr3")),
+        ("xrl1a", "rppd", LOAD, ("vdd", "an")),
+        ("xrl2a", "rppd", LOAD, ("vdd", "ap")),
+        ("xrl2b", "rppd", LOAD, ("vdd", "ap")),
+        ("xrl1b", "rppd", LOAD, ("vdd", "an")),
     ]),
     ("p", [
-        ("xrl1a", "rppd", LOAD, ("an1", "vdd")),
-        ("xrl1b", "rppd", LOAD, ("an", "an1")),
-        ("xrl2a", "rppd", LOAD, ("ap1", "vdd")),
-        ("xrl2b", "rppd", LOAD, ("ap", "ap1")),
-        ("xrl3a", "rppd", LOAD, ("bn1", "vdd")),
-        ("xrl3b", "rppd", LOAD, ("bn", "bn1")),
-        ("xrl4a", "rppd", LOAD, ("bp1", "vdd")),
-        ("xrl4b", "rppd", LOAD, ("bp", "bp1")),
-        ("xrr1", "rppd", LOAD, ("rr1", "vdd")),
-        ("xrr2", "rppd", LOAD, ("rr2", "rr1")),
-        ("xrr3", "rppd", LOAD, ("rr3", "rr2")),
-        ("xrr4", "rppd", LOAD, ("vb", "rr3")),
+        ("tap", "ptap", None, ("vss",)),
+        ("xmta", "nmos", TAIL, ("tt", "vbe", "vss")),
+        ("xmtsa", "nmos", SWITCH, ("ts", "en", "tt")),
+        ("tap", "ptap", None, ("vss",)),
+        ("xm1a", "nmos", HALF, ("an", "tp", "ts")),
+        ("xm2a", "nmos", HALF, ("ap", "tn", "ts")),
+        ("xm2b", "nmos", HALF, ("ap", "tn", "ts")),
+        ("xm1b", "nmos", HALF, ("an", "tp", "ts")),
+        ("tap", "ptap", None, ("vss",)),
+        ("xmtsb", "nmos", SWITCH, ("ts", "en", "tt")),
+        ("xmtb", "nmos", TAIL, ("tt", "vbe", "vss")),
+        ("tap", "ptap", None, ("vss",)),
     ]),
 ]
 
-# MIM capacitors: name, side, top plate, bottom plate
+# MIM capacitors: name, side, top plate, bottom plate, and the y of the lower edge. They stand
+# right of the rows, each beside its nets' tracks.
 CAPS = [
-    ("xch", 18.2, "hold", "vss"),
-    ("xcr", 18.2, "refn", "vss"),
-    ("xccp", 5.7, "tp", "gp"),
-    ("xccn", 5.7, "tn", "gn"),
-    ("xcrp", 10.0, "bn", "rgn"),
-    ("xcrn", 10.0, "bp", "rgp"),
+    ("xch", 18.2, "hold", "vss", 42.2),
+    ("xcr", 18.2, "refn", "vss", 63.4),
+    ("xcrp", 11.4, "rgn", "an", 94.3),
+    ("xcrn", 11.4, "rgp", "ap", 108.7),
 ]
 
-CAPS_NETS = sorted({net for _, _, plate, bottom in CAPS for net in (plate, bottom)})
+# Metal2 tracks of each channel, from the bottom; channel k lies under row k. Nets that a resistor
+# reaches from below come first, so that no Metal1 stub crosses another net's.
+CHANNELS = [
+    ["vss", "vbn", "vbe", "en", "enb", "co", "sz", "out2", "sy", "vdd", "db", "det"],
+    ["vdd", "enb", "en", "pb", "out2", "sx", "sy", "vss", "db", "det"],
+    ["vdd", "pb", "tc", "out2", "rpx"],
+    ["tc", "cd", "hold", "co", "refn"],
+    ["vss", "cd", "co", "out2", "rnx", "vbe", "vsr", "pb"],
+    ["vss", "vsr", "vb", "hold", "vbe", "vdd", "rgn", "rgp", "refn", "rnx", "rpx"],
+    ["rpx", "rx2", "vb", "rx5", "rnx", "rgn", "rgp"],
+    ["rx1", "rx3", "rx4", "rx6", "vb", "vdd", "rr2"],
+    ["rr1", "rr3", "an", "ap", "tt", "ts", "vbe", "tp", "vss", "tn", "en"],
+    [],
+]
+
+# Metal3 spines, x in um, for nets that span channels, meet a capacitor or are ports. tp and tn
+# stand mirrored about the pair's centre line (32.64 um), and their tracks lie between quiet nets.
+SPINES = {
+    "vbn": 2.8, "en": 3.6, "enb": 5.5, "vdd": 6.5, "cd": 7.6, "tc": 9.3, "vb": 9.8, "out2": 10.3,
+    "hold": 11.7, "vsr": 13.0, "pb": 14.0, "co": 15.2, "rgn": 16.6, "sy": 16.8, "refn": 17.9,
+    "rpx": 19.2, "db": 20.4, "rnx": 20.6, "rgp": 22.2, "det": 22.3, "ap": 23.6, "an": 24.6,
+    "vss": 25.7, "vbe": 27.3, "tp": 32.14, "tn": 33.14,
+}
+
+# Nets of the preamp's supply and tail. Their tracks are 0.55 um wide and their spines 0.8 um, with
+# two vias at each joint, for up to 0.8 mA in TEST.
+POWER = {"vdd", "vss", "ts", "tt"}
+POWER_TRACK = 0.55
+POWER_SPINE = 0.8
+
+# tp and tn tracks, and an and ap, span the same length so that both sides carry equal wiring
+SAME_SPAN = [("tp", "tn"), ("an", "ap")]
+
+CAP_X = 70.3
 
 # pitches, um
 GAP = 1.6
 TRACK_PITCH = 0.8
 TRACK = PAD
-SPINE_PITCH = 1.0
-TAP = 0.6
+SPINE = 0.3
 
 
 class Stub:
@@ -232,16 +264,13 @@ class Detector:
 
     # channels
 
-    def channel(self, y, below, above):
-        """Tracks between two rows: nets reached from below first, shared ones next, nets from above last."""
-        ups = [stub.net for stub in below if stub.up]
-        downs = [stub.net for stub in above if not stub.up]
-        order = []
-        for net in [n for n in ups if n not in downs] + [n for n in ups if n in downs] + [n for n in downs if n not in ups]:
-            if net not in order:
-                order.append(net)
+    def channel(self, y, order, below, above):
+        """The written-out tracks between two rows, with every stub dropped onto its net's track."""
         tracks = {net: y + 0.5 + k * TRACK_PITCH for k, net in enumerate(order)}
         stubs = [stub for stub in below if stub.up] + [stub for stub in above if not stub.up]
+        missing = {stub.net for stub in stubs} - set(tracks)
+        if missing:
+            raise SystemExit(f"channel at y = {y:.2f} has no track for {sorted(missing)}")
         self.check(stubs, tracks)
         placed = []
         for stub in stubs:
@@ -266,6 +295,11 @@ class Detector:
         for stub in stubs:
             low, high = reach.get(stub.net, (stub.x, stub.x))
             reach[stub.net] = (min(low, stub.x), max(high, stub.x))
+        for pair in SAME_SPAN:
+            if all(net in reach for net in pair):
+                span = (min(reach[net][0] for net in pair), max(reach[net][1] for net in pair))
+                for net in pair:
+                    reach[net] = span
         self.channels.append((tracks, reach))
         return 1.0 + len(order) * TRACK_PITCH
 
@@ -279,70 +313,47 @@ class Detector:
                 if a[0] < b[1] + 0.3 and b[0] < a[1] + 0.3:
                     raise SystemExit(f"stubs of {one.net} and {two.net} cross at x = {one.x:.2f}")
 
-    # spines on Metal3, over the rows near each net's terminals
+    # tracks and spines
 
-    def spines(self, caps, cap_x):
-        """Give every net that spans channels, is a port or meets a capacitor a vertical Metal3 spine."""
-        seen, where = {}, {}
-        for tracks, reach in self.channels:
-            for net, y in tracks.items():
-                seen.setdefault(net, []).append(y)
-                where.setdefault(net, []).extend(reach[net])
-        for net, (low, high) in self.cap_y.items():
-            seen.setdefault(net, []).extend([low, high])
-        joined = [net for net in seen if len(seen[net]) > 1 or net in PORTS or net in caps]
-        placed = []
-        self.spine_x = {}
-        for net in sorted(joined, key=lambda net: max(seen[net]) - min(seen[net])):
-            low, high = min(seen[net]), max(seen[net])
-            if net in self.cap_y:
-                low, high = min(low, self.cap_y[net][0]), max(high, self.cap_y[net][1])
-            wanted = round(sum(where[net]) / len(where[net]), 1) if net in where else cap_x
-            for step in range(400):
-                x = wanted + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-                if all(abs(x - other) >= SPINE_PITCH or high + 1.0 < a or low - 1.0 > b for other, a, b in placed):
-                    break
-            placed.append((x, low, high))
-            self.spine_x[net] = x
+    def joint(self, net, x, y, lower, upper):
+        """A via stack, doubled side by side on the power nets."""
+        if net in POWER:
+            for dx in (-0.22, 0.22):
+                self.d.via(self.top, x + dx, y, lower, upper)
+        else:
+            self.d.via(self.top, x, y, lower, upper)
+
+    def tracks(self):
         for tracks, reach in self.channels:
             for net, y in tracks.items():
                 low, high = reach[net]
-                if net in self.spine_x:
-                    x = self.spine_x[net]
-                    low, high = min(low, x), max(high, x)
-                    if high - low < 0.5:
-                        high = low + 0.5
-                    self.d.via(self.top, x, y, 2, 3)
+                if net in SPINES:
+                    x = SPINES[net]
+                    low, high = min(low, x - 0.22), max(high, x + 0.22)
+                    self.joint(net, x, y, 2, 3)
                     self.extend(net, y)
-                self.rect("Metal2", low - PAD / 2, y - TRACK / 2, high + PAD / 2, y + TRACK / 2)
+                width = POWER_TRACK if net in POWER else TRACK
+                self.rect("Metal2", low - PAD / 2, y - width / 2, high + PAD / 2, y + width / 2)
 
     def extend(self, net, y):
         low, high = self.spans.get(net, (y, y))
         self.spans[net] = (min(low, y), max(high, y))
 
     def draw_spines(self):
-        for net, x in self.spine_x.items():
+        for net, x in SPINES.items():
             low, high = self.spans[net]
             high = max(high, low + 0.6)
-            self.rect("Metal3", x - 0.15, low - PAD / 2, x + 0.15, high + PAD / 2)
+            half = (POWER_SPINE if net in POWER else SPINE) / 2
+            self.rect("Metal3", x - half, low - PAD / 2, x + half, high + PAD / 2)
             if net in PORTS:
                 self.d.label(self.top, "Metal3", x, high, net)
 
-    # capacitors, right of the rows, each near its nets' tracks and wired to their spines on Metal4
+    # capacitors, right of the rows, wired to their spines on Metal4
 
-    def capacitors(self, x0):
-        heights = {}
-        for tracks, _ in self.channels:
-            for net, y in tracks.items():
-                heights.setdefault(net, []).append(y)
-        wanted = []
-        for name, side, plate, bottom in CAPS:
-            ys = [y for net in (plate, bottom) if net != "vss" for y in heights.get(net, [])]
-            wanted.append((round(sum(ys) / len(ys), 1) if ys else 0.0, name, side, plate, bottom))
-        self.cap_pins, self.cap_y = [], {}
-        y = -1e9
-        for target, name, side, plate, bottom in sorted(wanted):
-            y = max(target - side / 2, y)
+    def capacitors(self):
+        x0 = CAP_X
+        self.cap_pins = []
+        for name, side, plate, bottom, y in CAPS:
             cell = self.d.device("cmim", {"w": f"{side}u", "l": f"{side}u"})[0]
             self.d.place(self.top, cell, x0, y)
 
@@ -359,37 +370,33 @@ class Detector:
                                                 "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1})[0]
             self.d.place(self.top, stack, x0 - 2.2, py)
             self.cap_pins.append((plate, x0 - 2.2, py))
-            for net, pin_y in ((bottom, ty), (plate, py)):
-                low, high = self.cap_y.get(net, (pin_y, pin_y))
-                self.cap_y[net] = (min(low, pin_y), max(high, pin_y))
-            y += side + 3.0
 
     def wires(self):
         for net, x, y in self.cap_pins:
-            sx = self.spine_x[net]
+            sx = SPINES[net]
             self.rect("Metal4", min(sx, x) - 0.2, y - 0.2, max(sx, x) + 0.2, y + 0.2)
-            self.d.via(self.top, sx, y, 3, 4)
+            self.joint(net, sx, y, 3, 4)
             self.extend(net, y)
 
 
 def main():
-    # Rows are drawn once into a scratch layout to learn their heights and the nets each channel needs.
+    # Rows are drawn once into a scratch layout to learn their heights.
+    if len(CHANNELS) != len(ROWS) + 1:
+        raise SystemExit("one channel under each row and one above the last")
     scratch = Detector()
-    shapes = [scratch.row(0.0, well, devices) for well, devices in ROWS]
+    heights = [scratch.row(0.0, well, devices)[0] for well, devices in ROWS]
     det = Detector()
     y, below = 0.0, []
-    for (well, devices), (height, stubs) in zip(ROWS, shapes):
-        nets = {stub.net for stub in below if stub.up} | {stub.net for stub in stubs if not stub.up}
-        row_y = y + 1.0 + len(nets) * TRACK_PITCH + 0.9
+    for (well, devices), height, order in zip(ROWS, heights, CHANNELS):
+        row_y = y + 1.0 + len(order) * TRACK_PITCH + 0.9
         _, placed = det.row(row_y, well, devices)
-        det.channel(y, below, placed)
+        det.channel(y, order, below, placed)
         below = placed
         y = row_y + height + 0.6
-    det.channel(y, below, [])
-    y += 1.0 + len({stub.net for stub in below if stub.up}) * TRACK_PITCH
+    det.channel(y, CHANNELS[-1], below, [])
 
-    det.capacitors(det.width + 5.0)
-    det.spines(CAPS_NETS, det.width + 3.0)
+    det.capacitors()
+    det.tracks()
     det.wires()
     det.draw_spines()
     write(det.d.layout, det.top, OUTPUT)

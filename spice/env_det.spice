@@ -7,63 +7,59 @@ xmeni_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xmpass vbe en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vbn near 0.5 V with its gate at vdd
 xmoff vbe enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds every sink off when en is low
 
-* Input coupling
-xccp tp gp cap_cmim w=5.7u l=5.7u $ 50 fF, about 0.52 of the tank swing reaches the gate
-xccn tn gn cap_cmim w=5.7u l=5.7u $ matches xccp
-xrbp gp vb vss rhigh w=0.5u l=18.4u $ 50 kohm, far above the gate reactance at 915 MHz
-xrbn gn vb vss rhigh w=0.5u l=18.4u $ matches xrbp
+* Preamp
+* One stage on the tank's own DC level. Each load is two rppd units in parallel, about 1 kohm,
+* and with some 50 fF on each drain its pole sits near 3 GHz, so the gain at 915 MHz is gm times
+* the load whatever the wiring adds. Pair and loads are drawn ABBA from halves.
+xm1 an tp ts vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.24p ad=5.44p ps=39.12u pd=34.72u $ 300 uA, about 3 mS
+xm2 ap tn ts vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.24p ad=5.44p ps=39.12u pd=34.72u $ matches xm1
+xrl1a vdd an vss rppd w=1u l=7.5u $ load unit, 2 kohm
+xrl1b vdd an vss rppd w=1u l=7.5u $ load unit
+xrl2a vdd ap vss rppd w=1u l=7.5u $ load unit
+xrl2b vdd ap vss rppd w=1u l=7.5u $ load unit
+xmts ts en tt vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.2p ad=2.56p ps=24.8u pd=20.48u $ stacked on the tail, so no device holds the supply alone when off
+xmt tt vbe vss vss sg13_lv_nmos w=96u l=1u ng=24 as=16.32p ad=16.32p ps=110.04u pd=110.04u $ 24 bias units, 600 uA
 
-* Preamp, two stages
-* About 2.6 from the tank to the rectifier gates at 915 MHz with the drawn wiring, which
-* puts 9 to 15 fF on every node of the chain. Each pair is drawn ABBA from one-finger
-* halves, so both sides of every finger are end diffusions.
-xm1 an gp ts1 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ 75 uA, minimum length for gm per gate capacitance at 915 MHz
-xm2 ap gn ts1 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ matches xm1
-xrl1a vdd an1 vss rppd w=1u l=9.65u $ load unit, 2.67 kohm
-xrl1b an1 an vss rppd w=1u l=9.65u $ load unit
-xrl2a vdd ap1 vss rppd w=1u l=9.65u $ load unit
-xrl2b ap1 ap vss rppd w=1u l=9.65u $ load unit
-xmt1 ts1 vbe vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 6 bias units, 150 uA
-xm3 bn ap ts2 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ same as xm1, DC-coupled
-xm4 bp an ts2 vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ matches xm3
-xrl3a vdd bn1 vss rppd w=1u l=9.65u $ load unit
-xrl3b bn1 bn vss rppd w=1u l=9.65u $ load unit
-xrl4a vdd bp1 vss rppd w=1u l=9.65u $ load unit
-xrl4b bp1 bp vss rppd w=1u l=9.65u $ load unit
-xmt2 ts2 vbe vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u $ 6 bias units, 150 uA
-
-* Gate bias
-* A half-width replica of one preamp side at half its current sets vb at the output common mode.
+* Rectifier bias
+* A diode on a rppd drop sets vb, the rectifier's gate bias, about 0.4 V under vdd.
 xrr1 vdd rr1 vss rppd w=1u l=9.65u $ load unit
 xrr2 rr1 rr2 vss rppd w=1u l=9.65u $ load unit
 xrr3 rr2 rr3 vss rppd w=1u l=9.65u $ load unit
 xrr4 rr3 vb vss rppd w=1u l=9.65u $ load unit, 10.7 kohm in all
-xmrep vb vb vsr vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half of xm1
+xmrep vb vb vsr vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode
 xmrs vsr vbe vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1.5 bias units, 37.5 uA
 
 * Rectifier coupling
 * AC coupling drops the preamp's own offset, so only the split below sets the threshold.
-xcrp bn rgn cap_cmim w=10u l=10u $ 150 fF against some 25 fF of rectifier gate and wiring, so 0.8 of bn reaches rgn
-xcrn bp rgp cap_cmim w=10u l=10u $ matches xcrp
-xrgn rgn vb vss rhigh w=0.5u l=36.8u $ 100 kohm, high-pass near 10 MHz
+xcrp rgn an cap_cmim w=11.4u l=11.4u $ 200 fF against some 30 fF of rectifier gate and wiring, top plate on the rectifier side
+xcrn rgp ap cap_cmim w=11.4u l=11.4u $ matches xcrp
+xrgn rgn vb vss rhigh w=0.5u l=36.8u $ about 100 kohm, high-pass near 8 MHz
 xrgp rgp vb vss rhigh w=0.5u l=36.8u $ matches xrgn
 
 * Threshold reference
-* The replica rectifier's gates sit near 40 mV above and 50 mV below vb, from the 5 uA source
-* and sink through 7.3 kohm each. With the gain above, the threshold lands near 85 mVpp at the tank.
-xrxp rpx vb vss rppd w=0.5u l=14u $ 7.3 kohm
-xrxn vb rnx vss rppd w=0.5u l=14u $ matches xrxp
+* The replica rectifier's gates sit four load units above and below vb, at about 5 uA, so the
+* step and the preamp load are the same rppd unit. The upper step sets the threshold, and
+* xmpx is a little wider than a fifth of xmpb to centre it in its window.
+xrxp1 rpx rx1 vss rppd w=1u l=7.5u $ load unit
+xrxp2 rx1 rx2 vss rppd w=1u l=7.5u $ load unit
+xrxp3 rx2 rx3 vss rppd w=1u l=7.5u $ load unit
+xrxp4 rx3 vb vss rppd w=1u l=7.5u $ load unit
+xrxn1 vb rx4 vss rppd w=1u l=7.5u $ load unit
+xrxn2 rx4 rx5 vss rppd w=1u l=7.5u $ load unit
+xrxn3 rx5 rx6 vss rppd w=1u l=7.5u $ load unit
+xrxn4 rx6 rnx vss rppd w=1u l=7.5u $ load unit
 xmix rnx vbe vss vss sg13_lv_nmos w=3.2u l=4u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 5 uA, the bias unit scaled to a fifth, long for matching
-xmpx rpx pb vdd vdd sg13_lv_pmos w=3.2u l=4u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 5 uA, the PMOS bias diode scaled to a fifth
+xmpx rpx pb vdd vdd sg13_lv_pmos w=3.5u l=4u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 4.6 uA at tt
 
 * Rectifier and replica
-xm5 vdd rgn hold vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ source-coupled peak follower
-xm6 vdd rgp hold vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xm5
-xmrt hold vbe vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half a bias unit, so the followers sit nearer weak inversion and the reference step grows
+* Followers of 16 um2 and tails of 8 um2 keep their offset near a millivolt.
+xm5 vdd rgn hold vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ source-coupled peak follower
+xm6 vdd rgp hold vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xm5
+xmrt hold vbe vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about half a bias unit
 xch hold vss cap_cmim w=18.2u l=18.2u $ 0.5 pF, ripple under 15 mV at 1.8 GHz
-xm7 vdd rpx refn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ replica of xm5
-xm8 vdd rnx refn vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ replica of xm6
-xmrr refn vbe vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmrt
+xm7 vdd rpx refn vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ replica of xm5
+xm8 vdd rnx refn vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ replica of xm6
+xmrr refn vbe vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmrt
 xcr refn vss cap_cmim w=18.2u l=18.2u $ matches xch so both settle alike after enable
 
 * Comparator
