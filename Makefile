@@ -60,7 +60,8 @@ plots: cosim model
 
 # Block benches
 # Each block's own short bench at CORNER (tt unless given, several allowed), in build/blocks/BLOCK/CORNER.
-# The crossings and the detector's mismatch runs are outside CI and write their tables to build/blocks.
+# The crossings and the detector's mismatch runs are outside CI and write their tables to build/blocks;
+# both simulate the detector extracted, so they need make extract first.
 CORNER ?= tt
 BLOCK_BENCHES := out_buffer env_det kick test_ctrl qcell
 BLOCK_CORNERS = $(foreach corner,$(CORNER),--corner $(corner))
@@ -77,7 +78,7 @@ crossings: cosim
 	$(PYTHON) -m lna915.blocks crossings
 
 detector-mismatch:
-	$(PYTHON) -m lna915.blocks mismatch --corner ss_hot --corner ff_cold --seeds 1-9
+	$(PYTHON) -m lna915.blocks mismatch --corner tt --seeds 1-25 --netlist merged
 
 # drawn blocks, each from its own script and the kit's PCells (needs a Python with the klayout module)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -13,13 +13,20 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .runner import NgspiceError, is_error_line, kit_osdi_commands
-from .setup import CROSSINGS, KIT, ROOT, SetupError, any_corner, cells_text, config, header_text
+from .runner import NgspiceError, command_errors, kit_osdi_commands
+from .setup import CROSSINGS, KIT, ROOT, SetupError, any_corner, cells_text, config, corner, header_text
 
 BENCHES = ROOT / "benches" / "blocks"
 BUILD = ROOT / "build" / "blocks"
-MISMATCH_SEEDS = tuple(range(1, 10))
+EXTRACTED = ROOT / "build" / "extracted"
+MISMATCH_SEEDS = tuple(range(1, 26))
 JOBS = 2
+
+# Which netlist of a drawn block a bench simulates: its schematic, Magic's extraction, or the
+# extraction with parallel fingers merged (the one the whole circuit simulates).
+NETLISTS = ("schematic", "magic", "merged")
+SIGNOFF_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+DETECTOR_NETLISTS = ("magic", "merged")
 
 
 class BlockError(RuntimeError):
@@ -73,6 +80,7 @@ class Limit:
 # Limits of each block, from its architecture budget or its own bench. The Q cell has rows of its own.
 LIMITS = {
     "env_det": (
+        Limit("threshold_tank_mvpp", 60, 140, "Test mode: threshold 60 to 140 mVpp at the tank on every netlist"),
         Limit("threshold_out_mvpp", 35, 140, "Test mode: threshold 35 to 140 mVpp at the output"),
         Limit("idle_high", high=0, source="DET low with no signal"),
         Limit("asserted_20mvpp", high=0, source="Test mode: DET low two codes below onset (under 20 mVpp)"),
@@ -81,6 +89,7 @@ LIMITS = {
     "kick": (
         Limit("ring_rise_out_mvpp", 2, 8, "Test mode: kick of 2 to 8 mVpp at the output"),
         Limit("return_ratio_db", high=-20, source="Test mode: the return edge rings 20 dB below the kick"),
+        Limit("cload_diff_ff", -0.5, 0.5, "The macro: tp and tn loaded alike with KICK low"),
     ),
     "out_buffer": (
         Limit("gain_diff", low=0.85, source="Blocks: gain of at least 0.85 into 0.5 pF"),
@@ -124,10 +133,12 @@ class Result:
     figures: dict = field(default_factory=dict)
     error: str = ""
     cpu_s: float = 0.0
+    netlist: str = "schematic"
 
     @property
     def label(self):
-        return self.corner if self.seed is None else f"{self.corner} seed {self.seed}"
+        label = self.corner if self.seed is None else f"{self.corner} seed {self.seed}"
+        return label if self.netlist == "schematic" else f"{label} {self.netlist}"
 
 
 # Figures
@@ -189,7 +200,17 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def prepare(block, entry, run_dir, seed=None, mismatch=False):
+def netlist_path(cell, netlist):
+    if netlist == "schematic":
+        return ROOT / "spice" / f"{cell}.spice"
+    if netlist == "magic":
+        return EXTRACTED / f"{cell}.spice"
+    if netlist == "merged":
+        return EXTRACTED / f"{cell}_merged.spice"
+    raise BlockError(f"no netlist kind {netlist!r}")
+
+
+def prepare(block, entry, run_dir, seed=None, mismatch=False, netlist="schematic"):
     bench = BLOCKS[block]
     run = Path(run_dir)
     if run.exists():
@@ -204,7 +225,10 @@ def prepare(block, entry, run_dir, seed=None, mismatch=False):
     (run / ".spiceinit").write_text(spiceinit_text())
     shutil.copyfile(BENCHES / bench.deck, run / bench.deck)
     for cell in bench.cells:
-        shutil.copyfile(ROOT / "spice" / f"{cell}.spice", run / f"{cell}.spice")
+        source = netlist_path(cell, netlist)
+        if not source.is_file():
+            raise BlockError(f"{source} is missing: run make extract first")
+        shutil.copyfile(source, run / f"{cell}.spice")
 
     if bench.cosim:
         library = ROOT / "build" / "test_ctrl.so"
@@ -224,16 +248,16 @@ def execute(command, cwd, log, environment=None):
     return process.returncode, Path(log).read_text(errors="replace"), usage.ru_utime + usage.ru_stime
 
 
-def run_block(block, entry, run_dir, seed=None, mismatch=False):
-    result = Result(block, entry["name"], seed, Path(run_dir))
+def run_block(block, entry, run_dir, seed=None, mismatch=False, netlist="schematic"):
+    result = Result(block, entry["name"], seed, Path(run_dir), netlist=netlist)
     try:
-        run = prepare(block, entry, run_dir, seed, mismatch)
+        run = prepare(block, entry, run_dir, seed, mismatch, netlist)
         command = ["ngspice", "-b", BLOCKS[block].deck]
         status, text, result.cpu_s = execute(command, run, run / "ngspice.log")
         result.figures = parse_figures(text)
         for name in BLOCKS[block].internal:
             result.figures.pop(name, None)
-        errors = [line.strip() for line in text.splitlines() if is_error_line(line)]
+        errors = [line.strip() for line in command_errors(text.splitlines())]
         if errors:
             result.error = " | ".join(errors[:4])
         elif status != 0:
@@ -265,20 +289,22 @@ def run_qcell(entry, run_dir):
     return result
 
 
-def run_one(block, entry, seed=None, mismatch=False):
+def run_one(block, entry, seed=None, mismatch=False, netlist="schematic"):
     name = entry["name"] if seed is None else f"{entry['name']}-seed{seed}"
+    if netlist != "schematic":
+        name = f"{name}-{netlist}"
     run_dir = BUILD / block / name
     try:
         if block == QCELL:
             return run_qcell(entry, run_dir)
-        return run_block(block, entry, run_dir, seed, mismatch)
+        return run_block(block, entry, run_dir, seed, mismatch, netlist)
     except Exception as error:
         # a crash of the runner itself still counts as a failed run
-        return Result(block, entry["name"], seed, run_dir, error=f"{type(error).__name__}: {error}")
+        return Result(block, entry["name"], seed, run_dir, error=f"{type(error).__name__}: {error}", netlist=netlist)
 
 
 def run_all(jobs, workers=JOBS):
-    """Run (block, entry, seed, mismatch) jobs, at most workers at a time, in order of the list."""
+    """Run (block, entry, seed, mismatch[, netlist]) jobs, at most workers at a time, in order of the list."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_one, *job) for job in jobs]
         return [future.result() for future in futures]
@@ -364,46 +390,81 @@ def command_run(names, corners):
     return results
 
 
+def detector_jobs(entries):
+    """env_det on both extractions at each entry, with the buffer whose gain carries it to the output."""
+    jobs = []
+    for entry in entries:
+        jobs.append(("out_buffer", entry, None, False))
+        jobs += [("env_det", entry, None, False, netlist) for netlist in DETECTOR_NETLISTS]
+    return jobs
+
+
+def detector_summary(results):
+    """One line per netlist with the threshold's range at the tank over every run that gave one."""
+    lines = []
+    for netlist in DETECTOR_NETLISTS:
+        runs = [result for result in results if result.block == "env_det" and result.netlist == netlist]
+        values = [(result.figures["threshold_tank_mvpp"], result.label) for result in runs
+                  if "threshold_tank_mvpp" in result.figures]
+        if not values:
+            lines.append(f"env_det on {netlist}: no threshold from any run")
+            continue
+        low, high = min(values), max(values)
+        lines.append(f"env_det on {netlist}: threshold {low[0]:.4g} mVpp ({low[1]}) to {high[0]:.4g} mVpp "
+                     f"({high[1]}) at the tank, {len(values)} of {len(runs)} runs")
+    return lines
+
+
+def corner_lines(entries):
+    return ["corners:"] + [f"{e['name']}: {e['process']}, {e['temp']} C, {e['vdd']} V, res and cap {e['res']}"
+                           for e in entries]
+
+
 def command_crossings():
     digests = netlist_digests()
-    jobs = [
-        (block, entry, None, False)
-        for entry in CROSSINGS
-        for block in ("out_buffer", "env_det", "kick", "test_ctrl", QCELL)
-    ]
+    signoff_corners = [corner(name) for name in SIGNOFF_CORNERS]
+    jobs = detector_jobs(signoff_corners + CROSSINGS)
+    jobs += [(block, entry, None, False) for entry in CROSSINGS for block in ("kick", "test_ctrl", QCELL)]
     results = finish(run_all(jobs))
-    corners = [f"{e['name']}: {e['process']}, {e['temp']} C, {e['vdd']} V, res and cap {e['res']}" for e in CROSSINGS]
-    write_report(BUILD / "crossings.txt", "Block benches at the crossings, schematic", results, ["corners:"] + corners, digests)
+    extra = detector_summary(results) + corner_lines(CROSSINGS)
+    title = ("Block benches at the crossings, and env_det also at the sign-off corners; "
+             "env_det on Magic's and the merged extraction, the others schematic")
+    write_report(BUILD / "crossings.txt", title, results, extra, digests)
     return results
 
 
-def command_mismatch(corners, seeds):
+def command_detector():
     digests = netlist_digests()
-    jobs = [("out_buffer", any_corner(corner), None, False) for corner in corners]
-    jobs += [("env_det", any_corner(corner), seed, True) for corner in corners for seed in seeds]
+    signoff_corners = [corner(name) for name in SIGNOFF_CORNERS]
+    results = finish(run_all(detector_jobs(signoff_corners + CROSSINGS)))
+    extra = detector_summary(results) + corner_lines(CROSSINGS)
+    title = "env_det on Magic's and the merged extraction at the sign-off corners and the crossings"
+    write_report(BUILD / "detector.txt", title, results, extra, digests)
+    return results
+
+
+def spread_line(name, runs):
+    """The threshold's range, mean and 3-sigma bounds at the tank over the seeds of one corner."""
+    tank = [result.figures["threshold_tank_mvpp"] for result in runs if "threshold_tank_mvpp" in result.figures]
+    if len(tank) < 2:
+        return f"{name}: threshold from {len(tank)} of {len(runs)} seeds, too few for a spread"
+    mean = sum(tank) / len(tank)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in tank) / (len(tank) - 1))
+    return (f"{name}: threshold {min(tank):.4g} to {max(tank):.4g} mVpp at the tank over {len(tank)} of "
+            f"{len(runs)} seeds, mean {mean:.4g}, sigma {sigma:.3g}, mean - 3 sigma {mean - 3 * sigma:.4g}, "
+            f"mean + 3 sigma {mean + 3 * sigma:.4g}")
+
+
+def command_mismatch(corners, seeds, netlist):
+    digests = netlist_digests()
+    jobs = [("out_buffer", any_corner(name), None, False) for name in corners]
+    jobs += [("env_det", any_corner(name), seed, True, netlist) for name in corners for seed in seeds]
     results = finish(run_all(jobs))
 
-    summary = []
-    for corner in corners:
-        values = [
-            result.figures.get("threshold_out_mvpp")
-            for result in results
-            if result.block == "env_det" and result.corner == corner
-        ]
-        known = [value for value in values if value is not None]
-        if known:
-            tank = [
-                result.figures["threshold_tank_mvpp"]
-                for result in results
-                if result.block == "env_det" and result.corner == corner and "threshold_tank_mvpp" in result.figures
-            ]
-            summary.append(
-                f"{corner}: threshold {min(tank):.4g} to {max(tank):.4g} mVpp at the tank, "
-                f"{min(known):.4g} to {max(known):.4g} mVpp at the output over {len(known)} of {len(values)} seeds"
-            )
-        else:
-            summary.append(f"{corner}: no threshold from any seed")
-    write_report(BUILD / "detector-mismatch.txt", "env_det under mismatch, schematic", results, summary, digests)
+    summary = [spread_line(name, [result for result in results
+                                  if result.block == "env_det" and result.corner == name]) for name in corners]
+    title = f"env_det under mismatch, {netlist} netlist"
+    write_report(BUILD / f"detector-mismatch-{netlist}.txt", title, results, summary, digests)
     return results
 
 
@@ -423,10 +484,12 @@ def main(argv=None):
     run = commands.add_parser("run", help="block benches at one or more corners")
     run.add_argument("blocks", nargs="+", choices=sorted(BLOCKS) + [QCELL])
     run.add_argument("--corner", action="append", dest="corners")
-    commands.add_parser("crossings", help="every block bench at the crossings")
+    commands.add_parser("crossings", help="every block bench at the crossings, env_det also at the sign-off corners")
+    commands.add_parser("detector", help="env_det on both extractions at the sign-off corners and the crossings")
     mismatch = commands.add_parser("mismatch", help="env_det with the kit's mismatch models")
     mismatch.add_argument("--corner", action="append", dest="corners")
     mismatch.add_argument("--seeds", type=seed_list, default=list(MISMATCH_SEEDS))
+    mismatch.add_argument("--netlist", choices=NETLISTS, default="merged")
     arguments = parser.parse_args(argv)
 
     # the kit's OSDI paths are built from PDK, which a shell may set to another kit
@@ -436,8 +499,10 @@ def main(argv=None):
         results = command_run(arguments.blocks, arguments.corners or ["tt"])
     elif arguments.command == "crossings":
         results = command_crossings()
+    elif arguments.command == "detector":
+        results = command_detector()
     else:
-        results = command_mismatch(arguments.corners or ["ss_hot", "ff_cold"], arguments.seeds)
+        results = command_mismatch(arguments.corners or ["tt"], arguments.seeds, arguments.netlist)
     print(f"wall_s = {time.monotonic() - start:.1f}")
     return 1 if failures(results) else 0
 

@@ -122,3 +122,47 @@ def test_bench_without_kit_fails(tmp_path, monkeypatch):
     result = blocks.run_block("out_buffer", setup.corner("tt"), tmp_path / "out_buffer")
     assert result.error
     assert failures([result]) >= 1
+
+
+# Netlists of a drawn block
+def test_netlist_paths():
+    assert blocks.netlist_path("env_det", "schematic") == setup.ROOT / "spice" / "env_det.spice"
+    assert blocks.netlist_path("env_det", "magic") == setup.ROOT / "build" / "extracted" / "env_det.spice"
+    assert blocks.netlist_path("env_det", "merged") == setup.ROOT / "build" / "extracted" / "env_det_merged.spice"
+    with pytest.raises(BlockError):
+        blocks.netlist_path("env_det", "layout")
+
+
+def test_missing_extraction_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setattr(blocks, "BUILD", tmp_path / "blocks")
+    result = blocks.run_one("env_det", setup.any_corner("tt"), netlist="merged")
+    assert "make extract" in result.error
+    assert failures([result]) >= 1
+
+
+def test_labels_name_the_netlist():
+    assert Result("env_det", "tt").label == "tt"
+    assert Result("env_det", "tt", seed=3, netlist="merged").label == "tt seed 3 merged"
+
+
+# Detector summaries
+def test_detector_summary_per_netlist():
+    runs = [
+        Result("env_det", "tt", figures={"threshold_tank_mvpp": 95.0}, netlist="magic"),
+        Result("env_det", "ss_hot_bcs", figures={"threshold_tank_mvpp": 81.0}, netlist="magic"),
+        Result("env_det", "tt", figures={"threshold_tank_mvpp": 99.0}, netlist="merged"),
+        Result("env_det", "ff_cold_wcs", figures={}, netlist="merged", error="ngspice exited with 1"),
+        Result("out_buffer", "tt", figures={"gain_diff": 0.9}),
+    ]
+    lines = blocks.detector_summary(runs)
+    assert lines[0] == "env_det on magic: threshold 81 mVpp (ss_hot_bcs magic) to 95 mVpp (tt magic) at the tank, 2 of 2 runs"
+    assert lines[1] == "env_det on merged: threshold 99 mVpp (tt merged) to 99 mVpp (tt merged) at the tank, 1 of 2 runs"
+
+
+def test_spread_known_answer():
+    runs = [Result("env_det", "tt", seed=seed, figures={"threshold_tank_mvpp": value})
+            for seed, value in enumerate((90.0, 100.0, 110.0), 1)]
+    line = blocks.spread_line("tt", runs)
+    assert "mean 100, sigma 10, mean - 3 sigma 70, mean + 3 sigma 130" in line
+    assert "too few" in blocks.spread_line("tt", runs[:1])
