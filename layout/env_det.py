@@ -57,7 +57,7 @@ ROWS = [
         ("xmpb", "pmos", UNIT, ("pb", "pb", "vdd")),
         ("xmct", "pmos", UNIT, ("tc", "pb", "vdd")),
         ("xmld", "pmos", {"w": "2u", "l": "1u", "ng": 1}, ("out2", "pb", "vdd")),
-        ("xmpx", "pmos", {"w": "3.5u", "l": "4u", "ng": 1}, ("rpx", "pb", "vdd")),
+        ("xmpx", "pmos", {"w": "3.35u", "l": "4u", "ng": 1}, ("rpx", "pb", "vdd")),
         ("tap", "ntap", None, ("vdd",)),
     ]),
     ("tc", [

@@ -39,7 +39,7 @@ xrgp rgp vb vss rhigh w=0.5u l=36.8u $ matches xrgn
 * Threshold reference
 * The replica rectifier's gates sit four load units above and below vb, at about 5 uA, so the
 * step and the preamp load are the same rppd unit. The upper step sets the threshold, and
-* xmpx is a little wider than a fifth of xmpb to centre it in its window.
+* xmpx is a little wider than a fifth of xmpb, which centres the threshold in its window.
 xrxp1 rpx rx1 vss rppd w=1u l=7.5u $ load unit
 xrxp2 rx1 rx2 vss rppd w=1u l=7.5u $ load unit
 xrxp3 rx2 rx3 vss rppd w=1u l=7.5u $ load unit
@@ -49,7 +49,7 @@ xrxn2 rx4 rx5 vss rppd w=1u l=7.5u $ load unit
 xrxn3 rx5 rx6 vss rppd w=1u l=7.5u $ load unit
 xrxn4 rx6 rnx vss rppd w=1u l=7.5u $ load unit
 xmix rnx vbe vss vss sg13_lv_nmos w=3.2u l=4u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 5 uA, the bias unit scaled to a fifth, long for matching
-xmpx rpx pb vdd vdd sg13_lv_pmos w=3.5u l=4u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 4.6 uA at tt
+xmpx rpx pb vdd vdd sg13_lv_pmos w=3.35u l=4u ng=1 as=1.139p ad=1.139p ps=7.38u pd=7.38u $ 4.4 uA at tt
 
 * Rectifier and replica
 * Followers of 16 um2 and tails of 8 um2 keep their offset near a millivolt.
