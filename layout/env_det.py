@@ -16,7 +16,7 @@ MIRROR = {"w": "4u", "l": "2u", "ng": 1}
 SMALL_N = {"w": "0.5u", "l": "0.13u", "ng": 1}
 SMALL_P = {"w": "1u", "l": "0.13u", "ng": 1}
 FOLLOWER = {"w": "8u", "l": "1u", "ng": 2}
-LOAD = {"w": "1u", "l": "7.5u"}
+LOAD = {"w": "1u", "l": "7u"}
 STRING = {"w": "1u", "l": "9.65u"}
 HALF = {"w": "16u", "l": "0.13u", "ng": 2}
 TAIL = {"w": "48u", "l": "1u", "ng": 12}
@@ -128,16 +128,18 @@ ROWS = [
 ]
 
 # MIM capacitors: name, side, top plate, bottom plate, and the y of the lower edge. They stand
-# right of the rows, each beside its nets' tracks.
+# right of the rows, each beside its nets' tracks; the coupling pair sits just under the preamp's
+# channel to keep an and ap short, with their wires clear of the tp and tn tracks.
 CAPS = [
     ("xch", 18.2, "hold", "vss", 42.2),
     ("xcr", 18.2, "refn", "vss", 63.4),
-    ("xcrp", 11.4, "rgn", "an", 94.3),
-    ("xcrn", 11.4, "rgp", "ap", 108.7),
+    ("xcrp", 11.4, "rgn", "an", 121.4),
+    ("xcrn", 11.4, "rgp", "ap", 135.8),
 ]
 
 # Metal2 tracks of each channel, from the bottom; channel k lies under row k. Nets that a resistor
-# reaches from below come first, so that no Metal1 stub crosses another net's.
+# reaches from below come first, so that no Metal1 stub crosses another net's. A quiet track lies
+# between an and ap, whose coupling would count twice in the preamp's load.
 CHANNELS = [
     ["vss", "vbn", "vbe", "en", "enb", "co", "sz", "out2", "sy", "vdd", "db", "det"],
     ["vdd", "enb", "en", "pb", "out2", "sx", "sy", "vss", "db", "det"],
@@ -147,7 +149,7 @@ CHANNELS = [
     ["vss", "vsr", "vb", "hold", "vbe", "vdd", "rgn", "rgp", "refn", "rnx", "rpx"],
     ["rpx", "rx2", "vb", "rx5", "rnx", "rgn", "rgp"],
     ["rx1", "rx3", "rx4", "rx6", "vb", "vdd", "rr2"],
-    ["rr1", "rr3", "an", "ap", "tt", "ts", "vbe", "tp", "vss", "tn", "en"],
+    ["rr1", "an", "rr3", "ap", "tt", "ts", "vbe", "tp", "vss", "tn", "en"],
     [],
 ]
 

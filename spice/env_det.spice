@@ -13,10 +13,10 @@ xmoff vbe enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * the load whatever the wiring adds. Pair and loads are drawn ABBA from halves.
 xm1 an tp ts vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.24p ad=5.44p ps=39.12u pd=34.72u $ 300 uA, about 3 mS
 xm2 ap tn ts vss sg13_lv_nmos w=32u l=0.13u ng=4 as=6.24p ad=5.44p ps=39.12u pd=34.72u $ matches xm1
-xrl1a vdd an vss rppd w=1u l=7.5u $ load unit, 2 kohm
-xrl1b vdd an vss rppd w=1u l=7.5u $ load unit
-xrl2a vdd ap vss rppd w=1u l=7.5u $ load unit
-xrl2b vdd ap vss rppd w=1u l=7.5u $ load unit
+xrl1a vdd an vss rppd w=1u l=7u $ load unit, about 1.9 kohm
+xrl1b vdd an vss rppd w=1u l=7u $ load unit
+xrl2a vdd ap vss rppd w=1u l=7u $ load unit
+xrl2b vdd ap vss rppd w=1u l=7u $ load unit
 xmts ts en tt vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.2p ad=2.56p ps=24.8u pd=20.48u $ stacked on the tail, so no device holds the supply alone when off
 xmt tt vbe vss vss sg13_lv_nmos w=96u l=1u ng=24 as=16.32p ad=16.32p ps=110.04u pd=110.04u $ 24 bias units, 600 uA
 
@@ -40,14 +40,14 @@ xrgp rgp vb vss rhigh w=0.5u l=36.8u $ matches xrgn
 * The replica rectifier's gates sit four load units above and below vb, at about 5 uA, so the
 * step and the preamp load are the same rppd unit. The upper step sets the threshold, and
 * xmpx is a little wider than a fifth of xmpb, which centres the threshold in its window.
-xrxp1 rpx rx1 vss rppd w=1u l=7.5u $ load unit
-xrxp2 rx1 rx2 vss rppd w=1u l=7.5u $ load unit
-xrxp3 rx2 rx3 vss rppd w=1u l=7.5u $ load unit
-xrxp4 rx3 vb vss rppd w=1u l=7.5u $ load unit
-xrxn1 vb rx4 vss rppd w=1u l=7.5u $ load unit
-xrxn2 rx4 rx5 vss rppd w=1u l=7.5u $ load unit
-xrxn3 rx5 rx6 vss rppd w=1u l=7.5u $ load unit
-xrxn4 rx6 rnx vss rppd w=1u l=7.5u $ load unit
+xrxp1 rpx rx1 vss rppd w=1u l=7u $ load unit
+xrxp2 rx1 rx2 vss rppd w=1u l=7u $ load unit
+xrxp3 rx2 rx3 vss rppd w=1u l=7u $ load unit
+xrxp4 rx3 vb vss rppd w=1u l=7u $ load unit
+xrxn1 vb rx4 vss rppd w=1u l=7u $ load unit
+xrxn2 rx4 rx5 vss rppd w=1u l=7u $ load unit
+xrxn3 rx5 rx6 vss rppd w=1u l=7u $ load unit
+xrxn4 rx6 rnx vss rppd w=1u l=7u $ load unit
 xmix rnx vbe vss vss sg13_lv_nmos w=3.2u l=4u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 5 uA, the bias unit scaled to a fifth, long for matching
 xmpx rpx pb vdd vdd sg13_lv_pmos w=3.35u l=4u ng=1 as=1.139p ad=1.139p ps=7.38u pd=7.38u $ 4.4 uA at tt
 
