@@ -173,6 +173,16 @@ SAME_SPAN = [("tp", "tn"), ("an", "ap")]
 
 CAP_X = 70.3
 
+# Largest DC currents in TEST, mA (block bench at ff_cold: 0.78 mA from vdd, of which the tail's
+# 0.64 mA runs on one track and through one joint), and the kit's limits: Metal2 and Metal3 2 mA/um
+# above 0.3 um, 0.4 mA a via, Metal1 0.36 mA at 0.16 to 0.36 um.
+HIGH_CURRENT = [
+    ("load, tail and vss tracks", "Metal2", POWER_TRACK, 0.66, 2.0 * POWER_TRACK),
+    ("vdd and vss spines", "Metal3", POWER_SPINE, 0.8, 2.0 * POWER_SPINE),
+    ("load and tail joints, two vias", "Via2", None, 0.66, 0.8),
+    ("preamp drain strips and load pads, one via", "Metal1", 0.2, 0.17, 0.36),
+]
+
 # pitches, um
 GAP = 1.6
 TRACK_PITCH = 0.8
@@ -402,6 +412,9 @@ def main():
     det.wires()
     det.draw_spines()
     write(det.d.layout, det.top, OUTPUT)
+    for path, layer, width, current, limit in HIGH_CURRENT:
+        drawn = f"{width:.2f} um" if width else "-"
+        print(f"{path}: {current:.2f} mA on {layer} {drawn}, {100 * current / limit:.0f} % of the limit")
 
 
 if __name__ == "__main__":
