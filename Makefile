@@ -60,7 +60,8 @@ plots: cosim model
 
 # Block benches
 # Each block's own short bench at CORNER (tt unless given, several allowed), in build/blocks/BLOCK/CORNER.
-# The crossings and the detector's mismatch runs are outside CI and write their tables to build/blocks.
+# The crossings and the detector's mismatch runs are outside CI and write their tables to build/blocks;
+# both simulate the detector extracted, so they need make extract first.
 CORNER ?= tt
 BLOCK_BENCHES := out_buffer env_det kick test_ctrl qcell
 BLOCK_CORNERS = $(foreach corner,$(CORNER),--corner $(corner))
@@ -79,7 +80,7 @@ crossings: cosim
 	$(PYTHON) -m lna915.power_down --corner ff_hot_low --current-only --run-dir $(BUILD)/power_down/ff_hot_low
 
 detector-mismatch:
-	$(PYTHON) -m lna915.blocks mismatch --corner ss_hot --corner ff_cold --seeds 1-9
+	$(PYTHON) -m lna915.blocks mismatch --corner tt --seeds 1-25 --netlist merged
 
 # drawn blocks, each from its own script and the kit's PCells (needs a Python with the klayout module)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -107,8 +108,9 @@ iip3: cosim extract
 extract: layout
 	@for block in $(DRAWN); do \
 		config=signoff/$$block.toml; test $$block = lna_core && config=signoff/core.toml; \
-		echo "signoff extract $$config $$block"; \
-		signoff extract $$config $$block || exit 1; \
+		unmerged=; test $$block = env_det && unmerged="-D netlist="; \
+		echo "signoff extract $$unmerged $$config $$block"; \
+		signoff extract $$unmerged $$config $$block || exit 1; \
 		$(PYTHON) -m lna915.merge $(BUILD)/extracted/$$block.spice $(BUILD)/extracted/$${block}_merged.spice || exit 1; \
 	done
 	$(PYTHON) -m lna915.pairs $(BUILD)/extracted/lna_core_merged.spice
