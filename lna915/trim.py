@@ -8,8 +8,10 @@ from . import measure
 FCODE_MAX = 15
 QCODE_MAX = 31
 MIN_MARGIN = 4
-BANDWIDTH_WINDOW = (30e6, 38e6)
+BANDWIDTH_MAX = 38e6
 BANDWIDTH_LIMIT = 45e6
+REJECTION_FREQ = 775e6
+REJECTION_MIN_DB = 19.0
 CENTRE_TOLERANCE = 4.1e6
 GAIN_FREQ = 915e6
 GAIN_MIN_DB = 18.0
@@ -28,6 +30,7 @@ class Response:
     bw_3db: float | None
     gain_915: float
     gain_band_min: float
+    rejection: float
 
     @property
     def gain_margin(self):
@@ -36,7 +39,8 @@ class Response:
     def describe(self):
         bandwidth = "none" if self.bw_3db is None else f"{self.bw_3db / 1e6:.2f} MHz"
         return (f"peak {self.f_peak / 1e6:.2f} MHz {self.g_peak:.2f} dB, bw {bandwidth}, "
-                f"gain915 {self.gain_915:.2f} dB, band min {self.gain_band_min:.2f} dB")
+                f"gain915 {self.gain_915:.2f} dB, band min {self.gain_band_min:.2f} dB, "
+                f"rejection {self.rejection:.2f} dB")
 
 
 @dataclasses.dataclass
@@ -120,6 +124,7 @@ class _Search:
             f_peak, g_peak = measure.peak(freq, gain)
             gain_915 = measure.value_at(freq, gain, GAIN_FREQ)
             gain_band_min = measure.band_min(freq, gain, *BAND)
+            rejection = measure.rejection_db(freq, gain, REJECTION_FREQ)
         except measure.MeasureError as error:
             run.failure = str(error)
             self.fail(f"response at FCODE {fcode}, QCODE {qcode} cannot be measured: {error}")
@@ -127,7 +132,7 @@ class _Search:
             bandwidth = measure.bandwidth_3db(freq, gain)
         except measure.MeasureError:
             bandwidth = None
-        run.response = Response(f_peak, g_peak, bandwidth, gain_915, gain_band_min)
+        run.response = Response(f_peak, g_peak, bandwidth, gain_915, gain_band_min, rejection)
         self.responses[key] = run.response
         return run.response
 
@@ -234,31 +239,31 @@ class _Search:
         if highest < 0:
             self.fail(f"onset at QCODE {onset} (FCODE {fcode}) leaves no code {MIN_MARGIN} below it")
 
-        low_edge, high_edge = BANDWIDTH_WINDOW
         candidates = []
         for qcode in range(highest, -1, -1):
             bandwidth = self.response(fcode, qcode).bw_3db
             if bandwidth is None:
                 break
             candidates.append(qcode)
-            if bandwidth > high_edge:
+            if bandwidth > BANDWIDTH_MAX:
                 break
 
-        widths = {qcode: self.responses[(fcode, qcode)].bw_3db for qcode in candidates}
-        if not candidates or min(widths.values()) > BANDWIDTH_LIMIT:
+        responses = {qcode: self.responses[(fcode, qcode)] for qcode in candidates}
+        if not candidates or min(response.bw_3db for response in responses.values()) > BANDWIDTH_LIMIT:
             narrowest = self.responses[(fcode, highest)].bw_3db
             shown = "wider than the sweep" if narrowest is None else f"{narrowest / 1e6:.2f} MHz"
             self.fail(f"no legal Q code meets {BANDWIDTH_LIMIT / 1e6:.0f} MHz at FCODE {fcode}: "
                       f"onset {onset}, QCODE {highest} gives {shown}")
 
-        inside = [qcode for qcode in candidates if low_edge <= widths[qcode] <= high_edge]
-        if inside:
-            return max(inside, key=lambda qcode: self.responses[(fcode, qcode)].gain_margin)
+        # The lowest code that rejects enough keeps the widest bandwidth, and so the best IIP3
+        rejecting = [qcode for qcode in candidates
+                     if responses[qcode].bw_3db <= BANDWIDTH_MAX
+                     and responses[qcode].rejection >= REJECTION_MIN_DB]
+        if rejecting:
+            return min(rejecting)
 
-        def distance(qcode):
-            return max(low_edge - widths[qcode], widths[qcode] - high_edge)
-
-        return min(candidates, key=distance)
+        legal = [qcode for qcode in candidates if responses[qcode].bw_3db <= BANDWIDTH_LIMIT]
+        return max(legal, key=lambda qcode: responses[qcode].rejection)
 
 
 def centre(tank, qcode, f_target=915e6, start=4, max_runs=30):

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from lna915 import measure
-from lna915.trim import BANDWIDTH_WINDOW, MIN_MARGIN, TrimError, _Search, centre, find_onset, trim
+from lna915.trim import (BANDWIDTH_MAX, MIN_MARGIN, REJECTION_MIN_DB, TrimError, _Search, centre, find_onset,
+                         trim)
 
 MHZ = 1e6
 INDUCTANCE = 10e-9
@@ -71,7 +72,7 @@ def test_nominal_tank():
     tank = SyntheticTank()
     result = trim(tank)
 
-    assert BANDWIDTH_WINDOW[0] <= result.bw_3db <= BANDWIDTH_WINDOW[1]
+    assert result.bw_3db <= BANDWIDTH_MAX
     assert result.margin >= MIN_MARGIN
     assert result.onset == tank.onset(result.fcode)
     assert result.margin == result.onset - result.qcode
@@ -84,28 +85,23 @@ def test_nominal_tank():
     assert result.qcode < 16 <= result.onset
 
 
-def picked_among(result):
+def pick_runs(result):
     legal = [run for run in result.log if run.step == "pick Q" and run.response is not None]
     assert all(run.qcode <= result.first_onset - MIN_MARGIN for run in legal)
-    return [run for run in legal if BANDWIDTH_WINDOW[0] <= run.response.bw_3db <= BANDWIDTH_WINDOW[1]]
+    return legal
 
 
-def test_qcode_choice_has_best_gain_margin():
-    # A finer QCODE step puts several codes inside the bandwidth window
-    tank = SyntheticTank(g_base=0.5e-3, dg=0.1e-3)
+@pytest.mark.parametrize("g_base, dg", [(0.3e-3, 0.15e-3), (0.5e-3, 0.1e-3), (0.2e-3, 0.12e-3)])
+def test_whole_trim_takes_lowest_rejecting_code(g_base, dg):
+    tank = SyntheticTank(g_base=g_base, dg=dg)
     result = trim(tank)
-    inside = picked_among(result)
-    assert len(inside) >= 2
-    best = max(inside, key=lambda run: run.response.gain_margin)
-    assert result.picked_qcode == best.qcode
-
-    # Lowering the buffer gain at that code alone must move the choice to another one
-    tank = SyntheticTank(g_base=0.5e-3, dg=0.1e-3, buffer=lambda qcode: 0.1 if qcode == best.qcode else 0.2)
-    result = trim(tank)
-    inside = picked_among(result)
-    assert len(inside) >= 2
-    assert result.picked_qcode != best.qcode
-    assert result.picked_qcode == max(inside, key=lambda run: run.response.gain_margin).qcode
+    runs = pick_runs(result)
+    rejecting = [run.qcode for run in runs
+                 if run.response.bw_3db <= BANDWIDTH_MAX and run.response.rejection >= REJECTION_MIN_DB]
+    assert rejecting
+    assert result.picked_qcode == min(rejecting)
+    assert result.runs <= 30
+    assert_cached(tank)
 
 
 def test_off_centre_lossy_tank_needs_final_onset():
@@ -206,3 +202,102 @@ def test_single_steps():
     assert centre(SyntheticTank(), result.picked_qcode, start=result.fcode) == result.fcode
     with pytest.raises(TrimError, match="no onset"):
         find_onset(SyntheticTank(g_loss=6e-3), 8)
+
+
+# Q code pick on response tables
+class ResponseTable:
+    """Single-resonator responses with a given 3-dB bandwidth and rejection at 775 MHz per QCODE.
+
+    A term that grows as the sixth power of the offset below the peak, up to 775 MHz, sets the
+    rejection without moving the bandwidth.
+    """
+
+    def __init__(self, table, f_peak=915 * MHZ):
+        self.table = table
+        self.f_peak = f_peak
+        self.freq = np.linspace(700 * MHZ, 1140 * MHZ, 441)
+        self.calls = []
+
+    def response(self, fcode, qcode):
+        self.calls.append((fcode, qcode))
+        bandwidth, rejection = self.table[qcode]
+        offset = 2 * (self.freq - self.f_peak) / bandwidth
+        gain = 30 - 10 * np.log10(1 + offset ** 2)
+        resonator = 10 * math.log10(1 + (2 * (775 * MHZ - self.f_peak) / bandwidth) ** 2)
+        below = np.clip((self.f_peak - self.freq) / (self.f_peak - 775 * MHZ), 0, 1)
+        return self.freq.copy(), gain - (rejection - resonator) * below ** 6
+
+
+def pick(table, onset):
+    tank = ResponseTable(table)
+    search = _Search(tank, 915 * MHZ, 30)
+    search.step = "pick Q"
+    return search.pick_qcode(7, onset), search, tank
+
+
+def test_response_table_measures_as_given():
+    tank = ResponseTable({9: (37.4 * MHZ, 17.4)})
+    freq, gain = tank.response(7, 9)
+    assert measure.bandwidth_3db(freq, gain) == pytest.approx(37.4 * MHZ, abs=0.1 * MHZ)
+    assert measure.rejection_db(freq, gain) == pytest.approx(17.4, abs=0.02)
+
+
+# ss_cold of the CI run of 0c13983 had onset 15: code 9 at 37.4 MHz and 17.4 dB, and code 11
+# (onset - 4) at 24.4 MHz. Code 10 and the rejection of codes 11 and 8 are set between and
+# beyond them, at 30.5 MHz and 19.3 dB, 21.0 dB, and 44.0 MHz and 15.6 dB.
+SS_COLD = {
+    11: (24.4 * MHZ, 21.0),
+    10: (30.5 * MHZ, 19.3),
+    9: (37.4 * MHZ, 17.4),
+    8: (44.0 * MHZ, 15.6),
+}
+
+
+def test_ss_cold_takes_lowest_code_that_rejects():
+    qcode, search, tank = pick(SS_COLD, onset=15)
+    assert qcode == 10
+    assert search.responses[(7, 10)].rejection >= REJECTION_MIN_DB
+    # the scan stops after the first code wider than 38 MHz
+    assert [call[1] for call in tank.calls] == [11, 10, 9, 8]
+
+
+def test_lowest_rejecting_code_is_taken_against_a_higher_one():
+    # codes 9 and 11 both reject enough but 10 does not: the lower one is taken
+    table = {11: (24.0 * MHZ, 21.0), 10: (30.0 * MHZ, 18.8), 9: (36.0 * MHZ, 19.2), 8: (40.0 * MHZ, 16.0)}
+    assert pick(table, onset=15)[0] == 9
+
+    # and in the other order the higher one, since the lower one misses by 0.2 dB
+    table = {11: (24.0 * MHZ, 19.2), 10: (30.0 * MHZ, 18.8), 9: (36.0 * MHZ, 21.0), 8: (40.0 * MHZ, 16.0)}
+    assert pick(table, onset=15)[0] == 9
+    table = {11: (24.0 * MHZ, 21.0), 10: (30.0 * MHZ, 19.2), 9: (36.0 * MHZ, 18.8), 8: (40.0 * MHZ, 16.0)}
+    assert pick(table, onset=15)[0] == 10
+
+
+def test_a_code_wider_than_38_mhz_is_not_taken_for_its_rejection():
+    table = {11: (26.0 * MHZ, 21.0), 10: (33.0 * MHZ, 19.4), 9: (39.0 * MHZ, 19.6)}
+    assert pick(table, onset=15)[0] == 10
+
+
+@pytest.mark.parametrize("table, expected", [
+    # rejection falls as the code falls: the highest legal code rejects most
+    ({11: (31.0 * MHZ, 18.6), 10: (35.0 * MHZ, 18.0), 9: (39.0 * MHZ, 17.2)}, 11),
+    # a table that is not monotonic, in both orders
+    ({11: (31.0 * MHZ, 18.0), 10: (35.0 * MHZ, 18.7), 9: (39.0 * MHZ, 17.2)}, 10),
+    ({11: (31.0 * MHZ, 18.7), 10: (35.0 * MHZ, 18.0), 9: (39.0 * MHZ, 17.2)}, 11),
+])
+def test_without_19_db_the_most_rejecting_legal_code_is_taken(table, expected):
+    assert pick(table, onset=15)[0] == expected
+
+
+def test_without_19_db_a_code_under_45_mhz_is_taken():
+    # nothing within 38 MHz: the legal code with the most rejection, as long as it meets 45 MHz
+    table = {11: (40.0 * MHZ, 16.5), 10: (44.0 * MHZ, 16.0)}
+    assert pick(table, onset=15)[0] == 11
+    table = {11: (46.0 * MHZ, 15.0)}
+    with pytest.raises(TrimError, match="no legal Q code meets 45 MHz"):
+        pick(table, onset=15)
+
+
+def test_onset_too_low_for_a_legal_code_raises():
+    with pytest.raises(TrimError, match="leaves no code 4 below it"):
+        pick(SS_COLD, onset=3)
