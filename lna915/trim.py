@@ -124,7 +124,10 @@ class _Search:
             f_peak, g_peak = measure.peak(freq, gain)
             gain_915 = measure.value_at(freq, gain, GAIN_FREQ)
             gain_band_min = measure.band_min(freq, gain, *BAND)
-            rejection = measure.rejection_db(freq, gain, REJECTION_FREQ)
+            # The Q code pulls the peak up (by 9 MHz at ss_hot from code 0 to 11), so a response
+            # seen before the final centring reads 775 MHz too far out. Rejection is read at 775 MHz
+            # scaled by the peak's offset, which is what the same code gives once centred.
+            rejection = measure.rejection_db(freq, gain, REJECTION_FREQ * f_peak / self.f_target)
         except measure.MeasureError as error:
             run.failure = str(error)
             self.fail(f"response at FCODE {fcode}, QCODE {qcode} cannot be measured: {error}")

@@ -228,8 +228,8 @@ class ResponseTable:
         return self.freq.copy(), gain - (rejection - resonator) * below ** 6
 
 
-def pick(table, onset):
-    tank = ResponseTable(table)
+def pick(table, onset, f_peak=915 * MHZ):
+    tank = ResponseTable(table, f_peak)
     search = _Search(tank, 915 * MHZ, 30)
     search.step = "pick Q"
     return search.pick_qcode(7, onset), search, tank
@@ -259,6 +259,25 @@ def test_ss_cold_takes_lowest_code_that_rejects():
     assert search.responses[(7, 10)].rejection >= REJECTION_MIN_DB
     # the scan stops after the first code wider than 38 MHz
     assert [call[1] for call in tank.calls] == [11, 10, 9, 8]
+
+
+# ss_hot of the same run picked at FCODE 1, where the Q code had pulled the peak up to 921 MHz:
+# code 11 read 19.1 dB there and 18.2 dB once centred at 912 MHz.
+SS_HOT = {
+    14: (14.9 * MHZ, 26.0),
+    13: (21.3 * MHZ, 22.9),
+    12: (27.0 * MHZ, 20.8),
+    11: (32.8 * MHZ, 19.1),
+    10: (38.4 * MHZ, 17.7),
+}
+
+
+def test_rejection_is_judged_as_if_centred():
+    qcode, search, _ = pick(SS_HOT, onset=18, f_peak=921 * MHZ)
+    assert qcode == 12
+    assert search.responses[(7, 11)].rejection < REJECTION_MIN_DB
+    # the same responses at 915 MHz are taken as they read
+    assert pick(SS_HOT, onset=18)[0] == 11
 
 
 def test_lowest_rejecting_code_is_taken_against_a_higher_one():
