@@ -11,7 +11,7 @@ OUTPUT = "build/layout/input_pad.gds"
 
 BLOCK = 57.685
 PADDING = 25.8
-RESISTOR = {"w": "0.5u", "l": "11u"}
+RESISTOR = {"w": "0.5u", "l": "5.5u"}
 
 # layers the shared helpers leave out
 TOP_VIA = (125, 0)

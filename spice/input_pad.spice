@@ -16,7 +16,8 @@ xcgp gp sp cap_cmim w=25.8u l=25.8u $ 1.0 pF
 xcgn gn sn cap_cmim w=25.8u l=25.8u $ mirror of xcgp
 
 * gate bias
-* 30 kohm keeps the bias resistor's noise well below the source's
-xrbp vbin gp vss rhigh w=0.5u l=11u $ 30 kohm
-xrbn vbin gn vss rhigh w=0.5u l=11u $ mirror of xrbp
+* 15 kohm keeps the bias resistor's noise well below the source's, and recharges the gates'
+* 12 pF within 2 us of power-down at ss_cold, where rhigh is 1.47 times its typical value
+xrbp vbin gp vss rhigh w=0.5u l=5.5u $ 15 kohm
+xrbn vbin gn vss rhigh w=0.5u l=5.5u $ mirror of xrbp
 .ends input_pad
