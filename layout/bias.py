@@ -1,4 +1,4 @@
-"""lna915 bias: reference diode, mirrors, input-pair replica and decoupling, from the SG13G2 PCells."""
+"""lna915 bias: reference diode, mirrors, input-pair replica, power-down switches and decoupling, from the SG13G2 PCells."""
 
 import os
 import sys
@@ -15,6 +15,10 @@ OUTPUT = "build/layout/bias.gds"
 NMOS_MIRROR = {"w": "16u", "l": "1u", "ng": 4}
 PMOS_MIRROR = {"w": "16u", "l": "0.5u", "ng": 4}
 REPLICA = {"w": "5u", "l": "0.13u", "ng": 1}
+# the pull-downs of iref, vbn and vbin and the inverter's NMOS, one finger each but two for vbn and vbin
+SWITCHES = {"w": "6u", "l": "0.13u", "ng": 6}
+INVERTER_PMOS = {"w": "2u", "l": "0.13u", "ng": 1}
+PARK = {"w": "1u", "l": "0.13u", "ng": 1}
 RESISTOR = {"w": "1u", "l": "3.5u"}
 DECOUPLING = {"w": "36.5u", "l": "36.5u"}
 
@@ -24,7 +28,7 @@ TOP_VIA = (125, 0)
 TOP_METAL = (126, 0)
 
 # tracks above the device row, bottom first
-TRACKS = ("pd", "vbin", "vbn", "iref")
+TRACKS = ("pdb", "pd", "pg", "vbin", "vbn", "iref")
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 DEVICE_GAP = 2.0
@@ -75,6 +79,9 @@ def main():
     nmos = drawing.mos(NMOS_MIRROR, NMOS_MIRROR["l"])
     pmos = drawing.mos(PMOS_MIRROR, PMOS_MIRROR["l"], kind="pmos")
     replica = drawing.mos(REPLICA, REPLICA["l"])
+    switches = drawing.mos(SWITCHES, SWITCHES["l"])
+    inverter = drawing.mos(INVERTER_PMOS, INVERTER_PMOS["l"], kind="pmos")
+    park = drawing.mos(PARK, PARK["l"], kind="pmos")
     resistor = drawing.device("rppd", RESISTOR)[0]
 
     dy = 0.0
@@ -89,20 +96,28 @@ def main():
     drawing.rect(top, "Metal1", rx + 0.02, dy - 0.43, nx - 0.37, dy - 0.13)
     to_track(drawing, top, rx + 0.5, dy + 3.63, tracks["iref"])
 
-    # NMOS mirror: the reference diode on the outer fingers, the pd sink inside
-    nmos_nets = ("vbn", "vss", "pd", "vss", "vbn")
+    # NMOS mirror: the reference diode on the outer fingers, the pg sink inside
+    nmos_nets = ("vbn", "vss", "pg", "vss", "vbn")
     end = mos_row(drawing, top, nmos, nx, dy, nmos_nets, "vbn", tracks, supply_bar)
 
     # input-pair replica, a diode on vbin
     qx = end + DEVICE_GAP
     end = mos_row(drawing, top, replica, qx, dy, ("vss", "vbin"), "vbin", tracks, supply_bar)
+
+    # power-down pull-downs and the inverter's NMOS, every one on pd
+    sx = end + DEVICE_GAP
+    switch_nets = ("iref", "vss", "vbn", "vss", "vbin", "vss", "pdb")
+    end = mos_row(drawing, top, switches, sx, dy, switch_nets, "pd", tracks, supply_bar)
     drawing.rect(top, "Metal1", nx, supply_bar[0], end, supply_bar[1])
     nmos_end = end
 
-    # PMOS mirror in its own well: the pd diode outside, the vbin source inside
+    # PMOS mirror in its own well: the pg diode outside, the vbin source inside; then the
+    # inverter's PMOS and the switch that parks pg at vdd
     px = end + DEVICE_GAP + 1.5
-    pmos_nets = ("pd", "vdd", "vbin", "vdd", "pd")
-    end = mos_row(drawing, top, pmos, px, dy, pmos_nets, "pd", tracks, supply_bar)
+    pmos_nets = ("pg", "vdd", "vbin", "vdd", "pg")
+    end = mos_row(drawing, top, pmos, px, dy, pmos_nets, "pg", tracks, supply_bar)
+    end = mos_row(drawing, top, inverter, end + DEVICE_GAP, dy, ("vdd", "pdb"), "pd", tracks, supply_bar)
+    end = mos_row(drawing, top, park, end + DEVICE_GAP, dy, ("vdd", "pg"), "pdb", tracks, supply_bar)
     tap = drawing.device("ntap1", {"w": "1u", "l": "1u"})[0]
     tap_x = end + 1.0
     drawing.place(top, tap, tap_x, dy - 1.6)
@@ -147,6 +162,7 @@ def main():
     drawing.label(top, "Metal2", left + 0.5, tracks["iref"], "iref")
     drawing.label(top, "Metal2", left + 0.5, tracks["vbn"], "vbn")
     drawing.label(top, "Metal2", left + 0.5, tracks["vbin"], "vbin")
+    drawing.label(top, "Metal2", left + 0.5, tracks["pd"], "pd")
     drawing.label(top, "Metal1", tap_x + 0.5, dy - 1.1, "vdd")
     drawing.label(top, "Metal1", ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2, "vss")
 

@@ -1,6 +1,6 @@
 * lna915 bias from the bench reference current
 
-.subckt bias iref vbn vbin vdd vss
+.subckt bias iref vbn vbin pd vdd vss
 
 * reference
 * 1 kohm from the pin isolates the mirror gate from the bench's cable
@@ -12,13 +12,24 @@ xmref vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=2.72p ps=8.76u pd=
 
 * input pair bias
 * a 50 uA sink mirrored up through PMOS into a 1/16 replica of the 80u input device
-xmsk pd vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xmpd pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
-xmpo vbin pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmsk pg vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmpd pg pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+xmpo vbin pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xmrep vbin vbin vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
+* power-down
+* One six-finger row holds the three pull-downs and the inverter's NMOS. The IREF switch
+* sinks the bench's 50 uA at about 60 mV at ss_cold, so the pin stays inside the rails.
+xmoffr iref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmoffn vbn pd vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u
+xmoffi vbin pd vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u
+xminn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xminp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* parks the PMOS mirror's gate at VDD, so that the copy leaks nothing into vbin
+xmpark pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * decoupling
-* 2 pF on vbin shunts the replica's noise ahead of the 30 kohm gate resistors
+* 2 pF on vbin shunts the replica's noise ahead of the 15 kohm gate resistors
 xcdn vbin vss cap_cmim w=36.5u l=36.5u
 xcdb vbn vss cap_cmim w=36.5u l=36.5u
 

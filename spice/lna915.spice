@@ -16,7 +16,7 @@ xbuf tp tn outp outn vbn vdd vss out_buffer
 * extraction sees their junction to the deep n-well, so the junctions stand here.
 xisop outp vdd vss isolbox w=15u l=11.5u
 xison outn vdd vss isolbox w=15u l=11.5u
-xbias iref vbn vbin vdd vss bias
+xbias iref vbn vbin vss vdd vss bias
 
 * oscillation test
 xdet tp tn ten det vbn vdd vss env_det
