@@ -9,7 +9,7 @@ import numpy as np
 
 from . import measure
 from .report import cpu_seconds, emit
-from .session import Lna, netlist_base_units, open_session, print_steps
+from .session import Lna, _cards, netlist_base_units, open_session, print_steps
 from .testmode import DET_HOLD, run_kick_edges, run_test_mode
 from .trim import FCODE_MAX, TrimError, trim
 
@@ -71,23 +71,97 @@ def rf(run_dir):
     ng.run("ac lin 3 910meg 920meg")
     nf_freq = ng.scale().real
     gain_nf = np.abs(ng.vector("v(outp)") - ng.vector("v(outn)"))
-    ng.run("noise v(outp,outn) vsp lin 3 910meg 920meg")
+    # One summary point a frequency makes ngspice keep every device's contribution
+    ng.run("noise v(outp,outn) vsp lin 3 910meg 920meg 1")
     onoise = noise_spectrum(ng)
     nf = measure.noise_figure_db(onoise, gain_nf, 100.0, 290.0)
     emit("nf_915_db", measure.value_at(nf_freq, nf, 915e6))
+    print_noise_parts(ng, run_dir, nf_freq, onoise, gain_nf)
 
     ng.close()
     emit("cpu_s", cpu_seconds())
 
 
-def noise_spectrum(ng):
-    for plot in reversed(ng.plots()):
+# Noise groups by top-level instance. The core is parted by its nets: the input devices and
+# cascodes are the core's only devices on cp or cn.
+NOISE_BLOCKS = {"xpad": "input_network", "xbank": "tank_qcell", "xdac": "tank_qcell"}
+NOISE_INDUCTORS = {"rgp": "input_network", "rgn": "input_network", "rsp": "input_network",
+                   "rsn": "input_network", "rtp": "tank_qcell", "rtn": "tank_qcell"}
+NOISE_SOURCE = {"rsp", "rsn"}
+NOISE_GROUPS = ["input_network", "input_pair", "tank_qcell", "buffer_rest"]
+
+
+def print_noise_parts(ng, run_dir, freq, onoise, gain):
+    """Each group's share of the noise factor at 915 MHz, as parts of F - 1 that add up.
+
+    The reference is the output noise of an ideal 100 ohm source at 290 K. The source resistors'
+    own contribution over that reference, less one, is printed too, so that the parts add up to
+    the F - 1 of nf_915_db.
+    """
+    plot = noise_plot(ng)
+    ng.command(f"setplot {plot}")
+    names = [line.split(":")[0].strip() for line in ng.command("display") if ":" in line]
+    index = int(np.argmin(np.abs(freq - 915e6)))
+    if abs(freq[index] - 915e6) > 1.0:
+        raise RuntimeError(f"no noise point at 915 MHz (nearest {freq[index]:g} Hz)")
+    densities = {name: abs(ng.vector(name, plot=plot)[index]) for name in measure.noise_sources(names)}
+
+    core = {}
+    for card in _cards(Path(run_dir, "cells.spice").read_text(), "lna_core"):
+        words = card.lower().split()
+        core[words[0]] = [word for word in words[1:] if "=" not in word]
+
+    def group_of(name):
+        path = name[len("onoise_"):].split(".")
+        if len(path) == 1:
+            return "source" if path[0] in NOISE_SOURCE else "buffer_rest"
+        if path[1] != "xdut":
+            return "buffer_rest"
+        block, device = path[2], path[3]
+        if block == "xind":
+            if device not in NOISE_INDUCTORS:
+                raise measure.MeasureError(f"inductor resistor {device} of {name} has no group")
+            return NOISE_INDUCTORS[device]
+        if block == "xcore":
+            if device not in core:
+                raise measure.MeasureError(f"{name}: no {device} in the core's netlist")
+            return "input_pair" if {"cp", "cn"} & set(core[device][:-1]) else "tank_qcell"
+        return NOISE_BLOCKS.get(block, "buffer_rest")
+
+    reference = 4 * measure.BOLTZMANN * 290.0 * 100.0 * gain[index] ** 2
+    shares = measure.noise_shares(densities, group_of, reference)
+    missing = [group for group in NOISE_GROUPS + ["source"] if not shares.get(group, 0.0) > 0]
+    if missing:
+        raise measure.MeasureError(f"no noise from {', '.join(missing)}")
+    # the kit's poly resistors must make noise in .noise
+    poly = [densities[name] for name in densities if name.startswith("onoise_n.xdut.xcore.xr")]
+    if not poly or not min(poly) > 0:
+        raise measure.MeasureError("the core's rppd resistors make no noise")
+
+    factor = onoise[index] ** 2 / reference
+    parts = {group: shares[group] for group in NOISE_GROUPS}
+    parts["source_excess"] = shares["source"] - 1.0
+    if abs(sum(parts.values()) - (factor - 1)) > 1e-3 * factor:
+        raise measure.MeasureError(f"noise parts add up to {sum(parts.values()):.4f}, not F - 1 = {factor - 1:.4f}")
+    emit("nf_factor", factor)
+    for group, value in parts.items():
+        emit(f"nf_part_{group}", value)
+
+
+def noise_plot(ng):
+    """The newest noise plot that holds onoise_spectrum (ngspice lists the newest plot first)."""
+    for plot in ng.plots():
         if plot.startswith("noise"):
             try:
-                return np.abs(ng.vector("onoise_spectrum", plot=plot))
+                ng.vector("onoise_spectrum", plot=plot)
             except Exception:
                 continue
+            return plot
     raise RuntimeError("no onoise_spectrum in any noise plot")
+
+
+def noise_spectrum(ng):
+    return np.abs(ng.vector("onoise_spectrum", plot=noise_plot(ng)))
 
 
 def main_bench(run_dir):

@@ -205,6 +205,44 @@ def noise_figure_db(onoise_v_per_rthz, gain_v_per_v, r_source=100.0, temp_k=290.
     return _result(10 * np.log10(noise ** 2 / source_noise), scalar_input)
 
 
+def noise_sources(names):
+    """The names of whole-device contributions among an ngspice noise plot's vectors.
+
+    ngspice gives each device's total as onoise_DEVICE and its generators as onoise_DEVICE_PART,
+    so a name that extends another by an underscore is a part and is left out, with the spectra.
+    """
+    names = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    if not names:
+        raise MeasureError("the noise plot holds no device contributions")
+
+    def is_part(name):
+        start = len("onoise_")
+        cuts = [index for index in range(start, len(name)) if name[index] == "_"]
+        return any(name[:index] in names for index in cuts)
+
+    return sorted(name for name in names if not is_part(name))
+
+
+def noise_shares(densities, group_of, reference):
+    """Output noise power of each group over reference, from each device's output density.
+
+    group_of names a device's group and raises MeasureError for a device it cannot place.
+    """
+    reference = _scalar("reference", reference)
+    if reference <= 0:
+        raise MeasureError(f"reference = {reference:g} must be positive")
+    if not densities:
+        raise MeasureError("no noise densities")
+    shares = {}
+    for name, density in densities.items():
+        density = _scalar(name, density)
+        if density < 0:
+            raise MeasureError(f"{name} has a negative density")
+        group = group_of(name)
+        shares[group] = shares.get(group, 0.0) + density ** 2 / reference
+    return shares
+
+
 # Tank and Q trim
 def tank_conductance(freq, y_diff, f_near=915e6):
     """(f_res, g_real) where Im(Y) rises through zero, the crossing nearest f_near."""

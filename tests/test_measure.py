@@ -374,3 +374,31 @@ def test_cpu_seconds_grows():
     for index in range(2_000_000):
         total += index * 0.5
     assert report.cpu_seconds() > start
+
+
+# Noise groups
+def test_noise_sources_leave_out_parts_and_spectra():
+    names = ["onoise_spectrum", "inoise_spectrum", "onoise_r.xdut.xind.rgp", "onoise_n.xdut.xcore.xm1p",
+             "onoise_n.xdut.xcore.xm1p_id", "onoise_n.xdut.xcore.xm1p_rg", "onoise_rsp", "frequency"]
+    assert measure.noise_sources(names) == ["onoise_n.xdut.xcore.xm1p", "onoise_r.xdut.xind.rgp", "onoise_rsp"]
+
+
+def test_noise_sources_need_a_device():
+    with pytest.raises(MeasureError, match="no device contributions"):
+        measure.noise_sources(["onoise_spectrum", "inoise_spectrum"])
+
+
+def test_noise_shares_add_by_group():
+    densities = {"onoise_a": 3.0, "onoise_b": 4.0, "onoise_c": 1.0}
+    groups = {"onoise_a": "pair", "onoise_b": "pair", "onoise_c": "tank"}
+    shares = measure.noise_shares(densities, groups.__getitem__, 25.0)
+    assert shares == pytest.approx({"pair": 1.0, "tank": 0.04})
+
+
+def test_noise_shares_reject_bad_input():
+    with pytest.raises(MeasureError, match="positive"):
+        measure.noise_shares({"onoise_a": 1.0}, lambda name: "pair", 0.0)
+    with pytest.raises(MeasureError, match="negative"):
+        measure.noise_shares({"onoise_a": -1.0}, lambda name: "pair", 1.0)
+    with pytest.raises(MeasureError, match="no noise densities"):
+        measure.noise_shares({}, lambda name: "pair", 1.0)
