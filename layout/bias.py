@@ -14,7 +14,9 @@ OUTPUT = "build/layout/bias.gds"
 # poly bar joins all fingers and only the drain strips tell A from B.
 NMOS_MIRROR = {"w": "16u", "l": "1u", "ng": 4}
 PMOS_MIRROR = {"w": "16u", "l": "0.5u", "ng": 4}
-REPLICA = {"w": "5u", "l": "0.13u", "ng": 1}
+REPLICA = {"w": "3u", "l": "0.13u", "ng": 1}
+HOLD_MIRROR = {"w": "4u", "l": "2u", "ng": 2}
+HOLD_PMOS = {"w": "1.2u", "l": "2u", "ng": 1}
 # the pull-downs of iref, vbn and vbin and the inverter's NMOS, one finger each but two for vbn and vbin
 SWITCHES = {"w": "6u", "l": "0.13u", "ng": 6}
 INVERTER_PMOS = {"w": "2u", "l": "0.13u", "ng": 1}
@@ -28,7 +30,7 @@ TOP_VIA = (125, 0)
 TOP_METAL = (126, 0)
 
 # tracks above the device row, bottom first
-TRACKS = ("pdb", "pd", "pg", "vbin", "vbn", "iref")
+TRACKS = ("pdb", "pd", "pg", "xr", "vbin", "vbn", "iref")
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 DEVICE_GAP = 2.0
@@ -82,6 +84,8 @@ def main():
     switches = drawing.mos(SWITCHES, SWITCHES["l"])
     inverter = drawing.mos(INVERTER_PMOS, INVERTER_PMOS["l"], kind="pmos")
     park = drawing.mos(PARK, PARK["l"], kind="pmos")
+    hold_mirror = drawing.mos(HOLD_MIRROR, HOLD_MIRROR["l"])
+    hold_pmos = drawing.mos(HOLD_PMOS, HOLD_PMOS["l"], kind="pmos")
     resistor = drawing.device("rppd", RESISTOR)[0]
 
     dy = 0.0
@@ -108,16 +112,20 @@ def main():
     sx = end + DEVICE_GAP
     switch_nets = ("iref", "vss", "vbn", "vss", "vbin", "vss", "pdb")
     end = mos_row(drawing, top, switches, sx, dy, switch_nets, "pd", tracks, supply_bar)
+
+    # gm hold: the diode on xr and the sink on vbin
+    end = mos_row(drawing, top, hold_mirror, end + DEVICE_GAP, dy, ("xr", "vss", "vbin"), "xr", tracks, supply_bar)
     drawing.rect(top, "Metal1", nx, supply_bar[0], end, supply_bar[1])
     nmos_end = end
 
     # PMOS mirror in its own well: the pg diode outside, the vbin source inside; then the
-    # inverter's PMOS and the switch that parks pg at vdd
+    # inverter's PMOS, the switch that parks pg at vdd and the gm hold's PMOS
     px = end + DEVICE_GAP + 1.5
     pmos_nets = ("pg", "vdd", "vbin", "vdd", "pg")
     end = mos_row(drawing, top, pmos, px, dy, pmos_nets, "pg", tracks, supply_bar)
     end = mos_row(drawing, top, inverter, end + DEVICE_GAP, dy, ("vdd", "pdb"), "pd", tracks, supply_bar)
     end = mos_row(drawing, top, park, end + DEVICE_GAP, dy, ("vdd", "pg"), "pdb", tracks, supply_bar)
+    end = mos_row(drawing, top, hold_pmos, end + DEVICE_GAP, dy, ("vdd", "xr"), "pd", tracks, supply_bar)
     tap = drawing.device("ntap1", {"w": "1u", "l": "1u"})[0]
     tap_x = end + 1.0
     drawing.place(top, tap, tap_x, dy - 1.6)

@@ -11,11 +11,22 @@ xrin iref vbn vss rppd w=1u l=3.5u
 xmref vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
 
 * input pair bias
-* a 50 uA sink mirrored up through PMOS into a 1/16 replica of the 80u input device
+* a 50 uA sink mirrored up through PMOS into a replica of one 5u finger of the input device
 xmsk pg vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xmpd pg pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
 xmpo vbin pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xmrep vbin vbin vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 3u sets about 1.07 mA per input device at tt
+xmrep vbin vbin vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* gm hold
+* The input device's drain sits at VDD less the cascode's VGS, so with a plain replica its
+* current rose with VDD and short-channel effects (0.75 mA at ss_hot, 1.01 mA at ff_cold).
+* A PMOS with its gate on pd takes a current from vbin that grows with VDD, with PMOS
+* strength and at cold, about 28 uA at tt, so the input current is held near 1.06 mA at
+* ss_hot and 1.00 mA at ff_cold. The PMOS is off in power-down.
+xmgh xr pd vdd vdd sg13_lv_pmos w=1.2u l=2u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmgd xr xr vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xmgs vbin xr vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.38p ad=0.68p ps=2.38u pd=4.68u
 
 * power-down
 * One six-finger row holds the three pull-downs and the inverter's NMOS. The IREF switch
