@@ -56,24 +56,41 @@ least-squares fit of every mixing product up to fifth order on the raw time poin
 a grid left spurs near -80 dBc). A reading counts only where the IM3 slope between the two levels
 lies between 2.5 and 3.5. The intercept is the lower of those read at 912 and 918 MHz.
 
-The runs below used a 10 ps step with every analog block extracted, on a working copy of commit
-f240df6 whose env_det was the first drawn one (its threshold was later re-sized; the detector is off
-in normal mode and only loads the tank) and whose fixed tank MIM was 35.9 um square (later 36.3,
-one code of centring). The four corners ran side by side, 26 to 28 CPU minutes each.
+The runs below used a 10 ps step with every analog block extracted, on commit c9668b6. There the
+bias holds the input devices near 1 mA at every corner and the trim takes the lowest Q code that
+rejects 775 MHz by 19 dB, so the slow corners sit one code higher than before. Each corner took
+21 to 23 CPU minutes, two at a time.
 
 | Corner | Codes (F, Q, onset) | Gain at -50 dBm | IIP3 912 / 918 MHz | IM3 slope 912 / 918 MHz |
 |---|---|---|---|---|
-| tt | 8, 10, 17 | 23.17 dB | -15.87 / -15.47 dBm | 2.96 / 2.96 |
-| ss_cold | 3, 9, 15 | 20.98 dB | -13.29 / -13.07 dBm | 2.99 / 2.98 |
-| ss_hot | 3, 11, 19 | 20.79 dB | -12.54 / -12.13 dBm | 2.98 / 2.98 |
-| ff_cold | 14, 8, 13 | 23.79 dB | -16.27 / -15.92 dBm | 2.96 / 2.96 |
+| tt | 7, 10, 15 | 24.12 dB | -17.00 / -16.60 dBm | 2.94 / 2.95 |
+| ss_cold | 2, 10, 15 | 23.90 dB | -17.77 / -17.54 dBm | 2.95 / 2.95 |
+| ss_hot | 2, 12, 19 | 23.78 dB | -16.78 / -16.35 dBm | 2.95 / 2.96 |
+| ff_cold | 12, 8, 13 | 23.96 dB | -16.64 / -16.79 dBm | 2.96 / 2.96 |
 
-The transistors give -15.9 dBm at tt and -16.3 dBm at ff_cold, better than the -19 dBm that the
-plan budgets at ff_cold and the specification's -22 dBm. The slow corners, where the model claims
-its largest margin, now have transistor runs too: -13.3 dBm at ss_cold and -12.5 dBm at ss_hot,
-about 1 dB below the model there (next section) and 9 dB above the specification. The model takes
-the input pair as linear, and these runs include it. An earlier edition with the core drawn and the
-other blocks as schematics (commit b1ef153) gave -15.4 and -16.7 dBm at tt and ff_cold.
+Every corner keeps the project's -18 dBm on the transistors, ss_cold by only 0.23 dB, and the
+specification's -22 dBm by at least 4.2 dB. The gain is now nearly flat over the corners, so the
+intercepts are too. The slow corners lost the most: against the runs on f240df6 below, ss_cold has
+2.9 dB more gain and a code more Q, and its intercept fell by 4.5 dB. At ff_cold the gain hardly
+moved and the intercept is 0.5 dB lower.
+
+Earlier runs, on a working copy of f240df6 with the old input bias and the old pick of the Q code,
+26 to 28 CPU minutes each:
+
+| Corner | Codes (F, Q, onset) | Gain at -50 dBm | IIP3 912 / 918 MHz |
+|---|---|---|---|
+| tt | 8, 10, 17 | 23.17 dB | -15.87 / -15.47 dBm |
+| ss_cold | 3, 9, 15 | 20.98 dB | -13.29 / -13.07 dBm |
+| ss_hot | 3, 11, 19 | 20.79 dB | -12.54 / -12.13 dBm |
+| ff_cold | 14, 8, 13 | 23.79 dB | -16.27 / -15.92 dBm |
+
+The model takes the input pair as linear, and these runs include it.
+
+Note that `make iip3` does not wait for its runs: it reads `$(jobs -p)` in a command substitution,
+which /bin/sh runs in a subshell with no jobs, so it returns at once with status 0. For the runs of
+c9668b6, tt and ff_cold were started by `IIP3_CORNERS="tt ff_cold" make iip3`, the slow corners by
+`python3 -m lna915.iip3 CORNER --step 10p --run-dir build/iip3/CORNER`, and each log was read
+after its process had ended.
 
 ## The model against the transistors
 
@@ -85,25 +102,26 @@ only the tanh scale to follow the describing function up to 0.85 V. Each code bi
 is fitted to the tank's real admittance at resonance, so the model's onset is the extracted one.
 The two-tone on the model uses the same tones, levels, window and 10 ps step as `make iip3`.
 
-The figures below are from the model bench in a whole sign-off run of lna.toml on the same working
-copy and netlists as the transistor runs above, beside them, at the same codes.
+The figures below are from `signoff sim signoff/lna.toml model --corner C --samples 0` on a scratch
+copy of commit c9668b6, every block extracted, beside the transistor runs above at the same codes.
+In that copy the benches that place the bias on its own (the Q cell's DC sweep among them) had the
+bias's pd pin tied to vss, since the bias gained that pin in the same series of commits.
 
 | Corner | Gain, model against transistors | Model IIP3 | IM3 slope | Transistor IIP3 | IM3 slope | g3 model / transistors | Model IIP3, offset ratio -20% |
 |---|---|---|---|---|---|---|---|
-| tt | 23.09 against 23.11 dB | -15.28 dBm | 3.03 | -15.87 dBm | 2.96 | 1.10 | -18.71 dBm |
-| ss_cold | 20.75 against 20.94 dB | -12.45 dBm | 3.05 | -13.29 dBm | 2.99 | 1.12 | -16.27 dBm |
-| ss_hot | 20.54 against 20.76 dB | -11.54 dBm | 3.03 | -12.54 dBm | 2.98 | 1.12 | -15.37 dBm |
-| ff_cold | 23.35 against 23.74 dB | -15.58 dBm | 3.03 | -16.27 dBm | 2.96 | 1.08 | -18.79 dBm |
+| tt | 24.04 against 24.07 dB | -16.37 dBm | 3.04 | -17.00 dBm | 2.94 | 1.11 | -19.75 dBm |
+| ss_cold | 23.67 against 23.88 dB | -16.70 dBm | 3.07 | -17.77 dBm | 2.95 | 1.13 | -20.34 dBm |
+| ss_hot | 23.55 against 23.75 dB | -15.66 dBm | 3.05 | -16.78 dBm | 2.95 | 1.12 | -19.36 dBm |
+| ff_cold | 23.66 against 24.04 dB | -16.13 dBm | 3.03 | -16.79 dBm | 2.96 | 1.08 | -19.34 dBm |
 
 The model's onset by AC equals the extracted one at every corner, since its conductance at each
 code is fitted there.
 
-The model reads 0.6 to 1.0 dB above the transistors at every corner. Its input pair and buffer are
-linear, because the gate swing is about 20 dB below the tank's, and its Q cell is fitted at DC, so
-the extracted source capacitance that the RF scale stands for enters g3 only through that scale.
-The transistor margin to the specification is 9.5 dB at the slow corners and 5.7 dB at ff_cold, so
-the model's optimism does not reach the limit. With the offset ratio moved up by 20% the IM3 slope
-at ff_cold falls to 2.3, so that reading is no intercept and is printed as such.
+The model reads 0.6 to 1.1 dB above the transistors at every corner, as it did before the input
+stage changed. Its input pair and buffer are linear, because the gate swing is about 20 dB below
+the tank's, and its Q cell is fitted at DC, so the extracted source capacitance that the RF scale
+stands for enters g3 only through that scale. The transistor margin to the specification is 4.2 dB
+at ss_cold and about 5 dB elsewhere, so the model's optimism does not reach the limit.
 
 ## Merged and unmerged extraction
 
