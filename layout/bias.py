@@ -21,6 +21,7 @@ HOLD_PMOS = {"w": "1.2u", "l": "2u", "ng": 1}
 SWITCHES = {"w": "6u", "l": "0.13u", "ng": 6}
 INVERTER_PMOS = {"w": "2u", "l": "0.13u", "ng": 1}
 PARK = {"w": "1u", "l": "0.13u", "ng": 1}
+STACK = {"w": "4u", "l": "0.13u", "ng": 1}
 RESISTOR = {"w": "1u", "l": "3.5u"}
 DECOUPLING = {"w": "36.5u", "l": "36.5u"}
 
@@ -30,7 +31,7 @@ TOP_VIA = (125, 0)
 TOP_METAL = (126, 0)
 
 # tracks above the device row, bottom first
-TRACKS = ("pdb", "pd", "pg", "xr", "vbin", "vbn", "iref")
+TRACKS = ("pdb", "pd", "sk", "pg", "xr", "vbin", "vbn", "iref")
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 DEVICE_GAP = 2.0
@@ -85,6 +86,7 @@ def main():
     inverter = drawing.mos(INVERTER_PMOS, INVERTER_PMOS["l"], kind="pmos")
     park = drawing.mos(PARK, PARK["l"], kind="pmos")
     hold_mirror = drawing.mos(HOLD_MIRROR, HOLD_MIRROR["l"])
+    stack = drawing.mos(STACK, STACK["l"])
     hold_pmos = drawing.mos(HOLD_PMOS, HOLD_PMOS["l"], kind="pmos")
     resistor = drawing.device("rppd", RESISTOR)[0]
 
@@ -100,8 +102,8 @@ def main():
     drawing.rect(top, "Metal1", rx + 0.02, dy - 0.43, nx - 0.37, dy - 0.13)
     to_track(drawing, top, rx + 0.5, dy + 3.63, tracks["iref"])
 
-    # NMOS mirror: the reference diode on the outer fingers, the pg sink inside
-    nmos_nets = ("vbn", "vss", "pg", "vss", "vbn")
+    # NMOS mirror: the reference diode on the outer fingers, the sink inside
+    nmos_nets = ("vbn", "vss", "sk", "vss", "vbn")
     end = mos_row(drawing, top, nmos, nx, dy, nmos_nets, "vbn", tracks, supply_bar)
 
     # input-pair replica, a diode on vbin
@@ -115,6 +117,9 @@ def main():
 
     # gm hold: the diode on xr and the sink on vbin
     end = mos_row(drawing, top, hold_mirror, end + DEVICE_GAP, dy, ("xr", "vss", "vbin"), "xr", tracks, supply_bar)
+
+    # the switch stacked on the sink, off in power-down
+    end = mos_row(drawing, top, stack, end + DEVICE_GAP, dy, ("sk", "pg"), "pdb", tracks, supply_bar)
     drawing.rect(top, "Metal1", nx, supply_bar[0], end, supply_bar[1])
     nmos_end = end
 

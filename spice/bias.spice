@@ -12,7 +12,7 @@ xmref vbn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=2.72p ps=8.76u pd=
 
 * input pair bias
 * a 50 uA sink mirrored up through PMOS into a replica of one 5u finger of the input device
-xmsk pg vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xmsk sk vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xmpd pg pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
 xmpo vbin pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 * 3u sets about 1.07 mA per input device at tt
@@ -38,6 +38,9 @@ xminn pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xminp pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * parks the PMOS mirror's gate at VDD, so that the copy leaks nothing into vbin
 xmpark pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The parked gate would put the whole supply across the 8u/1u sink, which leaked 4.3 nA at tt,
+* so a switch stacks on it. 4u keeps its drop under 0.1 V at ss_cold.
+xmstk pg pdb sk vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * decoupling
 * 2 pF on vbin shunts the replica's noise ahead of the 15 kohm gate resistors
