@@ -68,6 +68,10 @@ rejects 775 MHz by 19 dB, so the slow corners sit one code higher than before. E
 | ss_hot | 2, 12, 19 | 23.78 dB | -16.78 / -16.35 dBm | 2.95 / 2.96 |
 | ff_cold | 12, 8, 13 | 23.96 dB | -16.64 / -16.79 dBm | 2.96 / 2.96 |
 
+Commit 9622898 then stacked a switch on the bias's sink, which lowers the input current by about
+2%. The two corners nearest the limit were run again there: ss_cold gave -17.66 / -17.43 dBm at
+23.80 dB of gain, ff_cold -16.52 / -16.67 dBm at 23.86 dB (slopes 2.95 and 2.96).
+
 Every corner keeps the project's -18 dBm on the transistors, ss_cold by only 0.23 dB, and the
 specification's -22 dBm by at least 4.2 dB. The gain is now nearly flat over the corners, so the
 intercepts are too. The slow corners lost the most: against the runs on f240df6 below, ss_cold has
