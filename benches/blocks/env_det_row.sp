@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref_src 50u
 rref iref_src iref 1k
-xbias iref vbn vbin vdd 0 bias
+xbias iref vbn vbin 0 vdd 0 bias
 
 * TEST held high from the start, through the logic's output resistance
 ven ensrc 0 {vdd}
