@@ -98,10 +98,10 @@ IIP3_STEP ?= 10p
 IIP3_CORNERS ?= tt ss_cold ss_hot ff_cold
 iip3: cosim extract
 	@mkdir -p $(BUILD)/iip3
-	for corner in $(IIP3_CORNERS); do \
+	pids=; for corner in $(IIP3_CORNERS); do \
 		$(PYTHON) -m lna915.iip3 $$corner --step $(IIP3_STEP) --run-dir $(BUILD)/iip3/$$corner \
-			> $(BUILD)/iip3/$$corner.log 2>&1 & \
-	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+			> $(BUILD)/iip3/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(IIP3_CORNERS); do grep -v '^ *$$' $(BUILD)/iip3/$$corner.log; done; exit $$status
 
 # extracted blocks: Magic's netlist through signoff, then parallel fingers and units merged
