@@ -25,6 +25,15 @@ KICK_WINDOW = 50e-9
 SETTLE = 2e-9
 WATCH = 1e-6
 TAIL = 1e-6
+# The run below onset may end early once its ring has died away: 300 ns after the kick, when the
+# output's swing over the last 50 ns is under 1 mVpp and a tenth of the kick's, with DET low. The
+# ring decays with a time constant of 20 to 60 ns there, and a tank that has decayed cannot grow
+# again without drive, so the rest of the 1 us window can add nothing. A ring that has not died
+# away runs to the full window.
+DECAY_CHECK = 300e-9
+DECAY_WINDOW = 50e-9
+DECAY_LEVEL = 1e-3
+DECAY_FRACTION = 0.1
 # The run above onset stops this long after DET rises, when the swing has passed 200 mVpp
 # at every corner, and reads the swing over its last cycles.
 DET_HOLD = 50e-9
@@ -46,7 +55,21 @@ def first_true(time, flags, after):
     return None if index.size == 0 else time[index[0]]
 
 
-def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0):
+def decayed(ng, vdd):
+    """True when the ring after the kick has died away and DET stayed low (DECAY_CHECK)."""
+    time = ng.scale().real
+    out = ng.vector("v(outp)").real - ng.vector("v(outn)").real
+    det = ng.vector("v(xdut.det)").real > vdd / 2
+    t_kick = first_true(time, ng.vector("v(xdut.kick)").real > vdd / 2, LOAD_CLOCK)
+    if t_kick is None or np.any(det & (time >= LOAD_CLOCK)):
+        return False
+    end = time[-1]
+    kick = measure.peak_to_peak(time, out, t_kick, t_kick + KICK_WINDOW)
+    last = measure.peak_to_peak(time, out, end - DECAY_WINDOW, end)
+    return last < min(DECAY_LEVEL, DECAY_FRACTION * kick)
+
+
+def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0, decay_stop=False):
     """Child process: one transient in a fresh ngspice, waveforms to run_dir/wave.npz.
 
     Verilator's model keeps its state across an ngspice reset, so a second transient in
@@ -60,12 +83,18 @@ def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0):
              test_rise=TEST_RISE, qcode_switch=QCODE_SWITCH, cshift=cshift)
     lna.drive(0, 0)
     ng.command("save " + " ".join(SAVED))
-    if det_hold is None:
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    if decay_stop and stop > KICK_CLOCK + DECAY_CHECK:
+        ng.command(f"stop when time > {KICK_CLOCK + DECAY_CHECK:.4e}")
+        ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
+        if not decayed(ng, vdd):
+            ng.command("delete all")
+            ng.command("resume")
+    elif det_hold is None:
         ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
     else:
         # onset+2 grows from the code switch alone, so DET can rise before the kick; the watch
         # opens once the load has passed, after DET's own start-up glitch
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         ng.command(f"stop when time > {LOAD_CLOCK + LOAD_SETTLE:.4e}")
         ng.run(f"tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}")
         for condition in (f"v(xdut.det) > {vdd / 2:.4f}", None):
@@ -80,12 +109,15 @@ def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0):
     ng.close()
 
 
-def step_run(run_dir, fcode, hold, load, stop, vdd, det_hold=None, cshift=0.0, need_kick=True):
+def step_run(run_dir, fcode, hold, load, stop, vdd, det_hold=None, cshift=0.0, need_kick=True,
+             decay_stop=False):
     """Hold the code four below onset, then load the code under test, in a child process."""
     arguments = ["lna915.testmode", str(Path(run_dir)), str(fcode), str(hold), str(load), f"{stop:.6e}",
                  "--cshift", f"{cshift:.6e}"]
     if det_hold is not None:
         arguments += ["--det-hold", f"{det_hold:.6e}"]
+    if decay_stop:
+        arguments.append("--decay-stop")
     data = child_waves(run_dir, arguments, TestModeError, f"transient at Q{load} failed")
     time = data["time"]
     out = data["w0"] - data["w1"]
@@ -134,9 +166,10 @@ def run_test_mode(ng, lna, run_dir, det_hold=DET_HOLD):
     if asserted is not None:
         emit("above_detect_ns", 1e9 * (asserted - t_load))
 
-    # two codes below onset, to 1 us after the kick
+    # two codes below onset, to 1 us after the kick or until the ring has died away
     time, out, det, t_load, t_kick = step_run(Path(run_dir) / "below", result.fcode,
-                                              onset - 4, onset - 2, KICK_CLOCK + TAIL, vdd)
+                                              onset - 4, onset - 2, KICK_CLOCK + TAIL, vdd,
+                                              decay_stop=True)
     emit("below_swing_mvpp", 1e3 * measure.peak_to_peak(time, out, t_load, time[-1]))
     emit("below_detect", int(first_true(time, det, t_load) is not None))
     emit("kick_mvpp", 1e3 * measure.peak_to_peak(time, out, t_kick, t_kick + KICK_WINDOW))
@@ -209,9 +242,10 @@ def main(argv=None):
     parser.add_argument("stop", type=float)
     parser.add_argument("--det-hold", type=float)
     parser.add_argument("--cshift", type=float, default=0.0)
+    parser.add_argument("--decay-stop", action="store_true")
     args = parser.parse_args(argv)
     transient(os.path.abspath(args.run_dir), args.fcode, args.hold, args.load, args.stop,
-              args.det_hold, args.cshift)
+              args.det_hold, args.cshift, args.decay_stop)
     return 0
 
 

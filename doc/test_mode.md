@@ -10,7 +10,12 @@ Most of the bench's CPU time went into the onset+2 run at full swing, long after
 that run now pauses 10 ns after the load, waits for DET, and stops 50 ns later. DET can rise before
 the kick, because onset+2 grows from the code switch alone, and then the run stops before it; the
 onset-2 run checks the kick. The swing is read over the last 10 ns, since at DET itself it is still
-under 200 mVpp at some corners. The onset-2 run ends 1 us after its kick. Both step at 100 ps;
+under 200 mVpp at some corners. The onset-2 run ends 1 us after its kick, or earlier once its ring
+has died away: at 300 ns after the kick it looks at the output's swing over the last 50 ns, and when
+that is under 1 mVpp and a tenth of the kick's ring, with DET low since the load, the run ends
+there. Two codes below onset the ring decays with a time constant of 20 to 60 ns, and a tank that
+has decayed cannot grow again without drive, so the rest of the window adds nothing. A ring that has
+not died away by then runs the full window. Both step at 100 ps;
 against 50 ps (tt and two mismatch samples on the same netlist) the swings agreed within 1% and DET
 rose 5 to 12 ns later.
 
@@ -36,3 +41,12 @@ the oscillation is still growing when the stopped run ends, so its swing is the 
 to the limit, and it still clears 200 mVpp. Where DET rises before the kick the tank is at or near
 its full swing by then. Over the 8 mismatch samples at tt the lowest stopped swing was 378 mVpp
 (README).
+
+## Early end of the onset-2 run
+
+With the early end, `signoff sim signoff/lna.toml test --corner tt --samples 0` on the merged
+detector and bias (every block extracted) ended the onset-2 run at 950 ns, 300 ns after the kick,
+with 0.0006 mVpp over its last 50 ns against a kick ring of 6.44 mVpp. The onset-2 swing and the kick
+ring are both read from the kick's own 50 ns, so they cannot change with the end of the run. The
+bench took 132 CPU seconds there, against 184 in the same bench run to the full window on a working
+copy that differed only in the bias.
