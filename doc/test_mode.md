@@ -48,5 +48,6 @@ With the early end, `signoff sim signoff/lna.toml test --corner tt --samples 0` 
 detector and bias (every block extracted) ended the onset-2 run at 950 ns, 300 ns after the kick,
 with 0.0006 mVpp over its last 50 ns against a kick ring of 6.44 mVpp. The onset-2 swing and the kick
 ring are both read from the kick's own 50 ns, so they cannot change with the end of the run. The
-bench took 132 CPU seconds there, against 184 in the same bench run to the full window on a working
-copy that differed only in the bias.
+bench took 132 CPU seconds there. The same bench with the full window took 184 CPU seconds on the
+detector's own branch, which still had the earlier bias and no noopiter option, so the two figures
+are not a clean comparison.
