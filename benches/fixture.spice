@@ -11,9 +11,11 @@ rref iref_src iref 1k
 .nodeset v(iref)=0.6 v(xdut.vbn)=0.55
 
 * 100 ohm differential port, EMF on ep and en from the deck
-* The source resistors sit at 290 K so that .noise gives the noise figure directly.
-rsp ep inp 50 temp=16.85
-rsn en inn 50 temp=16.85
+* The source resistors must make noise at 290 K, the noise figure's reference. ngspice 45 makes
+* a resistor's noise at its instance temperature plus 27 K, whatever the circuit's temperature
+* (a one-resistor deck: temp=16.85 gave 317 K at 27 and 105 C), so -10.15 C is given.
+rsp ep inp 50 temp=-10.15
+rsn en inn 50 temp=-10.15
 
 * mixer load
 cloadp outp 0 0.5p
