@@ -17,7 +17,7 @@ each die's tank quality.
                                              |             |         +--> cap_bank <-- FCODE[3:0]
  IREF --> bias ------------------------------+--> q_dac ---+         +--> out_buffer --> OUTP/OUTN
                                                    ^ QSEL[4:0]       +--> env_det --> DET
- CLK, TEST, QCODE[4:0] --> test_ctrl ---------------+-- KICK --> kick --> tp
+ CLK, TEST, PD, QCODE --> test_ctrl ---------------+-- KICK --> kick --> tp, tn
                               ^  SDO, DONE                           |
                               +------------- DET --------------------+
 ```
@@ -79,6 +79,25 @@ test and the response plots are in the datasheet (doc/datasheet.md).
 
 ## Using it
 
+| Pin | Direction | Description |
+|---|---|---|
+| INP, INN | input | RF input, 100 ohm differential, DC-blocked on chip |
+| OUTP, OUTN | output | RF output, source followers, for 0.5 pF per side; held at VDD in power-down |
+| IREF | input | 50 uA reference current, sunk by the block; switched to VSS in power-down |
+| CLK | input | test logic clock, 10 MHz |
+| FCODE[3:0] | input | centre-frequency code, static |
+| QCODE[4:0] | input | Q code in normal mode, start code of the search in TEST |
+| TEST | input | oscillation test mode, low holds the logic in reset |
+| PD | input | power-down, active high: every bias and the detector off, the logic held in reset |
+| SDO | output | serial onset code {found, code[4:0]}, MSB first |
+| DONE | output | end of search, high until TEST falls |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The subcircuit is `lna915 inp inn outp outn iref clk test pd fcode3 fcode2 fcode1 fcode0 qcode4
+qcode3 qcode2 qcode1 qcode0 sdo done vdd vss` in spice/lna915.spice, with the six inductors
+included as lumped models. The datasheet (doc/datasheet.md) gives the power-down and wake-up
+figures and the order in which a system wakes the block and trims it.
+
 ```
 make main      # draws and extracts every block, builds the model and the d_cosim library, then
 trims and simulates the whole circuit at tt
@@ -128,10 +147,11 @@ kit's isolbox, so their junctions are added in spice/lna915.spice (a tool row in
 
 | Bench | What it runs |
 |---|---|
-| rf | trim, then AC and .noise: gain, bandwidth, S11, noise figure, rejection, tank margin, Q steps |
+| rf | trim, then AC and .noise: gain, bandwidth, S11, noise figure and its contributions by group, rejection, tank margin, Q steps |
 | main | trim, then a -40 dBm tone that stops (gain, ring-down, supply power) and a -20 dBm tone whose free ring gives the Q cell's gm at RF |
 | test | trim, onset by AC, then transients at onset +2 and onset -2 with the logic in d_cosim, and the kick's ring |
 | kick_edges | trim, then the ring after each edge of KICK at the trimmed codes with the peak at 911 and 919 MHz |
+| power_down | trim, the IP's supply current with PD high and its five largest leakage paths, then the wake-up from PD falling at the trimmed codes |
 | qcell | DC sweep of the Q cell at every code: flatness, tail headroom and tail current |
 | model | trim, DC sweeps of the Q cell and AC fits of the tank on the transistors, then the fitted Verilog-A model: gain against the transistors', onset, g3, two-tone IIP3 |
 | search | the same fits, the detector's threshold, then test_ctrl's whole search from start code 8 on the model, the logic in d_cosim |

@@ -12,12 +12,13 @@ tester uses to screen each die's tank quality.
 | Pin | Direction | Description |
 |---|---|---|
 | INP, INN | input | RF input, 100 ohm differential, DC-blocked on chip |
-| OUTP, OUTN | output | RF output, source followers, for 0.5 pF per side |
+| OUTP, OUTN | output | RF output, source followers, for 0.5 pF per side; at VDD in power-down |
 | IREF | input | 50 uA reference current, sunk by the block |
 | CLK | input | test logic clock, 10 MHz |
 | FCODE[3:0] | input | centre-frequency code, static |
 | QCODE[4:0] | input | Q code in normal mode, start code of the search in TEST |
 | TEST | input | oscillation test mode, low holds the logic in reset |
+| PD | input | power-down, active high: every bias off, the logic held in reset, OUTP and OUTN held at VDD |
 | SDO | output | serial onset code {found, code[4:0]}, MSB first |
 | DONE | output | end of search, high until TEST falls |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -50,9 +51,11 @@ response in this order:
    apart give the slope, since 1/f^2 is linear in the bank's capacitance, and the neighbours are
    then tried until the nearest is found.
 2. The onset is found by bisection on the sign of the tank's conductance.
-3. Among the codes at least four below onset, QCODE is the one whose 3-dB bandwidth lies in 30 to
-   38 MHz with the best margin on gain at 915 MHz and over 904 to 926 MHz, or the nearest to that
-   window when none lies in it.
+3. Among the codes at least four below onset whose 3-dB bandwidth is at most 38 MHz, QCODE is the
+   lowest whose rejection at 775 MHz is at least 19 dB, since the widest bandwidth gives the best
+   IIP3. When no code reaches 19 dB, it is the one with the most rejection. The rejection of each
+   code is read at 775 MHz scaled by its peak's offset from 915 MHz, because the Q code pulls the
+   peak up by as much as 9 MHz before FCODE is centred again.
 4. FCODE is centred again at that QCODE. Because the tank's loss moves with frequency, the onset
    is found again at the final FCODE and QCODE is lowered if it is then less than four codes below.
 

@@ -331,3 +331,71 @@ already known. The bench now deletes the save list after reading the tone run.
 ## The CPU time that CI printed was zero
 `times` ran in a pipeline's subshell, which has no children, so the first green CI printed 0.0 CPU
 minutes. It now writes to a file from CI's own shell.
+
+## The trim read rejection before the last centring
+The first rejection-based pick judged each code's rejection at 775 MHz on responses taken before
+FCODE was centred again, while the Q code pulls the peak up by about 9 MHz. At ss_hot code 11 read
+19.10 dB with its peak at 921 MHz and gave 18.18 dB once centred at 912 MHz (rf bench, every block
+extracted). The pick now reads each code's rejection at 775 MHz scaled by its peak's offset from
+915 MHz, which costs no extra run, and ss_hot takes code 12 (19.66 dB).
+
+## The input pair's current followed the supply
+The bias replica's drain sat at its own VGS while the input device's drain sits at VDD less the
+cascode's VGS, so at L = 0.13 um the pair ran 0.656 mA at ss_cold and 1.014 mA at ff_cold, and the
+noise figure at ss_hot was the worst. A PMOS path whose current grows with VDD, PMOS strength and
+cold now takes current from vbin, and the replica went from 5 to 3 um. The pair runs 0.85 to 1.05 mA
+over the corners (bias row, extracted bias).
+
+## The bias row lost its operating point at ss_cold
+Once vbin was loaded by the gate resistors in the bias row, the operating point at ss_cold put vbn
+at 6e11 V and the row failed. A .nodeset on iref and vbn holds it.
+
+## Wake-up through the 30 kohm gate resistors was too slow
+The input gates recharge through their bias resistors into about 12 pF, so the input current took
+2.8 us to settle at tt and about 4 us at ss_cold, where rhigh is 1.47 times higher. The resistors
+went to 15 kohm, which costs about 0.05 dB of noise figure at tt.
+
+## Power-down leaked through single off devices
+The bias's sink sat alone under the whole supply once its PMOS gate was parked at VDD (4.3 nA at tt),
+and in the Q DAC the second inverter of a selected bit ran from vcas, so with vcas pulled down its
+switch gate floated up on leakage (0.61 uA at code 10 and tt, against 0.37 uA). The bias sink got a
+stacked switch (0.28 nA), and every DAC switch gate got its own pull-down.
+
+## The outputs floated in power-down
+With the followers' sinks off, OUTP and OUTN sat 0.1 to 0.2 V under VDD through about 200 kohm at tt
+and 100 Mohm at ss_cold. Two 2u/0.13u PMOS on the Q DAC's pdb now hold them at VDD.
+
+## The wake-up's supply current rang numerically
+After the logic's first event the trapezoidal rule rang in the IP's supply current by 68 uA from
+step to step, as wide as the 1% band, and a plain mean read -36 uA. The wake-up transient runs with
+Gear integration and takes time-weighted means.
+
+## Leakage was pinned on the wrong devices
+The kit's PSP devices report their junction currents by the role a terminal takes, not by its place
+in the card, and Magic writes the followers with drain and source swapped, so summing by position
+gave out_buffer -0.19 uA. The power_down bench now counts each off device's channel current where it
+leaves the supply side, and ranks the off devices whose source sits on a rail.
+
+## The detector's threshold followed its resistor corner
+The first one-stage preamp took its threshold step from 0.5 um rppd against 2 um loads, so the two
+did not track over the resistor corners and the threshold ran from 44 to 91 mVpp at the tank
+(schematic). The step and the loads are now the same 1u x 7u unit. A replica with both gates above
+the bias raised it to 158 to 222 mVpp, since the rectified output grows as the square of the
+amplitude, so the step is split plus and minus again.
+
+## The detector preamp's pole sat at 2.49 GHz
+With the coupling capacitors placed far from the preamp and its outputs on adjacent tracks, the
+extracted preamp fell 3 dB at 2.49 GHz, under three times the carrier. The capacitors moved beside
+the preamp's channel and a quiet track now runs between an and ap, which gives 2.79 GHz on the merged
+netlist at tt, and 3.05 times the carrier.
+
+## The detector's tail leaked when off
+The unstacked 96 um tail leaked 2.7 uA at ff, 105 C and 1.08 V with its gate at VSS (schematic). A
+stacked enable switch brings it to 0.58 uA.
+
+## The search on the model reported onset+2 at tt
+At tt the onset lies at code 14.98, and the 15-to-16 carry adds only 0.023 mS of negative
+conductance against 0.435 mS for the other steps, so code 16 grows from the kick with a time
+constant near 1.1 us on the model. With the detector's threshold raised from about 50 to 107 mVpp
+at the tank, code 16 reaches only 38 mVpp in its 24-clock watch and the search reports 17 (search
+bench at tt, every block extracted).
