@@ -4,12 +4,16 @@ Design review of lna915
 The plan of lna915 had one review before design work, by three readers side by side, each given
 only the specification and the plan and each hunting one kind of failure (ordinary operation,
 limits and mode changes, the budgets). Their findings R1 to R9 came with failing cases worked by hand
-analysis, with no circuit run. A later reading of the plan, again with nothing simulated, added S1.
+analysis, with no circuit run. A later reading of the plan, again with nothing simulated, added R10.
 The first landing was then read with two-tone runs of its own on its transistors (L1 to L6), and the
 revised plan had one more reading by one reader, with nothing simulated (M1 to M5). The drawn core,
 the model, the search and the flow were read after they landed, with the GDS and the extraction
-measured and one small deck run (N1 to N7). The plan was changed for every finding, and no limit
-of the specification was eased. The last column says
+measured and one small deck run (N1 to N7). Every drawn block was then read with its GDS and
+extraction (Q1 to Q6), and the plan for the stretch rows, power-down, the macro and the production
+screen had one more reading by one reader, with cases worked by hand and nothing simulated (S1 to
+S5). The plan was changed for every finding, and no limit of the specification was eased. Q1 to Q4,
+S1 and S2 are fixed in the plan's sections on the macro and on the production screen, which are not
+built yet, so they stay open here with that plan. The last column says
 whether the test or run that covers a finding exists in the project now.
 
 .. list-table::
@@ -102,7 +106,7 @@ whether the test or run that covers a finding exists in the project now.
      - Every bench prints its own CPU seconds (cpu_s), and CI prints its wall time and CPU time.
      - Every run of CI.
      - yes
-   * - S1
+   * - R10
      - The onset+2 run started with QCODE at onset+2, so the tank was past onset before the kick and
        reached full swing from noise. Neither the 1 us limit, a slow DAC bit nor a dead kick could
        fail it.
@@ -270,4 +274,115 @@ whether the test or run that covers a finding exists in the project now.
      - README opens with what the IP is, its block diagram and the table of the specification's
        rows; the project's own rows and the CPU table live in the datasheet only.
      - Read in README and the datasheet.
+     - yes
+   * - Q1
+     - Each sink row's VSS bar in q_dac stops 0.28 um short of the ring's Metal1 and VSS has no metal
+       above Metal1 in the block, so up to 5.9 mA at the top code returns through p+ tap diffusion
+       at 34 row ends, lifting the sinks' sources by 1 to 2 mV at the row centres. LVS passes it
+       through the substrate and capacitance-only extraction cannot see it.
+     - high
+     - Open, planned with the macro: every sink row joins the ring on metal, a VSS strap on upper
+       metal is via'd to every row, and the block's VSS port is on upper metal.
+     - Planned: the layout script shows the block's VSS as one metal net, and the macro's IR table
+       includes the DAC's return.
+     - no
+   * - Q2
+     - The tail spines ta4/tb4 carry up to 1.34 mA in 0.2 um Metal3 (0.6 mA allowed below 0.3 um at
+       105 C), q_dac's tail lines are 0.2 to 0.3 um for the same currents, and the 0.8 um Metal5 tank
+       rails carry 3 to 4 mA against 1.6 mA.
+     - high
+     - Open, planned with the macro: every DC path sized for its largest current at any code and
+       corner against the kit's Maximum Current Densities, each layout script printing its
+       high-current paths with density and IR drop, tail paths under 3 mV.
+     - Planned: a test holds each printed density within the kit's limit.
+     - no
+   * - Q3
+     - Every cap_bank switch has its drains on tp and sources on tn with an even number of gates, so
+       tn carries 11 fF more than tp at code 0 and 5.5 fF at codes 5 and 10 (schematic, tt).
+     - medium
+     - Open, planned with the macro: an odd number of gates or two mirrored halves a switch, routed
+       alike on both sides.
+     - Planned: the macro's balance row (tp/tn within 1% or 0.5 fF) at codes 0 and 15.
+     - no
+   * - Q4
+     - The DAC's reference is one 6-finger device among 20-finger sinks, without abutted dummies, so
+       diffusion-edge stress enters the 80/24 ratio that sets every tail current.
+     - low
+     - Open, planned with the macro: the reference built from the sinks' unit device, with abutted
+       dummies at both ends of every sink row and of the reference.
+     - Planned: the drawing of q_dac, read with its extraction.
+     - no
+   * - Q5
+     - The detector preamp's load poles sat near 915 MHz (2.67 kohm against 9 to 15 fF), so the
+       threshold at the tank read 75 to 92 mVpp on Magic's netlist and 41.7 to 58.5 mVpp at the
+       crossings on the merged netlist that the whole circuit simulates.
+     - medium
+     - One preamp stage on the tank's DC level whose loads and threshold step are the same rppd unit, with
+       its -3 dB point at 2.79 GHz on the merged netlist at tt (3.05 times the carrier), and a layout
+       script that writes its tracks out. The threshold at the tank runs from 73.8 to 118.7 mVpp over
+       the sign-off corners and crossings on both netlists. The 3-sigma row is not met (60.2 to 148.1
+       mVpp over 25 seeds) and stays listed in signoff/pending.
+     - env_det.toml's rows on the merged netlist that lna.toml simulates, 60 to 140 mVpp at every corner
+       and as mean and 3 sigma over 25 fixed seeds at tt; ``make crossings`` runs the detector on
+       both netlists at the sign-off corners and crossings.
+     - yes, 3 sigma unmet
+   * - Q6
+     - The kick's 31 fF MIM hangs on tp with nothing on tn, a fixed 0.3% imbalance of the tank.
+     - low
+     - A tied-off copy of the kick's driver, pull-up and MIM on tn, drawn mirrored. With KICK low the
+       driven plate sits at VDD through 136 kohm, so a dummy plate on VSS would have loaded tn with
+       the whole 31 fF against about 3 fF at tp; the copy gives each node 6.24 fF on Magic's netlist.
+     - kick.toml's row and the kick_edges rows, and the kick_open fault still caught; the balance is
+       read from the kick's own benches.
+     - yes
+   * - S1
+     - The search may report onset+1, so a field re-trim to reported onset minus four leaves three
+       codes, and the factory trim does not sit at onset-4 (tt code 10 of onset 15), so the rule
+       would move tt near 19 MHz and ss_hot near 15 MHz, about 7 dB less IIP3 on the model.
+     - high
+     - Open, planned with the production screen: the field rule keeps the distance that the factory
+       trim chose on that die plus one code for the search's error, the drift range is where four
+       codes and every row hold, and trims are taken at 27 C at ss, tt and ff at both supplies.
+     - Planned: the trim-drift table of the production screen with the margin and the model's IIP3
+       at each temperature.
+     - no
+   * - S2
+     - About 9.4 pF a side sits in the bank, so series resistance between an inductor pin and the
+       bank adds w^2 C^2 R of loss, 0.3 mS for each 0.1 ohm; 200 um of 10 um TopMetal1 would move
+       onset up about 3 codes and the noise figure at ss_hot by about 0.3 dB, and no extraction
+       here sees it.
+     - high
+     - Open, planned with the macro: the inductor pins beside the bank's fixed MIMs, the tank loop
+       under 0.05 ohm a side and printed by the layout script, and the macro's own row on the bank
+       margin after trim.
+     - Planned: the macro's row and the printed loop resistance.
+     - no
+   * - S3
+     - The input gates recharge through 44 kohm (ss_cold) into about 12.3 pF, so 1% takes 2.5 us and a
+       2 us wake-up cannot be met at ss_cold.
+     - medium
+     - The wake-up row is 3 us at every corner. The input gates' bias resistors went from 30 to 15 kohm,
+       so the gates settle in time at ss_cold; keeping vbin up and cutting the pair at its cascode
+       gates was not taken, because it would keep the replica's current flowing in power-down.
+     - The power_down bench's row wake_time (at most 3 us) at every corner.
+     - yes
+   * - S4
+     - A bandwidth window moved down to 24 to 33 MHz would put every corner at or near onset-4 and
+       cost 4 to 7 dB of transistor IIP3, below -18 dBm.
+     - medium
+     - The window keeps its upper edge of 38 MHz and loses its lower one, and the trim takes the
+       lowest legal code whose rejection at 775 MHz is at least 19 dB, else the legal code with the
+       most rejection. The search on the model makes the same pick.
+     - A pytest gives the pick the ss_cold responses of the CI run of 0c13983 and checks the code
+       taken. The rf rows at every corner and ``make iip3`` at every corner, recorded in the
+       linearity notes.
+     - yes
+   * - S5
+     - The plan gave the macro's row 10 minutes a run at four corners, 40 CPU minutes on top of 82 to
+       113, and named two budgets for a second stage.
+     - medium
+     - The power_down bench runs one operating point and one coarse transient a corner, and the macro
+       row, when built, one trim and one AC run a corner. One budget of about 130 CPU minutes stands
+       for a second stage.
+     - CI prints its CPU minutes, and the datasheet's table gives CPU time per bench.
      - yes
