@@ -53,9 +53,19 @@ abridge_out [s4_d s3_d s2_d s1_d s0_d kick_d sdo_d done_d] [s4 s3 s2 s1 s0 kick 
 csdo sdo 0 50f
 cdone done 0 50f
 
-* model in TEST, with the kick block on tp and the mixer load
+* model in TEST, with the mixer load
 nlna inp inn outp outn tp tn det test pd s4 s3 s2 s1 s0 vdd 0 lna915_fit
-xkick kick tp tn vdd 0 kick
+
+* kick block, its currents copied into the tank
+* The model's fit already holds the kick's idle load, 6.7 uS and 6 fF a side at tt, and those 6 fF
+* cost another 4.6 uS through the coil's series resistance. So the kick works into nodes held at
+* VDD, and F sources draw its currents from tp and tn, which keeps its charge but not a second
+* copy of its load.
+vkickp vdd ktp 0
+vkickn vdd ktn 0
+xkick kick ktp ktn vdd 0 kick
+fkickp tp vdd vkickp 1
+fkickn tn vdd vkickn 1
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 .end
