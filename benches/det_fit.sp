@@ -16,8 +16,12 @@ rsp sp tp 480
 rsn sn tn 480
 
 * TEST high, through the logic's buffer impedance
-ven en_src 0 {vdd}
+.param ten=1
+ven en_src 0 {ten*vdd}
 ren en_src en 100
+
+* tank probe, for the detector's load on the tank
+itank tn tp dc 0 ac 0
 
 xdet tp tn en det vbn vdd 0 env_det
 cdet det 0 5f

@@ -32,6 +32,9 @@ DETECTOR_STOP = 2.6e-6
 # differential peak-to-peak of the tone at the source, per second after 100 ns
 DETECTOR_RAMP = 0.2e6
 DETECTOR_WINDOW = 5e-9
+DETECTOR_SWEEP = "ac lin 61 885meg 945meg"
+# each tank side of the detector bench is fed through this
+DETECTOR_SOURCE = 480.0
 
 
 class SearchError(RuntimeError):
@@ -56,6 +59,26 @@ def detector_threshold(run_dir):
     t_detect = time[high[0]]
     swing = measure.peak_to_peak(time, tank, t_detect - DETECTOR_WINDOW, t_detect)
     return 0.5 * swing, t_detect
+
+
+def detector_load(run_dir, frequency=915e6):
+    """Conductance and capacitance per side that env_det adds to the tank when TEST enables it.
+
+    The model is fitted in normal mode, where the detector's input pair is off, but the
+    search runs in TEST with the pair on.
+    """
+    sides = {}
+    with open_session(run_dir, "det_fit.sp") as ng:
+        for enable in (0, 1):
+            ng.alter(ten=enable)
+            ng.command("alter itank acmag=1")
+            ng.run(DETECTOR_SWEEP)
+            freq = ng.scale().real
+            y_side = 2.0 / (ng.vector("v(tp)") - ng.vector("v(tn)")) - 1 / DETECTOR_SOURCE
+            sides[enable] = complex(np.interp(frequency, freq, y_side.real),
+                                    np.interp(frequency, freq, y_side.imag))
+    added = sides[1] - sides[0]
+    return added.real, added.imag / (2 * np.pi * frequency)
 
 
 def decode(time, done, sdo, vdd):
@@ -110,7 +133,10 @@ def search_bench(run_dir):
 
     threshold, _ = detector_threshold(run / "detector")
     emit("det_threshold_tank_mvpp", 2e3 * threshold)
-    params = dict(fit.params, v_det=threshold)
+    g_det, c_det = detector_load(run / "detector_load")
+    emit("det_load_us", 1e6 * g_det)
+    emit("det_load_ff", 1e15 * c_det)
+    params = dict(fit.params, v_det=threshold, g_det_on=g_det, c_det_on=c_det)
 
     folder = run / "search"
     folder.mkdir(parents=True, exist_ok=True)

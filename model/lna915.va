@@ -47,6 +47,10 @@ module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, pd, q4, q3, q2, q1, 
     parameter real c_env = 1.0e-12 from (0:inf);
     parameter real r_det = 200.0 from (0:inf);
 
+    // detector's load on the tank while TEST enables it, per side
+    parameter real g_det_on = 0.0;
+    parameter real c_det_on = 0.0;
+
     // power-down: supply current, and the outputs' drop below the supply, with PD high
     parameter real i_off = 0.4e-6 from [0:inf);
     parameter real v_out_pd_drop = 0.0;
@@ -84,6 +88,11 @@ module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, pd, q4, q3, q2, q1, 
         I(tp, vdd) <+ g_p * V(tp, vdd) + c_t * ddt(V(tp, vdd));
         I(tn, vdd) <+ g_p * V(tn, vdd) + c_t * ddt(V(tn, vdd));
 
+        // detector's input pair, on in TEST
+        enable = on * 0.5 * (1 + tanh((V(ten, vss) - 0.5 * supply) / v_logic_width));
+        I(tp, vdd) <+ enable * g_det_on * V(tp, vdd) + ddt(enable * c_det_on * V(tp, vdd));
+        I(tn, vdd) <+ enable * g_det_on * V(tn, vdd) + ddt(enable * c_det_on * V(tn, vdd));
+
         // Q cell
         // i(vd) = A [tanh(vd/v_scale - r) + tanh(vd/v_scale + r)], with A set so that the
         // slope at zero is g_q/2 (g_q per side).
@@ -101,7 +110,6 @@ module lna915_model(inp, inn, outp, outn, tp, tn, det, ten, pd, q4, q3, q2, q1, 
         rectified = max(abs(vd) - V(env, vss), 0.0);
         I(env, vss) <+ c_env * ddt(V(env, vss)) + c_env * V(env, vss) / tau_decay
                        - c_env * rectified / tau_attack;
-        enable = on * 0.5 * (1 + tanh((V(ten, vss) - 0.5 * supply) / v_logic_width));
         I(det, vss) <+ (V(det, vss) - enable * supply * 0.5
                         * (1 + tanh((V(env, vss) - v_det) / v_det_width))) / r_det;
     end

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -103,6 +106,12 @@ def test_model_card_keeps_the_offset_ratio_a_parameter():
     assert "r_t=1e+09" in card
     assert card.rstrip().endswith("offset_ratio={offset_ratio}")
     assert "offset_ratio=0.5" not in card
+
+
+def test_verilog_a_takes_the_search_card_extras():
+    source = (Path(model.__file__).resolve().parent.parent / "model" / "lna915.va").read_text()
+    declared = set(re.findall(r"parameter\s+real\s+(\w+)", source))
+    assert {"v_det", "g_det_on", "c_det_on"} <= declared
 
 
 def sdo_wave(found, code, vdd=1.2, t_done=30e-6):
