@@ -393,9 +393,15 @@ netlist at tt, and 3.05 times the carrier.
 The unstacked 96 um tail leaked 2.7 uA at ff, 105 C and 1.08 V with its gate at VSS (schematic). A
 stacked enable switch brings it to 0.58 uA.
 
-## The search on the model reported onset+2 at tt
-At tt the onset lies at code 14.98, and the 15-to-16 carry adds only 0.023 mS of negative
-conductance against 0.435 mS for the other steps, so code 16 grows from the kick with a time
-constant near 1.1 us on the model. With the detector's threshold raised from about 50 to 107 mVpp
-at the tank, code 16 reaches only 38 mVpp in its 24-clock watch and the search reports 17 (search
-bench at tt, every block extracted).
+## The search reported onset+2 at tt and ss_cold
+At tt the onset lies at code 14.98 and the 15-to-16 carry adds only 0.023 mS of negative
+conductance against 0.435 mS for the other steps. The detector's input pair is on only in TEST, and
+there it loads each tank side with about 78 uS (53 uS and 34.5 fF, whose share through the coil's
+resistance is about 25 uS), so in TEST codes 15 and 16 both lie below onset. On the transistors at
+tt they die out after the kick with time constants of 0.30 and 0.45 us, and the search reports 17
+for an onset of 15 by AC. The search bench had hidden this: it counted the kick's load on the tank
+twice and left out the detector's, and the two nearly cancelled. The bench now drives the tank
+through copies of the kick's currents and the model carries the detector's TEST load measured at
+each corner, so it decays at 0.30 and 0.44 us where the transistors do. The miss is the design's,
+at tt and ss_cold, and stays listed: the fix is the same tank load in both modes or a full step at
+the carry.
