@@ -405,3 +405,10 @@ through copies of the kick's currents and the model carries the detector's TEST 
 each corner, so it decays at 0.30 and 0.44 us where the transistors do. The miss is the design's,
 at tt and ss_cold, and stays listed: the fix is the same tank load in both modes or a full step at
 the carry.
+
+## DET's start-up pulse reached the bench's load in one sample
+The redrawn detector gives DET a pulse when TEST rises, while the logic is still in reset and ignores
+it. In mismatch sample 8 at tt that pulse lasted from 45 to 237 ns, past the QCODE switch at 220 ns
+from which the run two codes below onset reads DET, so test_below_detect_mismatch read 1 there (CI of
+47acb59). The tank stayed under 7 mVpp and DET low from 237 ns on, through the load at 250 ns and the
+whole watch. The row stays listed until the detector's start-up is shortened.
