@@ -28,50 +28,49 @@ logic, which runs as RTL in d_cosim, are not.
 
 ## Results
 
-The tables come from one whole CI run (.ci/run) in a fresh clone of commit 710f037 with an empty
-HOME, on six cores (taskset -c 2-7): exit 0, 1200 s wall and 82.3 CPU minutes. Every configuration
-gave SIGNOFF PASS except lna.toml, which gave SIGNOFF OPEN on qcell_tail_change alone, a row listed
-in signoff/pending; every planted fault was caught and 315 tests passed. The same CI under `taskset
--c 0,1`, as on a 2-core machine, took 2714 s wall and 84.3 CPU minutes. A later run on six cores of commit 1cce667, whose only change was a GDS-identical
-refactor of the core's layout script, gave the same table to every digit in 1581 s wall and 112.6
-CPU minutes: the CPU time of identical work varies with the host's load (signoff/pending). Every analog block is
-simulated from its extraction (Sign-off, below); the inductors are lumped models and the test logic
-is RTL in d_cosim. The model rows come from the Verilog-A model fitted at each corner to the same
-netlists, and onset_search from the logic's whole search on that model. All figures are after trim.
-Typical is tt (1.2 V, 27 C); worst is the worst of tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105
-C) and ff_cold (1.32 V, -40 C), or of 8 mismatch samples at tt for the rows that end in _mismatch,
-and both ends for a row with two limits. Stretch rows gate nothing. The table was made by
-doc/results_table.py from that run's build/signoff/lna/spec/values.csv.
+The table comes from one whole CI run (.ci/run) in a fresh clone of commit 0e1ec42 with an empty
+HOME, on eight cores: exit 0, 1231 s wall and 107.8 CPU minutes. Every configuration gave
+SIGNOFF PASS except env_det.toml and lna.toml, which gave SIGNOFF OPEN on rows listed in
+signoff/pending: the detector's threshold under mismatch, and in lna.toml onset_search (at tt and
+ss_cold), test_below_detect_mismatch (one sample) and qcell_tail_change (ss_hot). Every planted
+fault was caught and 344 tests passed. Every analog block is simulated from its extraction
+(Sign-off, below); the inductors are lumped models and the test logic is RTL in d_cosim. The model
+rows come from the Verilog-A model fitted at each corner to the same netlists, and onset_search
+from the logic's whole search on that model. All figures are after trim. Typical is tt (1.2 V,
+27 C); worst is the worst of tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold
+(1.32 V, -40 C), or of 8 mismatch samples at tt for the rows that end in _mismatch, and both ends
+for a row with two limits. Stretch rows gate nothing. The table was made by doc/results_table.py
+from that run's build/signoff/lna/spec/values.csv.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
 |---|---|---|---|---|---|---|
-| gain_915 | >= 18 dB | 23.31 | 20.73 | ss_hot | rf | every block extracted (signoff: schematic) |
-| gain_band | >= 15 dB | 20.95 | 18.71 | ss_hot | rf | every block extracted (signoff: schematic) |
-| bandwidth | <= 45 MHz | 31.6 | 37.45 | ss_cold | rf | every block extracted (signoff: schematic) |
-| s11 | <= -8 dB | -20.37 | -11.45 | ff_cold | rf | every block extracted (signoff: schematic) |
-| noise_figure | <= 8 dB | 4.49 | 6.055 | ss_hot | rf | every block extracted (signoff: schematic) |
-| noise_figure_stretch (stretch) | <= 6 dB | 4.49 | 6.055 | ss_hot | rf | every block extracted (signoff: schematic) |
-| rejection_775 (stretch) | >= 18 dB | 19.49 | 17.44 | ss_cold | rf | every block extracted (signoff: schematic) |
+| gain_915 | >= 18 dB | 23.91 | 23.62 | ss_hot | rf | every block extracted (signoff: schematic) |
+| gain_band | >= 15 dB | 21.47 | 21.05 | ss_hot | rf | every block extracted (signoff: schematic) |
+| bandwidth | <= 45 MHz | 31.71 | 34.21 | ff_cold | rf | every block extracted (signoff: schematic) |
+| s11 | <= -8 dB | -19.14 | -11.62 | ff_cold | rf | every block extracted (signoff: schematic) |
+| noise_figure | <= 8 dB | 4.057 | 5.252 | ss_hot | rf | every block extracted (signoff: schematic) |
+| noise_figure_stretch (stretch) | <= 6 dB | 4.057 | 5.252 | ss_hot | rf | every block extracted (signoff: schematic) |
+| rejection_775 (stretch) | >= 18 dB | 19.34 | 19.12 | ss_cold | rf | every block extracted (signoff: schematic) |
 | tank_margin | >= 4 codes | 5 | 5 | ff_cold | rf | every block extracted (signoff: schematic) |
-| main_typical | >= 18 dB | 23.15 | 23.15 | tt | main | every block extracted (signoff: schematic) |
-| main | >= 18 dB | 23.15 | 20.63 | ss_hot | main | every block extracted (signoff: schematic) |
-| ringdown | >= 20 dB | 100.6 | 100.6 | tt | main | every block extracted (signoff: schematic) |
-| power | <= 18 mW | 8.889 | 8.889 | tt | main | every block extracted (signoff: schematic) |
-| test_above_swing | >= 200 mVpp | 246.8 | 229.4 | ss_cold | test | every block extracted (signoff: schematic) |
+| main_typical | >= 18 dB | 23.73 | 23.73 | tt | main | every block extracted (signoff: schematic) |
+| main | >= 18 dB | 23.73 | 23.46 | ss_hot | main | every block extracted (signoff: schematic) |
+| ringdown | >= 20 dB | 101.1 | 93.06 | ss_hot | main | every block extracted (signoff: schematic) |
+| power | <= 18 mW | 9.335 | 9.335 | tt | main | every block extracted (signoff: schematic) |
+| test_above_swing | >= 200 mVpp | 298.7 | 263.8 | ss_cold | test | every block extracted (signoff: schematic) |
 | test_above_detect | >= 1  | 1 | 1 | ff_cold | test | every block extracted (signoff: schematic) |
-| test_below_swing | <= 20 mVpp | 6.455 | 6.663 | ff_cold | test | every block extracted (signoff: schematic) |
+| test_below_swing | <= 20 mVpp | 6.444 | 6.607 | ff_cold | test | every block extracted (signoff: schematic) |
 | test_below_detect | <= 0  | 0 | 0 | tt | test | every block extracted (signoff: schematic) |
-| test_above_swing_mismatch | >= 200 mVpp |  | 377.8 | tt sample 5 | test | every block extracted (signoff: schematic) |
+| test_above_swing_mismatch | >= 200 mVpp |  | 354.1 | tt sample 2 | test | every block extracted (signoff: schematic) |
 | test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | every block extracted (signoff: schematic) |
-| test_below_swing_mismatch | <= 20 mVpp |  | 6.765 | tt sample 8 | test | every block extracted (signoff: schematic) |
-| test_below_detect_mismatch | <= 0  |  | 0 | tt sample 8 | test | every block extracted (signoff: schematic) |
-| iip3 | >= -22 dBm | -15.57 | -16.22 | ff_cold | model | model, fitted to the extracted blocks |
-| model_gain | <= 1.5 dB | 0.02305 | 0.4018 | ff_cold | model | model against extracted blocks |
-| onset_search | <= 1 LSB | 1 | 1 | tt | search | logic on the model |
+| test_below_swing_mismatch | <= 20 mVpp |  | 6.704 | tt sample 4 | test | every block extracted (signoff: schematic) |
+| test_below_detect_mismatch | <= 0  |  | 1 | tt sample 8 | test | every block extracted (signoff: schematic) |
+| iip3 | >= -22 dBm | -16.18 | -16.52 | ss_cold | model | model, fitted to the extracted blocks |
+| model_gain | <= 1.5 dB | 0.0234 | 0.3875 | ff_cold | model | model against extracted blocks |
+| onset_search | <= 1 LSB | 2 | 2 | tt | search | logic on the model |
 | logic_bench | <= 0  | 0 | 0 | tt | logic | RTL |
 | logic_reset | <= 0  | 0 | 0 | tt | logic | RTL |
-| flow_setup_slack | >= 0 ns | 78.67 | 78.67 | tt | flow | routed layout |
-| flow_hold_slack | >= 0 ns | 0.1237 | 0.1237 | tt | flow | routed layout |
+| flow_setup_slack | >= 0 ns | 78.7 | 78.7 | tt | flow | routed layout |
+| flow_hold_slack | >= 0 ns | 0.1172 | 0.1172 | tt | flow | routed layout |
 | flow_route_violations | <= 0  | 0 | 0 | tt | flow | routed layout |
 
 The project's own rows, each drawn block's own row, the CPU time of each bench, the production

@@ -197,3 +197,7 @@ about as the square of the replica's step (on the schematic at tt, 87.7 mVpp wit
 near 44 mV, moves it by some 5 %. We expect a larger step, with more preamp gain ahead of it, to
 cut the spread, since the rectifier then works where its output follows the amplitude linearly.
 That is not done in this edition, and the row stays open.
+
+In the CI run of 0e1ec42, whose bias is the one that holds the input pair's transconductance, the
+same row gave 49.4 to 152.4 mVpp as mean and three sigma over the 25 seeds, and the nominal row
+108.6, 92.8, 104.8 and 109.6 mVpp at tt, ss_cold, ss_hot and ff_cold.

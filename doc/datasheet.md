@@ -62,18 +62,59 @@ response in this order:
 The trim takes at most 30 AC runs. It stops with an error, and prints the runs it made, when no
 legal code gives a bandwidth of 45 MHz or less, or when FCODE saturates with the peak more than
 4.1 MHz from 915 MHz. With every block extracted at tt it picks FCODE 7 and QCODE 10, with the
-onset at QCODE 15 (make plots, commit 4a21e57).
+onset at QCODE 15 (make plots, commit e7632bc).
+
+## Power-down
+
+PD high turns every bias of the block off. The bias switches IREF to VSS, so an external reference
+that stays on sees a low impedance and the pin stays within the rails, and it pulls vbn and vbin to
+VSS. The Q DAC parks its reference mirror at VDD and pulls its sink and cascode biases and every
+switch gate to VSS, which turns off the Q cell's tails. The followers' sinks and the detector's tail
+hang from vbn, so they are off too, and two small PMOS devices hold OUTP and OUTN at VDD. The test
+logic is held in reset as with TEST low, so TEST, CLK and QCODE may keep any level. Off devices that
+would see the whole supply alone are stacked with a second switch.
+
+| Corner | Codes (FCODE, QCODE) | Sleep current (uA) | OUTP, OUTN in power-down (V) | Wake-up (us) | Tail overshoot (codes) |
+|---|---|---|---|---|---|
+| tt | 7, 10 | 0.384 | 1.200 | 1.38 | 0.0000005 |
+| ss_cold | 2, 10 | 0.0016 | 1.080 | 2.10 | 0.0000014 |
+| ss_hot | 2, 12 | 2.03 | 1.079 | 1.55 | 0.000000001 |
+| ff_cold | 12, 8 | 0.125 | 1.320 | 1.16 | 0.000014 |
+| ff_hot_low (make crossings) | 7, 0 | 28.0 | 1.074 | | |
+
+The four sign-off corners are the power_down bench of the CI run named under Results, every block
+extracted. The ff_hot_low line (ff, 105 C, 1.08 V) is from a working copy merging the same blocks,
+and lies outside the rows, which hold at the sign-off corners (at most 1 uA at tt and 10 uA at
+every corner).
+
+The sleep current is the IP's own VDD current with PD high, CLK stopped and IREF still driven,
+from an operating point that must converge as such (power_down bench). The five largest paths at
+tt are the followers' two sinks (208u/1u, about 0.11 uA each), then the Q DAC's bit-4 sinks
+(1280u/1u, 0.03 uA each) and one bit-3 sink, all long-channel devices with their gates at VSS.
+At ss_hot the same devices lead with 0.74 uA for each follower sink.
+
+Wake-up is timed from PD falling, at the trimmed codes and with no RF drive, until the supply
+current and every bias node (vbn, vbin, the input gates, the DAC's vbq, vcas and mirror gate, and
+the outputs) stay within 1% of their settled values. The input gates are the slowest, since they
+recharge through their 15 kohm bias resistors into the DC block, the padding and Cgs. The Q cell's
+summed tail current never exceeds its settled value during wake-up (wake_tail_overshoot, in steps
+of one code), so the tank, four codes below onset, cannot start to oscillate on the way.
+
+A system wakes and trims the block in this order:
+
+1. With PD high, IREF may stay on, FCODE and QCODE may already carry the stored trimmed codes,
+   TEST is low and CLK may be stopped.
+2. PD falls. After 3 us the block is settled and amplifies at its trimmed response.
+3. To measure the onset again, CLK runs and TEST rises; the search starts from QCODE. SDO is read
+   after DONE, TEST falls, and the stored QCODE is applied again.
+4. PD rising during a search ends it at once. The next TEST after PD starts a fresh search from
+   QCODE.
 
 ## Results
 
-The specification's rows are in README. The tables come from one whole CI run (.ci/run) in a fresh
-clone of commit 710f037 with an empty HOME, on six cores (taskset -c 2-7): exit 0, 1200 s wall and
-82.3 CPU minutes. Every configuration gave SIGNOFF PASS except lna.toml, which gave SIGNOFF OPEN on
-qcell_tail_change alone, a row listed in signoff/pending; every planted fault was caught and 315
-tests passed. The same CI under `taskset -c 0,1`, as on a 2-core machine, took 2714 s wall and 84.3
-CPU minutes. A later run on six cores of commit 1cce667, whose only change was a GDS-identical refactor of
-the core's layout script, gave the same results in 1581 s wall and 112.6 CPU minutes: the CPU time
-of identical work varies with the host's load (signoff/pending).
+The specification's rows are in README. The tables come from the same whole CI run (.ci/run) in a
+fresh clone of commit 0e1ec42 with an empty HOME, on eight cores: exit 0, 1231 s wall and 107.8
+CPU minutes.
 Every analog block is simulated from its extraction, capacitance only: lna_core, cap_bank, q_dac,
 out_buffer and env_det from the merged netlist of make extract, input_pad, kick and bias from
 Magic's netlist as signoff extracts it. The inductors are lumped models and test_ctrl runs as RTL in
@@ -86,19 +127,23 @@ of 8 mismatch samples at tt for the _mismatch rows, and both ends for a row with
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
 |---|---|---|---|---|---|---|
-| kick_ring | >= 2 and <= 8 mVpp | 6.455 | 6.246 to 6.663 | ss_hot, ff_cold | test | every block extracted (signoff: schematic) |
-| kick_return | <= -20 dB | -26.08 | -24.77 | ff_cold | kick_edges | every block extracted (signoff: schematic) |
-| kick_edge_ring | >= 2 and <= 8 mVpp | 6.097 | 6.097 to 6.19 | tt, ff_cold | kick_edges | every block extracted (signoff: schematic) |
-| model_g3 | >= 0.6 and <= 1.4  | 1.106 | 1.084 to 1.122 | ff_cold, ss_hot | model | model against extracted blocks |
-| q_step | <= 0.065  | 0.0576 | 0.06479 | ff_cold | rf | every block extracted (signoff: schematic) |
-| q_step_mismatch | <= 0.065  |  | 0.0592 | tt sample 2 | test | every block extracted (signoff: schematic) |
+| pd_current_room | <= 1 uA | 0.3839 | 0.3839 | tt | power_down | every block extracted (signoff: schematic) |
+| pd_current | <= 10 uA | 0.3839 | 2.028 | ss_hot | power_down | every block extracted (signoff: schematic) |
+| wake_time | <= 3 us | 1.382 | 2.096 | ss_cold | power_down | every block extracted (signoff: schematic) |
+| wake_tail_overshoot | <= 1 codes | 4.926e-07 | 1.415e-05 | ff_cold | power_down | every block extracted (signoff: schematic) |
+| kick_ring | >= 2 and <= 8 mVpp | 6.444 | 6.25 to 6.607 | ss_hot, ff_cold | test | every block extracted (signoff: schematic) |
+| kick_return | <= -20 dB | -26.09 | -24.74 | ff_cold | kick_edges | every block extracted (signoff: schematic) |
+| kick_edge_ring | >= 2 and <= 8 mVpp | 6.1 | 6.1 to 6.135 | tt, ff_cold | kick_edges | every block extracted (signoff: schematic) |
+| model_g3 | >= 0.6 and <= 1.4  | 1.105 | 1.084 to 1.126 | ff_cold, ss_cold | model | model against extracted blocks |
+| q_step | <= 0.065  | 0.05752 | 0.06471 | ff_cold | rf | every block extracted (signoff: schematic) |
+| q_step_mismatch | <= 0.065  |  | 0.05795 | tt sample 6 | test | every block extracted (signoff: schematic) |
 | onset_window | >= 5 and <= 28 codes | 15 | 13 to 19 | ff_cold, ss_hot | rf | every block extracted (signoff: schematic) |
-| onset_window_mismatch | >= 5 and <= 28 codes |  | 15 to 17 | tt sample 2, tt sample 8 | test | every block extracted (signoff: schematic) |
+| onset_window_mismatch | >= 5 and <= 28 codes |  | 15 to 17 | tt sample 2, tt sample 7 | test | every block extracted (signoff: schematic) |
 | bank_margin | >= 2 codes | 7 | 2 | ss_cold | rf | every block extracted (signoff: schematic) |
-| q_cell_rf_flatness | >= -5 and <= 2 % | -3.365 | -4.072 to -2.246 | ff_cold, ss_hot | main | every block extracted (signoff: schematic) |
-| ring_q | >= 0.8 and <= 1.2  | 0.9965 | 0.9959 to 0.9968 | ss_cold, ff_cold | main | every block extracted (signoff: schematic) |
-| blocker_ringdown | >= 20 dB | 84.49 | 84.49 | tt | main | every block extracted (signoff: schematic) |
-| qcell_flatness | <= 5 % | 3.941 | 4.846 | ss_cold | qcell | every block extracted (signoff: schematic) |
+| q_cell_rf_flatness | >= -5 and <= 2 % | -3.417 | -4.437 to -2.935 | ss_cold, ss_hot | main | every block extracted (signoff: schematic) |
+| ring_q | >= 0.8 and <= 1.2  | 0.9969 | 0.9968 to 0.9974 | ff_cold, ss_hot | main | every block extracted (signoff: schematic) |
+| blocker_ringdown | >= 20 dB | 84.78 | 77.87 | ss_hot | main | every block extracted (signoff: schematic) |
+| qcell_flatness | <= 5 % | 3.953 | 4.859 | ss_cold | qcell | every block extracted (signoff: schematic) |
 | qcell_rise | <= 102 % | 100 | 100 | ss_hot | qcell | every block extracted (signoff: schematic) |
 | qcell_tail_change | <= 1 % | 0.6928 | 1.674 | ss_hot | qcell | every block extracted (signoff: schematic) |
 | qcell_tail_margin | >= 0 mV | 42.77 | 13.76 | ss_hot | qcell | every block extracted (signoff: schematic) |
@@ -108,33 +153,37 @@ of 8 mismatch samples at tt for the _mismatch rows, and both ends for a row with
 
 Each drawn block has a configuration of its own (signoff/BLOCK.toml, core.toml for lna_core) with
 the kit's DRC, LVS, a capacitance-only extraction and one row of the project's own on that block
-alone, from a short deck in benches/blocks, at every corner. env_det adds its row under four fixed
-mismatch seeds at tt, and lna_core a row on the balance of its matched nets. Every configuration
-gave SIGNOFF PASS in the same CI run.
+alone, from a short deck in benches/blocks, at every corner. env_det adds its row as mean and three
+sigma over 25 fixed mismatch seeds at tt, and lna_core a row on the balance of its matched nets.
+Every configuration gave SIGNOFF PASS in the same CI run except env_det.toml, which gave SIGNOFF
+OPEN on that mismatch row, listed in signoff/pending.
 
 | Block | Size (um) | Matching drawn | Simulated from |
 |---|---|---|---|
 | lna_core | 96.4 x 192.3 | input pair ABBA with end dummies; Q-cell units common-centroid by group, half of each group mirrored, bus order balanced, dummy ring | merged netlist |
 | cap_bank | 171.0 x 186.5 | tp and tn halves mirrored, each switch on the axis between its two MIMs, LSB nearest | merged netlist |
-| q_dac | 166.7 x 219.3 | unit sinks in one common-centroid array around the reference, dummies around, each cascode switch beside its sinks | merged netlist |
+| q_dac | 166.7 x 220.3 | unit sinks in one common-centroid array around the reference, dummies around, each cascode switch beside its sinks | merged netlist |
 | input_pad | 124.6 x 149.0 | the two sides mirrored; each 10 pF DC block as two MIMs | Magic's netlist |
-| env_det | 59.0 x 177.6 | preamp and comparator pairs ABBA, replica rectifier mirrored beside the main one | merged netlist |
-| bias | 76.2 x 52.6 | each mirror one ABBA device | Magic's netlist |
-| out_buffer | 46.2 x 43.5 | followers mirrored, each in its own isolbox, sinks mirrored | merged netlist |
-| kick | 22.6 x 15.8 | compact | Magic's netlist |
+| env_det | 89.9 x 164.6 | preamp pair and loads and comparator pair ABBA, replica rectifier mirrored beside the main one, tracks written out | merged netlist |
+| bias | 76.2 x 54.0 | each mirror one ABBA device | Magic's netlist |
+| out_buffer | 46.2 x 49.8 | followers mirrored, each in its own isolbox, sinks mirrored, power-down pull-ups in one row | merged netlist |
+| kick | 46.2 x 15.8 | the driver, pull-up and MIM on tp mirrored by a tied-off copy on tn | Magic's netlist |
 
 | Block | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| bias | input_bias | >= 0.6 and <= 1.2 mA | 0.8735 | 0.6556 | 0.7466 | 1.014 |
+| bias | input_bias | >= 0.6 and <= 1.2 mA | 1.052 | 0.853 | 1.044 | 0.9732 |
+| bias | power_down_leakage | <= 10 nA | 0.2804 |  |  |  |
+| bias | power_down_iref | <= 0.1 V | 0.02315 | 0.02777 | 0.03197 | 0.01874 |
+| bias | wake_up | <= 3 us | 1.686 | 2.591 | 1.893 | 1.424 |
 | cap_bank | bank_step | <= 9 MHz | 7.878 | 8.749 | 8.756 | 7.007 |
-| lna_core | onset_estimate | >= 5 and <= 28 codes | 15.15 | 15.14 | 17.41 | 12.92 |
+| lna_core | onset_estimate | >= 5 and <= 28 codes | 15.15 | 15.15 | 17.43 | 12.92 |
 | lna_core | core_pair_balance | <= 1  | 0.662 |  |  |  |
-| env_det | detector_threshold | >= 41 and <= 140 mVpp | 86.28 | 74.66 | 91.57 | 84.13 |
-| env_det | detector_threshold_mismatch | >= 41 and <= 140 mVpp | 80.75 to 117.1 (4 samples) |  |  |  |
-| input_pad | padding_capacitance | >= 0.9 and <= 1.1  | 1.006 | 1.005 | 1.005 | 1.006 |
+| env_det | detector_threshold | >= 60 and <= 140 mVpp | 108.6 | 92.84 | 104.8 | 109.6 |
+| env_det | detector_threshold_mismatch | >= 60 and <= 140 mVpp | 49.4 to 152.4 (mean and 3 sigma of 25 seeds) |  |  |  |
+| input_pad | padding_capacitance | >= 0.9 and <= 1.1  | 1.006 | 1.005 | 1.006 | 1.007 |
 | kick | return_ring | <= -20 dB | -28.78 | -30.52 | -28.84 | -27.75 |
-| out_buffer | buffer_gain | >= 0.85 V/V | 0.8944 | 0.9047 | 0.8802 | 0.908 |
-| q_dac | step_error | <= 0.1 LSB | 0.001934 | 0.001572 | 0.001361 | 0.0005081 |
+| out_buffer | buffer_gain | >= 0.85 V/V | 0.8942 | 0.9045 | 0.8799 | 0.9078 |
+| q_dac | step_error | <= 0.1 LSB | 0.0005542 | 0.0009724 | 0.00137 | 0.000529 |
 
 The layout script of lna_core prints, for each Q-cell group, how many units it drew plain and
 mirrored and how many carry tp on the upper bus: 2 and 2 for the base group, 1 and 1 for b1, 2 and 2
@@ -157,51 +206,75 @@ for b2, 4 and 4 for b3 and 8 and 8 for b4 (b0 is one unit). The extraction's mat
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| rf | 4 | 146 |
-| main | 4 | 679 |
-| test | 12 | 1811 |
-| qcell | 4 | 108 |
-| model | 4 | 221 |
-| search | 4 | 410 |
+| rf | 4 | 128 |
+| main | 4 | 806 |
+| test | 12 | 2147 |
+| qcell | 4 | 153 |
+| model | 4 | 259 |
+| search | 4 | 628 |
 | logic | 1 | not printed |
-| kick_edges | 2 | 210 |
-| flow | 1 | 64 |
+| power_down | 4 | 149 |
+| kick_edges | 2 | 281 |
+| flow | 1 | 79 |
 
 Each figure is the sum of the cpu_s that the bench printed over its runs, which counts its ngspice
-processes and their children; logic prints none. The whole CI took 82.3 CPU minutes, including make
-main (its main bench again at tt), the tests, the builds, every block's configuration and the
-planted faults.
+processes and their children; logic prints none. The whole CI took 107.8 CPU minutes, including make
+main (its main bench again at tt), the tests, the builds, every block's configuration (env_det's 25
+mismatch seeds among them) and the planted faults. That is over the 100 CPU minutes set for it
+(signoff/pending). The same benches cost less alone: test 132 and main 162 CPU seconds at tt on a
+working copy, against about 180 and 200 a run on average here. The onset-2 run of the test bench now
+ends once its ring has died away, and ngspice skips its first plain operating-point try (noopiter),
+about 4% on the rf bench at tt.
 
 ## Response at tt
 
 The plots below were made by `make plots` (doc/plots.py) at tt (1.2 V, 27 C) with every block
-extracted, on commit 4a21e57, after the same trim as the sign-off run's.
+extracted, on commit e7632bc, after the same trim as the sign-off run's.
 
 ![Gain and S11 against frequency](response_tt.png)
 
-The gain is shown at the trimmed codes, at onset - 4 and at QCODE 0. It reaches 23.31 dB at
-915 MHz, and S11 stays at or below -20.4 dB over 902 to 928 MHz.
+The gain is shown at the trimmed codes, at onset - 4 and at QCODE 0. It reaches 23.91 dB at
+915 MHz, and S11 stays at or below -19.1 dB over 902 to 928 MHz.
 
 ![Noise figure against frequency](noise_tt.png)
 
 The noise figure comes from ngspice's .noise at the trimmed codes, against the 100 ohm source at
-290 K, in the same run. It is 4.49 dB at 915 MHz.
+290 K, in the same run. It is 4.06 dB at 915 MHz.
+
+The rf bench splits F - 1 at 915 MHz into the contributions of four groups of devices, which add up
+to it. The tank and the Q cell are the largest part, and the lever on them is the input stage's
+transconductance, since their noise is referred to the input through it. The earlier design is
+commit 0c13983's, run with the group print on a working copy at c0c556f (same circuit). Its source
+resistors made their noise at 317 K instead of 290 K, which added 0.093 to its F and is left out of
+its groups below. The present figures are the rf bench of the CI run named under Results.
+
+| Corner | Design | Noise figure (dB) | Input network (Lg, Ls, gate resistors) | Input pair and cascode | Tank and Q cell | Buffer and the rest |
+|---|---|---|---|---|---|---|
+| tt | earlier | 4.49 (4.34 at 290 K) | 0.381 | 0.281 | 1.027 | 0.030 |
+| tt | present | 4.06 | 0.394 | 0.249 | 0.875 | 0.027 |
+| ss_hot | earlier | 6.05 (5.95 at 290 K) | 0.478 | 0.506 | 1.885 | 0.070 |
+| ss_hot | present | 5.25 | 0.494 | 0.408 | 1.411 | 0.038 |
+
+The input pair now runs 0.85 to 1.05 mA over the corners (bias row), where it ran 0.66 to 1.01 mA,
+because the bias holds its transconductance rather than a current that followed the supply. The
+input network's share rose a little, since the gate resistors went from 30 to 15 kohm to let the
+gates settle within the wake-up time.
 
 ![Test mode at onset + 2 and onset - 2](test_mode_tt.png)
 
 This plot is the test bench's two transients, one step of the search each. QCODE is held at
 onset - 4 and switched to the code under test 30 ns before the logic loads it. At onset + 2 (QCODE
-17) the tank grows from the code switch and the kick, DET rises 561 ns after QSEL changes, and the
-run stops 50 ns later with the output at 247 mVpp. At onset - 2 (QCODE 13) the kicking edge of KICK
-rings the tank by 6.5 mVpp at the output, the return edge 100 ns later adds almost nothing, the ring
-decays and DET stays low. DET's short pulse as the detector starts up after TEST rises is not shown,
+17) the tank grows from the code switch and the kick, DET rises 612 ns after QSEL changes, and the
+run stops 50 ns later with the output at 299 mVpp. At onset - 2 (QCODE 13) the kicking edge of KICK
+rings the tank by 6.4 mVpp at the output, the return edge 100 ns later adds almost nothing, the ring
+decays and DET stays low, and the run ends 300 ns after the kick once the ring has died away. DET's short pulse as the detector starts up after TEST rises is not shown,
 because the logic is still in reset then and ignores it.
 
 ![Two-tone spectrum on the model](two_tone_tt.png)
 
 The two-tone spectrum is the Verilog-A model's output, fitted to the extracted blocks at tt and
 trimmed as above, with tones of -40 dBm at 914 and 916 MHz. The IM3 products at 912 and 918 MHz lie
-49 dB below the tones.
+48 to 49 dB below the tones.
 
 ![Every drawn block at one scale](layout_blocks.png)
 
@@ -261,16 +334,21 @@ from start code 8, with CLK and TEST through source resistors with 200 ps edges.
 
 | Corner | Onset by AC, extracted blocks | Fractional onset | Code shifted out | DONE after TEST rises |
 |---|---|---|---|---|
-| tt | 15 | 14.96 | 16 | 24.0 us |
-| ss_cold | 15 | 14.74 | 15 | 21.1 us |
-| ss_hot | 19 | 18.03 | 19 | 31.6 us |
-| ff_cold | 13 | 12.72 | 13 | 15.4 us |
+| tt | 15 | 14.98 | 17 | 26.25 us |
+| ss_cold | 15 | 14.77 | 17 | 26.25 us |
+| ss_hot | 19 | 18.06 | 19 | 31.95 us |
+| ff_cold | 13 | 12.73 | 13 | 16.65 us |
 
-At tt the search reports 16, one code past the onset by AC: code 15 is only 0.04 of a step past the
-crossing (fractional onset 14.96), so its swing grows too slowly to reach the detector within its
-own step and the next code is reported. That is the one code of model and search error that the
-window allows. Over the 8 mismatch samples at tt the onset by AC lay between 15 and 17 (test bench).
-A reading of onset - 1 to onset + 1 at the die's corner is the expected one.
+At tt and ss_cold the search reports two codes past the onset by AC, one more than the
+specification allows (signoff/pending). The onset by AC is taken in normal mode, where the
+detector is off, but in TEST the detector's input pair loads each tank side with about 78 uS, about
+0.18 of a code. At the 15-to-16 carry the Q cell adds only 0.023 mS, so in TEST codes 15 and 16 both
+lie below onset: on the transistors at tt they die out after the kick with time constants of 0.30
+and 0.45 us, and code 17 grows and is reported. The model carries the detector's TEST load,
+measured on the detector at each corner, so the search bench shows this as the transistors do. Over
+the 8 mismatch samples at tt the onset by AC lay between 15 and 17 (test bench). Until the tank sees
+the same load in both modes, or the carry gives a full step, a reading of onset - 1 to onset + 2 at
+the die's corner is the expected one.
 
 ### Test time
 
@@ -279,8 +357,8 @@ Each step takes 2.8 us. The load takes up to 3 clocks after TEST rises and the s
 reads out by code 18 at the latest, which is 11 steps, so the test takes at most 30.8 + 0.9 = 31.7
 us. A search that ends at the onset code needs 10 steps, 28.9 us at most. The longest search starts
 at code 0 and finds no onset, 32 steps, so it takes 89.6 + 0.9 = 90.5 us. These are upper bounds,
-because a step that sees DET ends as soon as it does. The search bench's DONE at 24.0 us at tt,
-onset 15, fits that bound.
+because a step that sees DET ends as soon as it does. The search bench's DONE at 26.25 us at tt,
+onset 15 read as 17, fits that bound.
 
 ### Dies with a low tank Q
 

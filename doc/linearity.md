@@ -72,8 +72,10 @@ Commit 9622898 then stacked a switch on the bias's sink, which lowers the input 
 2%. The two corners nearest the limit were run again there: ss_cold gave -17.66 / -17.43 dBm at
 23.80 dB of gain, ff_cold -16.52 / -16.67 dBm at 23.86 dB (slopes 2.95 and 2.96).
 
-Every corner keeps the project's -18 dBm on the transistors, ss_cold by only 0.23 dB, and the
-specification's -22 dBm by at least 4.2 dB. The gain is now nearly flat over the corners, so the
+Every corner keeps the project's -18 dBm on the transistors, ss_cold by only 0.34 dB on
+9622898 (0.23 dB on c9668b6), and the specification's -22 dBm by at least 4.3 dB. The redrawn
+detector and the kick's dummy came in later and were not in these runs. Both are off in normal mode,
+and the dummy adds about 6 fF to tn (Magic's netlist), so we did not run the two-tone again. The gain is now nearly flat over the corners, so the
 intercepts are too. The slow corners lost the most: against the runs on f240df6 below, ss_cold has
 2.9 dB more gain and a code more Q, and its intercept fell by 4.5 dB. At ff_cold the gain hardly
 moved and the intercept is 0.5 dB lower.
@@ -90,11 +92,11 @@ Earlier runs, on a working copy of f240df6 with the old input bias and the old p
 
 The model takes the input pair as linear, and these runs include it.
 
-Note that `make iip3` does not wait for its runs: it reads `$(jobs -p)` in a command substitution,
-which /bin/sh runs in a subshell with no jobs, so it returns at once with status 0. For the runs of
-c9668b6, tt and ff_cold were started by `IIP3_CORNERS="tt ff_cold" make iip3`, the slow corners by
-`python3 -m lna915.iip3 CORNER --step 10p --run-dir build/iip3/CORNER`, and each log was read
-after its process had ended.
+At the time of these runs `make iip3` did not wait for its runs (it read `$(jobs -p)` in a command
+substitution, which /bin/sh runs in a subshell with no jobs), so each log was read after its process
+had ended. For the runs of c9668b6, tt and ff_cold were started by `IIP3_CORNERS="tt ff_cold" make
+iip3`, the slow corners by `python3 -m lna915.iip3 CORNER --step 10p --run-dir build/iip3/CORNER`.
+The target now waits on the process of each corner.
 
 ## The model against the transistors
 
