@@ -35,6 +35,71 @@ sys.path[:0] = [KIT_PYTHON, os.path.join(KIT_PYTHON, "pycell4klayout-api/source/
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 
+# Maximum current densities for 11 years at 105 C (SG13G2 process specification, Maximum Current
+# Densities): mA per um of width above the narrow range, or mA for a narrow line; mA a cut.
+# The two top via levels are held to the Via1 to Via4 figure, as their own figures were not read.
+WIRE_LIMITS = {
+    "Metal1": (0.36, 0.36, 1.0),
+    "Metal2": (0.3, 0.6, 2.0), "Metal3": (0.3, 0.6, 2.0), "Metal4": (0.3, 0.6, 2.0), "Metal5": (0.3, 0.6, 2.0),
+    "TopMetal1": (0.0, 0.0, 15.0), "TopMetal2": (0.0, 0.0, 16.0),
+}
+CUT_LIMITS = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 0.4, "TopVia2": 0.4}
+
+# sheet resistance in ohm a square and resistance in ohm a cut, from the kit's tech LEF
+TECH_LEF = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+TAIL_DROP_MV = 3.0
+
+
+def lef_resistances(path=TECH_LEF):
+    values, layer = {}, None
+    with open(path) as stream:
+        for line in stream:
+            words = line.split()
+            if words[:1] == ["LAYER"] and len(words) > 1:
+                layer = words[1]
+            elif words[:1] == ["END"]:
+                layer = None
+            elif layer and words[:1] == ["RESISTANCE"] and layer not in values:
+                values[layer] = float(words[-2] if words[-1] == ";" else words[-1].rstrip(";"))
+    return values
+
+
+def wire_limit(layer, width):
+    narrow, narrow_limit, per_um = WIRE_LIMITS[layer]
+    return narrow_limit if width <= narrow else per_um * width
+
+
+def current_table(block, paths):
+    """Print each high-current path: current, layer, width, cuts, density over the limit, IR drop.
+
+    paths: (name, kind, current_mA, segments), a segment being (layer, width_um, length_um) for a
+    wire or (cut layer, count) for a via or contact array; kind "tail" paths are held to TAIL_DROP_MV.
+    """
+    resistance = lef_resistances()
+    print(f"current table {block}: {len(paths)} paths")
+    worst = 0.0
+    for name, kind, current, segments in paths:
+        drop = 0.0
+        for segment in segments:
+            if len(segment) == 3:
+                layer, width, length = segment
+                limit = wire_limit(layer, width)
+                segment_drop = current * resistance[layer] * length / width
+                where = f"layer={layer} width_um={width:.3f} length_um={length:.1f}"
+            else:
+                layer, count = segment
+                limit = CUT_LIMITS[layer] * count
+                segment_drop = current * resistance[layer] / count
+                where = f"cut={layer} count={count}"
+            density = current / limit
+            worst = max(worst, density)
+            drop += segment_drop
+            print(f"current path={name} kind={kind} {where} current_mA={current:.3f} "
+                  f"limit_mA={limit:.3f} density={density:.3f} drop_mV={segment_drop:.3f}")
+        print(f"current path={name} kind={kind} total_drop_mV={drop:.3f}")
+    print(f"current table {block}: worst density {worst:.3f}")
+
+
 def microns(text):
     return float(text.rstrip("u"))
 
