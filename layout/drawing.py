@@ -12,10 +12,15 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+# cut size and pitch in arrays, metal margin around an array, um
+CUT = {"Via1": (0.19, 0.48), "Via2": (0.19, 0.48), "Via3": (0.19, 0.48), "Via4": (0.19, 0.48),
+       "TopVia1": (0.42, 0.84)}
+CUT_MARGIN = {"Via1": 0.06, "Via2": 0.06, "Via3": 0.06, "Via4": 0.06, "TopVia1": 0.42}
 
 # via pads and tap rings, um
 PAD = 0.29
@@ -73,7 +78,8 @@ def current_table(block, paths):
     """Print each high-current path: current, layer, width, cuts, density over the limit, IR drop.
 
     paths: (name, kind, current_mA, segments), a segment being (layer, width_um, length_um) for a
-    wire or (cut layer, count) for a via or contact array; kind "tail" paths are held to TAIL_DROP_MV.
+    wire or (cut layer, count) for a via or contact array, with the segment's own current in mA
+    last where it carries less than the path; kind "tail" paths are held to TAIL_DROP_MV.
     """
     resistance = lef_resistances()
     print(f"current table {block}: {len(paths)} paths")
@@ -81,23 +87,72 @@ def current_table(block, paths):
     for name, kind, current, segments in paths:
         drop = 0.0
         for segment in segments:
-            if len(segment) == 3:
-                layer, width, length = segment
-                limit = wire_limit(layer, width)
-                segment_drop = current * resistance[layer] * length / width
-                where = f"layer={layer} width_um={width:.3f} length_um={length:.1f}"
-            else:
-                layer, count = segment
+            if isinstance(segment[1], int):
+                layer, count, own = (tuple(segment) + (current,))[:3]
                 limit = CUT_LIMITS[layer] * count
-                segment_drop = current * resistance[layer] / count
+                segment_drop = own * resistance[layer] / count
                 where = f"cut={layer} count={count}"
-            density = current / limit
+            else:
+                layer, width, length, own = (tuple(segment) + (current,))[:4]
+                limit = wire_limit(layer, width)
+                segment_drop = own * resistance[layer] * length / width
+                where = f"layer={layer} width_um={width:.3f} length_um={length:.1f}"
+            density = own / limit
             worst = max(worst, density)
             drop += segment_drop
-            print(f"current path={name} kind={kind} {where} current_mA={current:.3f} "
+            print(f"current path={name} kind={kind} {where} current_mA={own:.3f} "
                   f"limit_mA={limit:.3f} density={density:.3f} drop_mV={segment_drop:.3f}")
         print(f"current path={name} kind={kind} total_drop_mV={drop:.3f}")
     print(f"current table {block}: worst density {worst:.3f}")
+
+
+def vss_pieces(layout, cell, net="vss"):
+    """Metal pieces of the substrate ties and of the net's label, joined on metal and vias alone.
+
+    A piece counts when it holds a contact on p+ tap diffusion or carries the label; diffusion and
+    substrate join nothing here, so a return through a tap shows as a second piece.
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metals = METALS + ["TopMetal1"]
+    cuts = CUTS + ["TopVia1"]
+    regions = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in metals + cuts}
+    labels = {name: l2n.make_text_layer(layout.layer(LAYERS[name][0], 25), name + "_label") for name in metals}
+    active = l2n.make_layer(layout.layer(*LAYERS["Activ"]), "active")
+    plus = l2n.make_layer(layout.layer(14, 0), "psd")
+    well = l2n.make_layer(layout.layer(31, 0), "nwell")
+    # an isolbox's p-well (over nBuLay) is tied to its own net, not to the substrate
+    buried = l2n.make_layer(layout.layer(32, 0), "nbulay")
+    contact = l2n.make_layer(layout.layer(*LAYERS["Cont"]), "contact")
+    tie = contact & ((active & plus) - well - buried)
+    l2n.register(tie, "tie")
+    for name in metals:
+        l2n.connect(regions[name])
+        l2n.connect(regions[name], labels[name])
+    for lower, cut, upper in zip(metals, cuts, metals[1:]):
+        l2n.connect(regions[lower], regions[cut])
+        l2n.connect(regions[cut], regions[upper])
+    l2n.connect(tie)
+    l2n.connect(tie, regions["Metal1"])
+    l2n.extract_netlist()
+    netlist = l2n.netlist()
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(cell.name)
+    pieces, labelled = 0, 0
+    for piece in circuit.each_net():
+        named = piece.name is not None and piece.name.lower() == net
+        tied = not l2n.shapes_of_net(piece, tie, True).is_empty()
+        if named or tied:
+            pieces += 1
+            labelled += named
+    return pieces, labelled
+
+
+def check_vss(layout, cell, net="vss"):
+    """Fail the script unless the block's vss is one piece of metal that carries its label."""
+    pieces, labelled = vss_pieces(layout, cell, net)
+    print(f"{net} on metal: {pieces} piece{'s' if pieces != 1 else ''}, labelled {labelled}")
+    if pieces != 1 or labelled != 1:
+        raise SystemExit(f"{cell.name}: {net} is not one metal net ({pieces} pieces, {labelled} labelled)")
 
 
 def microns(text):
@@ -127,6 +182,33 @@ class Drawing:
         for level in range(lower, upper + 1):
             inner = lower < level < upper
             self.square(cell, METALS[level - 1], x, y, STACK_PAD if inner else PAD)
+
+    def cuts(self, cell, cut, x1, y1, x2, y2):
+        """An array of cuts filling the box less the metal margin; returns the count."""
+        size, pitch = CUT[cut]
+        margin = CUT_MARGIN[cut]
+        columns = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
+        left = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+        bottom = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.square(cell, cut, left + i * pitch, bottom + j * pitch, size)
+        return columns * rows
+
+    def via_array(self, cell, x1, y1, x2, y2, lower, upper):
+        """Cut arrays from metal index lower up to upper (6 = TopMetal1) over one box, metal on every level.
+
+        Returns the cut count of the thinnest level.
+        """
+        metals = METALS + ["TopMetal1"]
+        cuts = CUTS + ["TopVia1"]
+        counts = []
+        for level in range(lower, upper + 1):
+            self.rect(cell, metals[level - 1], x1, y1, x2, y2)
+        for level in range(lower, upper):
+            counts.append(self.cuts(cell, cuts[level - 1], x1, y1, x2, y2))
+        return min(counts)
 
     def label(self, cell, metal, x, y, text):
         number = LAYERS[metal][0]

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import PAD, RING_WIDTH, Drawing, microns, write  # noqa: E402
+from drawing import PAD, RING_WIDTH, Drawing, check_vss, current_table, lef_resistances, microns, write  # noqa: E402
 
 # unit doublet and input sizes, as in spice/lna_core.spice
 LENGTH = "0.13u"
@@ -33,12 +33,28 @@ TAILS = {
 
 OUTPUT = "build/layout/lna_core.gds"
 
+# Largest DC currents, mA: the operating point of every block at ff_cold and Q code 31, the
+# highest of the four corners (tt gives 0.094 mA a unit tail, 4.33 mA a tank node).
+UNIT_TAIL = 0.1023
+INPUT_CURRENT = 0.974
+
 # pitches and margins, um
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.26
+TRACK_SPACE = 0.24
 STUB_WIDTH = 0.2
+# tail straps in the channel, wide enough for two cuts under each stub
+TAIL_WIDTH = 1.3
 BUS_WIDTH = 0.3
 RING_GAP = 1.0
+# tail spines, wide for the group's current (current table below); source spines carry none
+SPINE_WIDTH = {"bb": 3.0, "b0": 0.8, "b1": 1.6, "b2": 3.0, "b3": 3.0, "b4": 6.0}
+SPINE_SPACE = 0.3
+# tank rails on Metal5
+RAIL_WIDTH = 3.0
+# input tracks that carry the pair's current, um wide
+INPUT_TRACK = {"sp": 0.8, "sn": 0.8, "tp": 0.8, "tn": 0.8}
+ROW_LINE = 0.45
 # offset of a bus's Metal3 jog from the unit's centre
 JOG = 1.0
 
@@ -48,9 +64,9 @@ JOG = 1.0
 class Unit:
     """Geometry of one unit doublet: devices over resistors over the strap channel."""
 
-    def __init__(self, drawing, tracks, swapped=False):
+    def __init__(self, drawing, widths, swapped=False):
         self.drawing = drawing
-        self.tracks = tracks
+        self.widths = widths
         layout = drawing.layout
         self.wide = drawing.mos(WIDE, LENGTH)
         self.narrow = drawing.mos(NARROW, LENGTH)
@@ -77,7 +93,9 @@ class Unit:
         self.width = 4 * self.column + 0.5
 
         # heights
-        self.track_y = [0.5 + TRACK_PITCH * i for i in range(tracks)]
+        self.track_y = [0.5]
+        for below, above in zip(widths, widths[1:]):
+            self.track_y.append(self.track_y[-1] + (below + above) / 2 + TRACK_SPACE)
         channel_top = self.track_y[-1] + TRACK_WIDTH / 2
         self.res_y = channel_top + 0.8 + 0.61
         self.device_y = self.res_y + self.res_length + 0.61 + 0.6
@@ -195,10 +213,11 @@ def draw_qcell(drawing, top):
 
     # each group's six tracks sit between vss shields, so that ta and tb see the same neighbours
     group_tracks = 7
-    tracks = group_tracks * max(len(groups) for groups in groups_by_row) + 1
+    group_widths = [TRACK_WIDTH, TAIL_WIDTH] + [TRACK_WIDTH] * 4 + [TAIL_WIDTH]
+    widths = group_widths * max(len(groups) for groups in groups_by_row) + [TRACK_WIDTH]
 
     # Row bus heights alternate as in the dummies; a unit drawn the other way jogs on Metal3.
-    units = [Unit(drawing, tracks), Unit(drawing, tracks, swapped=True)]
+    units = [Unit(drawing, widths), Unit(drawing, widths, swapped=True)]
     unit = units[0]
     a_nets = ("ta", "sa1", "sa2")
     b_nets = ("sb1", "sb2", "tb")
@@ -257,15 +276,20 @@ def draw_qcell(drawing, top):
     # strap spines: pair a on the left, pair b on the right
     group_names = list(TAILS)
     spine_x = {}
-    for g, group in enumerate(group_names):
-        for n, net in enumerate(a_nets):
-            k = g * 3 + n
-            spine_x[(group, net)] = ring[0] - 1.0 - k * TRACK_PITCH
-        for n, net in enumerate(b_nets):
-            k = g * 3 + (2 - n)
-            spine_x[(group, net)] = ring[2] + 1.0 + k * TRACK_PITCH
+    spine_width = {}
+    left, right = ring[0] - 1.0, ring[2] + 1.0
+    for group in group_names:
+        for net_a, net_b in zip(a_nets, reversed(b_nets)):
+            width = SPINE_WIDTH[group] if net_a == "ta" else STUB_WIDTH
+            spine_x[(group, net_a)] = left - width / 2
+            spine_x[(group, net_b)] = right + width / 2
+            spine_width[(group, net_a)] = spine_width[(group, net_b)] = width
+            left -= width + SPINE_SPACE
+            right += width + SPINE_SPACE
     spine_span = {}
 
+    strap_rows = {}
+    stubs_at = {}
     stack_x = {"tp": [], "tn": []}
     line_y = {"tp": [], "tn": []}
     for j, line in enumerate(grid):
@@ -300,7 +324,11 @@ def draw_qcell(drawing, top):
             for x, net in unit.stubs:
                 x = ux + (span - x if mirrored else x)
                 y = track_of[(group, net)]
-                drawing.via(top, x, y, 1, 2)
+                if net in ("ta", "tb"):
+                    drawing.via_array(top, x - 0.155, y - TAIL_WIDTH / 2, x + 0.155, y + TAIL_WIDTH / 2, 1, 2)
+                    stubs_at.setdefault((group, net, y), []).append(x)
+                else:
+                    drawing.via(top, x, y, 1, 2)
                 low, high = reach.get((group, net), (x, x))
                 reach[(group, net)] = (min(low, x), max(high, x))
             own = units[1 if swapped else 0]
@@ -330,45 +358,117 @@ def draw_qcell(drawing, top):
         for (group, net), (low, high) in reach.items():
             y = track_of[(group, net)]
             sx = spine_x[(group, net)]
+            half = spine_width[(group, net)] / 2
             if net in a_nets:
-                low, high = sx, extent[group]
+                low, high = sx - half, extent[group] + PAD / 2
             else:
-                low, high = -extent[group], sx
-            drawing.rect(top, "Metal2", low - PAD / 2, y - TRACK_WIDTH / 2, high + PAD / 2, y + TRACK_WIDTH / 2)
-            drawing.via(top, sx, y, 2, 3)
+                low, high = -extent[group] - PAD / 2, sx + half
+            if net in ("ta", "tb"):
+                drawing.rect(top, "Metal2", low, y - TAIL_WIDTH / 2, high, y + TAIL_WIDTH / 2)
+                drawing.via_array(top, sx - half, y - TAIL_WIDTH / 2, sx + half, y + TAIL_WIDTH / 2, 2, 3)
+                strap_rows.setdefault((group, net), []).append((y, low, high))
+            else:
+                drawing.rect(top, "Metal2", low - PAD / 2, y - TRACK_WIDTH / 2, high + PAD / 2,
+                             y + TRACK_WIDTH / 2)
+                drawing.via(top, sx, y, 2, 3)
             span_y = spine_span.get((group, net), (y, y))
             spine_span[(group, net)] = (min(span_y[0], y), max(span_y[1], y))
 
     for (group, net), (low, high) in spine_span.items():
         x = spine_x[(group, net)]
+        half = spine_width[(group, net)] / 2
         if high - low < 1.0:
             high = low + 1.0
-        drawing.rect(top, "Metal3", x - 0.1, low - PAD / 2, x + 0.1, high + PAD / 2)
+        end = TAIL_WIDTH / 2 if net in ("ta", "tb") else PAD / 2
+        drawing.rect(top, "Metal3", x - half, low - end, x + half, high + end)
         if net in ("ta", "tb"):
             drawing.label(top, "Metal3", x, low, TAILS[group][0 if net == "ta" else 1])
 
-    # tp on the left and tn on the right, on Metal4 rows and Metal5 spines
-    far = max(abs(x) for x in spine_x.values()) + 1.5
+    # tp on the left and tn on the right, on Metal4 rows and Metal5 rails
+    far = max(abs(x) + spine_width[key] / 2 for key, x in spine_x.items()) + 1.0 + RAIL_WIDTH / 2
     rails = {"tp": -far, "tn": far}
+    rail_half = RAIL_WIDTH / 2
+    row_cuts = 0
     for net in ("tp", "tn"):
         rail = rails[net]
         xs = stack_x[net]
         for y in line_y[net]:
             if net == "tp":
-                drawing.rect(top, "Metal4", rail - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+                drawing.rect(top, "Metal4", rail - rail_half, y - ROW_LINE / 2, max(xs) + 0.2, y + ROW_LINE / 2)
             else:
-                drawing.rect(top, "Metal4", min(xs) - 0.2, y - 0.2, rail + 0.2, y + 0.2)
-            drawing.via(top, rail, y, 4, 5)
+                drawing.rect(top, "Metal4", min(xs) - 0.2, y - ROW_LINE / 2, rail + rail_half, y + ROW_LINE / 2)
+            row_cuts = drawing.via_array(top, rail - rail_half, y - ROW_LINE / 2, rail + rail_half,
+                                         y + ROW_LINE / 2, 4, 5)
 
     drawing.label(top, "Metal1", ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2, "vss")
     # both rails start at the lowest row line, so that they have the same length
     start = min(line_y["tp"] + line_y["tn"])
-    return ring, rails, (start, start)
+    paths = tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width)
+    rows = max(len([place for place in line if place]) for line in grid)
+    paths.append(("tank row line", "tank", rows * UNIT_TAIL,
+                  [("Metal4", ROW_LINE, width + RAIL_WIDTH), ("Via4", row_cuts)]))
+    return ring, rails, (start, start), paths, line_y
+
+
+def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
+    """The worst tail path of each group: spine, strap and stub out to its farthest resistor."""
+    resistance = lef_resistances()
+    stub_current = UNIT_TAIL / 2
+    paths = []
+    for (group, net), rows in sorted(strap_rows.items()):
+        if net != "ta":
+            continue
+        sx = spine_x[(group, net)]
+        ys = sorted(y for y, _, _ in rows)
+        row_current = {y: stub_current * len(stubs_at[(group, net, y)]) for y in ys}
+        worst = None
+        for k, y in enumerate(ys):
+            segments = []
+            # spine from the port at its low end up to this row
+            for low, high in zip(ys[:k], ys[1:k + 1]):
+                carried = sum(row_current[above] for above in ys if above >= high)
+                segments.append(("Metal3", spine_width[(group, net)], high - low, carried))
+            segments.append(("Via2", via_count(spine_width[(group, net)]), row_current[y]))
+            # strap from the spine out past each stub
+            xs = sorted(stubs_at[(group, net, y)], key=lambda x: abs(x - sx))
+            position = sx
+            for index, x in enumerate(xs):
+                if abs(x - position) > 1e-6:
+                    segments.append(("Metal2", TAIL_WIDTH, abs(x - position), stub_current * (len(xs) - index)))
+                position = x
+            segments.append(("Via1", 2, stub_current))
+            segments.append(("Metal1", STUB_WIDTH, stub_length(unit, y), stub_current))
+            drop = sum(segment_drop(resistance, segment) for segment in segments)
+            if worst is None or drop > worst[0]:
+                worst = (drop, segments)
+        total = sum(row_current.values())
+        paths.append((f"{TAILS[group][0]} and {TAILS[group][1]}", "tail", total, worst[1]))
+    return paths
+
+
+def via_count(width):
+    """Cuts of a strap's via array under a spine of this width, as drawing.cuts lays them."""
+    columns = max(1, int((width - 0.12 - 0.19) / 0.48 + 1e-6) + 1)
+    rows = max(1, int((TAIL_WIDTH - 0.12 - 0.19) / 0.48 + 1e-6) + 1)
+    return columns * rows
+
+
+def stub_length(unit, y):
+    """Metal1 from a resistor's lower head down to its strap at y, y taken within its row."""
+    return unit.res_y - 0.13 - (y % unit.height)
+
+
+def segment_drop(resistance, segment):
+    if isinstance(segment[1], int):
+        layer, count, current = segment
+        return current * resistance[layer] / count
+    layer, width, length, current = segment
+    return current * resistance[layer] * length / width
 
 
 # input pair and cascodes
 
-def draw_input(drawing, top, bottom, rails, rail_start):
+def draw_input(drawing, top, bottom, rails, rail_start, line_y):
     piece_cell, strips, fingers = drawing.mos(INPUT_PIECE, LENGTH)
     dummy_cell, dummy_strips, dummy_fingers = drawing.mos(END_DUMMY, LENGTH)
     piece_width = piece_cell.dbbox().width()
@@ -385,20 +485,23 @@ def draw_input(drawing, top, bottom, rails, rail_start):
     tracks = {}
     shields = []
     y = bottom + 2 * RING_WIDTH + RING_GAP + 0.5
+    previous = 0.3
     for net in ("vss", "gp", "gn", "vss", "sn", "sp", "vss"):
+        y += (previous + INPUT_TRACK.get(net, 0.3)) / 2 + 0.25
+        previous = INPUT_TRACK.get(net, 0.3)
         if net == "vss":
             shields.append(y)
         else:
             tracks[net] = y
-        y += 0.55
+    y += previous / 2
     input_y = y + 0.7
     tracks["cp"] = input_y + active + 0.7
     tracks["cn"] = tracks["cp"] + 0.55
     cascode_y = tracks["cn"] + 0.7
     shields.append(cascode_y + active + 1.2)
-    tracks["tp"] = shields[-1] + 0.6
-    tracks["tn"] = tracks["tp"] + 0.6
-    shields.append(tracks["tn"] + 0.6)
+    tracks["tp"] = shields[-1] + 0.8
+    tracks["tn"] = tracks["tp"] + 1.05
+    shields.append(tracks["tn"] + 0.8)
     tracks["vdd"] = shields[-1] + 0.6
     nets = {
         ("input", "A"): ("gp", "sp", "cp"), ("input", "B"): ("gn", "sn", "cn"),
@@ -463,32 +566,54 @@ def draw_input(drawing, top, bottom, rails, rail_start):
     last = x0 + span + 0.6
     for net, y in tracks.items():
         low, high = first - PAD / 2, last + PAD / 2
-        width = 0.36 if net in ("tp", "tn") else 0.3
+        width = INPUT_TRACK.get(net, 0.3)
         if net == "tp":
-            low = rails["tp"] - 0.2
+            low = rails["tp"] - RAIL_WIDTH / 2
         if net == "tn":
-            high = rails["tn"] + 0.2
+            high = rails["tn"] + RAIL_WIDTH / 2
         drawing.rect(top, "Metal2", low, y - width / 2, high, y + width / 2)
         if net in rails:
-            drawing.via(top, rails[net], y, 2, 5)
+            x = rails[net]
+            cuts = drawing.via_array(top, x - RAIL_WIDTH / 2, y - width / 2, x + RAIL_WIDTH / 2, y + width / 2, 2, 5)
             rail_y = rail_start[0 if net == "tp" else 1]
-            drawing.rect(top, "Metal5", rails[net] - 0.4, rail_y - 0.2, rails[net] + 0.4, y + 0.2)
-            drawing.label(top, "Metal5", rails[net], y, net)
+            box = (x - RAIL_WIDTH / 2, rail_y - ROW_LINE / 2, x + RAIL_WIDTH / 2, y + width / 2)
+            drawing.rect(top, "Metal5", *box)
+            # TopMetal1 over the whole rail, which carries the Q cell's half of every tail
+            drawing.rect(top, "TopMetal1", *box)
+            drawing.cuts(top, "TopVia1", *box)
+            drawing.label(top, "Metal5", x, y, net)
         elif net not in ("cp", "cn"):
             drawing.label(top, "Metal2", low + 0.5, y, net)
-    return ring
+
+    # Each tank node carries the Q cell's half of every tail and its input cascode's current.
+    qcell = 31 * UNIT_TAIL + 4 * UNIT_TAIL
+    row_current = qcell / len(line_y["tp"])
+    fingers = INPUT_PIECE["ng"] // 2 * 2
+    paths = [
+        ("tank rail", "tank", qcell,
+         [("TopMetal1", RAIL_WIDTH, high - low, qcell - k * row_current)
+          for k, (high, low) in enumerate(zip([tracks["tp"]] + sorted(line_y["tp"], reverse=True),
+                                               sorted(line_y["tp"], reverse=True)))]),
+        ("tank input track", "tank", INPUT_CURRENT,
+         [("Metal2", INPUT_TRACK["tp"], last - rails["tp"]), ("Via2", cuts), ("Via3", cuts), ("Via4", cuts)]),
+        ("input source track", "supply", INPUT_CURRENT, [("Metal2", INPUT_TRACK["sp"], last - first)]),
+        ("input drain strip", "supply", INPUT_CURRENT / fingers, [("Via1", 1)]),
+    ]
+    return ring, paths
 
 
 def main():
     drawing = Drawing()
     top = drawing.layout.create_cell("lna_core")
-    qring, rails, rail_start = draw_qcell(drawing, top)
-    iring = draw_input(drawing, top, qring[3], rails, rail_start)
+    qring, rails, rail_start, qcell_paths, line_y = draw_qcell(drawing, top)
+    iring, input_paths = draw_input(drawing, top, qring[3], rails, rail_start, line_y)
 
     # the two rings share vss
     for x in (-5.0, 0.0, 5.0):
         drawing.rect(top, "Metal1", x - 0.5, qring[3] - RING_WIDTH + 0.14, x + 0.5, iring[1] + 0.14)
 
+    current_table("lna_core", qcell_paths + input_paths)
+    check_vss(drawing.layout, top)
     write(drawing.layout, top, OUTPUT)
 
 
