@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import PAD, RING_WIDTH, Drawing, write  # noqa: E402
+from drawing import PAD, RING_WIDTH, Drawing, check_vss, current_table, write  # noqa: E402
 
 OUTPUT = "build/layout/q_dac.gds"
 
@@ -44,6 +44,19 @@ GAP = 1.5
 TAP = 0.78
 ROW_TRACKS = 6
 
+# Largest DC currents, mA: the operating point of every block at ff_cold and Q code 31, the
+# highest of the four corners (tt gives 0.094 mA a unit).
+UNIT_CURRENT = 0.1023
+UNITS = {"b": 4, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
+CONTROL_CURRENT = 0.087
+# drain spines and switch source tracks, um wide for their group's current
+SPINE = {"b": 0.8, "0": 0.3, "1": 0.5, "2": 0.8, "3": 1.2, "4": 2.0}
+SOURCE_TRACK = {"b": 0.8, "0": 0.3, "1": 0.5, "2": 0.8, "3": 0.8, "4": 1.3}
+DRAIN_TRACK = 1.2
+# vss straps: Metal4 over every tap bar, Metal5 and TopMetal1 up the block
+STRAPS = 6
+STRAP_WIDTH = 5.0
+
 
 def tail(group):
     side, bit = group[0].lower(), group[1]
@@ -60,6 +73,8 @@ class Dac:
         self.drawing = Drawing()
         self.layout = self.drawing.layout
         self.top = self.layout.create_cell("q_dac")
+        self.bars = []
+        self.sinks = {}
 
     def rect(self, name, x1, y1, x2, y2):
         self.drawing.rect(self.top, name, x1, y1, x2, y2)
@@ -81,6 +96,8 @@ class Dac:
         self.drawing.place(self.top, cell, x1, y)
         height = TAP if kind == "ptap1" else 1.0
         self.rect("Metal1", x1 + 0.14, y + 0.14, x2 - 0.14, y + height - 0.14)
+        if kind == "ptap1":
+            self.bars.append((x1, x2, y + 0.14, y + height - 0.14))
         return y + height - 0.14
 
     def mos(self, params, px, dy, targets, gate, kind="nmos", bar_above=False):
@@ -149,6 +166,51 @@ def places(dac, line, left, right, pitch):
     return result
 
 
+def dac_paths(dac, straps, stack_cuts, switch_paths, spine_span, spine_width, drain_y, ring):
+    """Each group's tail path on side A (side B is its mirror image) and the vss return."""
+    paths = []
+    for bit in SWITCH_ORDER:
+        group = "A" + bit
+        net = drain(group)
+        total = UNITS[bit] * UNIT_CURRENT
+        px, width, reach, cuts = switch_paths[group]
+        fingers = SWITCH_FINGERS[bit]
+        segments = [("Metal2", DRAIN_TRACK, width / 2), ("Via1", 1, 2 * total / fingers),
+                    ("Via1", 1, 2 * total / (fingers + 2)), ("Metal2", SOURCE_TRACK[bit], reach), ("Via2", cuts)]
+        rows = sorted(((y, xs) for (name, y), xs in dac.sinks.items() if name == net), reverse=True)
+        top = spine_span[net][1]
+        worst, worst_segments = -1.0, None
+        for k, (y, xs) in enumerate(rows):
+            # spine from the source track down to this row, each piece carrying the rows below it
+            spine = []
+            upper = top
+            for row_y, _ in rows[:k + 1]:
+                carried = UNIT_CURRENT * sum(len(row_xs) for other, row_xs in rows if other <= row_y)
+                spine.append(("Metal3", spine_width[net], upper - row_y, carried))
+                upper = row_y
+            # row track from the spine out to the farthest sink, all of the row's current
+            far = max(abs(x - dac.spine_x[net]) for x in xs)
+            row = [("Via2", 1, UNIT_CURRENT * len(xs)),
+                   ("Metal2", TRACK_WIDTH, far, UNIT_CURRENT * len(xs)),
+                   ("Via1", 1, UNIT_CURRENT / 10)]
+            drop = sum(current * length / width for _, width, length, current in spine + row[1:2])
+            if drop > worst:
+                worst, worst_segments = drop, spine + row
+        paths.append((f"t{group[0].lower()}{bit} and tb{bit}", "tail", total, segments + worst_segments))
+
+    # vss: foot bar, one strap, a row's stack and its tap bar
+    total = 2 * sum(UNITS.values()) * UNIT_CURRENT + CONTROL_CURRENT
+    row_current = max(UNIT_CURRENT * len(xs) for xs in dac.sinks.values()) * 3
+    height = ring[3] - ring[1]
+    paths.append(("vss return", "supply", total, [
+        ("TopMetal1", STRAP_WIDTH, (straps[-1] - straps[0]) / 2, total / 2),
+        ("TopMetal1", STRAP_WIDTH, height, total / STRAPS),
+        ("TopVia1", 9, row_current / 4), ("Via4", stack_cuts, row_current / 4), ("Via3", stack_cuts, row_current / 4),
+        ("Via2", stack_cuts, row_current / 4), ("Via1", stack_cuts, row_current / 4),
+        ("Metal1", 0.5, (straps[1] - straps[0]) / 2, row_current / 8)]))
+    return paths
+
+
 def main():
     dac = Dac()
     unit_width = dac.width(SINK)
@@ -162,12 +224,17 @@ def main():
     a_nets = [drain("A" + bit) for bit in SWITCH_ORDER]
     b_nets = [drain("B" + bit) for bit in SWITCH_ORDER]
     spine_x = {}
-    for k, net in enumerate(a_nets + ["vbq", "dq"]):
-        spine_x[net] = left - 1.2 - k * TRACK_PITCH
-    for k, net in enumerate(b_nets + ["vbq_right"]):
-        spine_x[net] = right + 1.2 + k * TRACK_PITCH
-    inner_left = min(spine_x.values()) - 1.0
-    inner_right = max(spine_x.values()) + 1.0
+    spine_width = {}
+    dac.spine_x = spine_x
+    for nets, sign in ((a_nets + ["vbq", "dq"], -1), (b_nets + ["vbq_right"], 1)):
+        edge = (right if sign > 0 else left) + sign * 1.05
+        for net in nets:
+            width = SPINE[net[2]] if net.startswith("d") and net != "dq" else SPINE_WIDTH
+            spine_x[net] = edge + sign * width / 2
+            spine_width[net] = width
+            edge += sign * (width + 0.3)
+    inner_left = min(x - spine_width[net] / 2 for net, x in spine_x.items()) - 0.9
+    inner_right = max(x + spine_width[net] / 2 for net, x in spine_x.items()) + 0.9
 
     # floor plan, bottom row first: a dummy row, rows -7 to 7, a dummy row
     upper = [line.split() for line in UPPER]
@@ -214,6 +281,7 @@ def main():
                 use("dq", end)
             else:
                 net = drain(group)
+                dac.sinks.setdefault((net, ys[net]), []).append(px + unit_width / 2)
                 targets = [ground if k % 2 == 0 else (ys[net], True) for k in range(21)]
                 dac.mos(SINK, px, dy, targets, (ys["vbq"], True))
                 use(net, px)
@@ -242,13 +310,18 @@ def main():
     # switch row: ties, source tracks, devices, drain segments, gate tracks
     dac.tap_bar("ptap1", inner_left, inner_right, array_top)
     source_y = {}
-    for k, bit in enumerate(SWITCH_ORDER):
-        source_y[bit] = array_top + TAP + 1.0 + k * TRACK_PITCH
-    sw_y = source_y[SWITCH_ORDER[-1]] + 1.2
+    y = array_top + TAP + 0.75
+    for bit in SWITCH_ORDER:
+        y += SOURCE_TRACK[bit] / 2 + 0.25
+        source_y[bit] = y
+        y += SOURCE_TRACK[bit] / 2
+    sw_y = y + 1.2
     switch_height = 10.0
-    drain_y = sw_y + switch_height + 1.1
-    gate_y = {net: drain_y + 0.8 + k * TRACK_PITCH for k, net in enumerate(GATE[bit] for bit in SWITCH_ORDER)}
+    drain_y = sw_y + switch_height + 1.1 + DRAIN_TRACK / 2
+    gate_y = {net: drain_y + DRAIN_TRACK / 2 + 0.65 + k * TRACK_PITCH
+              for k, net in enumerate(GATE[bit] for bit in SWITCH_ORDER)}
     gate_reach = {}
+    switch_paths = {}
     for side, sign in (("A", -1), ("B", 1)):
         cursor = GAP / 2
         for bit in SWITCH_ORDER:
@@ -264,12 +337,15 @@ def main():
             gate = GATE[bit]
             dac.mos(params, px, sw_y, targets, (gate_y[gate], True), bar_above=True)
             first_drain = px + 0.58
-            dac.track("Metal2", first_drain, px + width - 0.58, drain_y, 0.3)
+            dac.track("Metal2", first_drain, px + width - 0.58, drain_y, DRAIN_TRACK)
             dac.label("Metal2", px + width / 2, drain_y, tail(group))
             spine = spine_x[drain(group)]
-            low, high = (spine, px + width) if sign < 0 else (px, spine)
-            dac.track("Metal2", low - PAD / 2, high + PAD / 2, source_y[bit])
-            dac.via(spine, source_y[bit], 2, 3)
+            half = spine_width[drain(group)] / 2
+            low, high = (spine - half, px + width + PAD / 2) if sign < 0 else (px - PAD / 2, spine + half)
+            dac.track("Metal2", low, high, source_y[bit], SOURCE_TRACK[bit])
+            cuts = dac.drawing.via_array(dac.top, spine - half, source_y[bit] - SOURCE_TRACK[bit] / 2, spine + half,
+                                         source_y[bit] + SOURCE_TRACK[bit] / 2, 2, 3)
+            switch_paths[group] = (px, width, abs(spine - (px + width / 2)), cuts)
             span = spine_span[drain(group)]
             spine_span[drain(group)] = (span[0], source_y[bit])
             g_low, g_high = gate_reach.get(gate, (px - 0.45, px - 0.45))
@@ -360,14 +436,39 @@ def main():
         spine_span[spine] = (low, bus_y[net])
     for spine, (low, high) in spine_span.items():
         x = spine_x[spine]
-        dac.rect("Metal3", x - SPINE_WIDTH / 2, low - PAD / 2, x + SPINE_WIDTH / 2, high + PAD / 2)
+        half = spine_width[spine] / 2
+        dac.rect("Metal3", x - half, low - PAD / 2, x + half, high + PAD / 2)
 
     # ring and ports
     ring = dac.drawing.ring(dac.top, inner_left, -1.0, inner_right, bus_y[bus[-1]] + 1.0)
     for net in ["vbn", "pd", "pdb"] + [f"s{k}" for k in range(5)]:
         dac.label("Metal2", bus_left + 0.5, bus_y[net], net)
     dac.label("Metal1", well_left + 2.0, (vdd_bar + base) / 2, "vdd")
-    dac.label("Metal1", ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2, "vss")
+
+    # vss: every tap bar joins the ring's Metal1 at its ends and the straps through via stacks
+    # The sinks' sources land on the row bars, so the tails return through these and never
+    # through tap diffusion.
+    straps = [left + 3.0 + k * (right - left - 6.0) / (STRAPS - 1) for k in range(STRAPS)]
+    stack_cuts = 0
+    for x1, x2, y1, y2 in dac.bars:
+        dac.rect("Metal1", x1 - 0.3, y1, x1 + 0.3, y2)
+        if abs(x2 - inner_right) < 1e-6:
+            dac.rect("Metal1", x2 - 0.3, y1, x2 + 0.3, y2)
+        reached = [x for x in straps if x1 + STRAP_WIDTH / 2 < x < x2 - STRAP_WIDTH / 2]
+        for x in reached:
+            stack_cuts = dac.drawing.via_array(dac.top, x - STRAP_WIDTH / 2, y1, x + STRAP_WIDTH / 2, y2, 1, 5)
+        if len(reached) > 1:
+            dac.rect("Metal4", reached[0], y1, reached[-1], y2)
+    foot = (straps[0] - STRAP_WIDTH / 2, ring[1] + 0.2, straps[-1] + STRAP_WIDTH / 2, ring[1] + 0.2 + STRAP_WIDTH)
+    for box in [(x - STRAP_WIDTH / 2, ring[1] + 0.2, x + STRAP_WIDTH / 2, ring[3] - 0.2) for x in straps] + [foot]:
+        dac.rect("Metal5", *box)
+        dac.rect("TopMetal1", *box)
+        dac.drawing.cuts(dac.top, "TopVia1", *box)
+    dac.label("TopMetal1", 0.0, ring[1] + 0.2 + STRAP_WIDTH / 2, "vss")
+
+    current_table("q_dac", dac_paths(dac, straps, stack_cuts, switch_paths, spine_span, spine_width, drain_y,
+                                     ring))
+    check_vss(dac.layout, dac.top)
     write(dac.layout, dac.top, OUTPUT)
 
 
