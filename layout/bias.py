@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import PAD, RING_WIDTH, Drawing, write  # noqa: E402
+from drawing import PAD, RING_WIDTH, Drawing, check_vss, current_table, write  # noqa: E402
 
 OUTPUT = "build/layout/bias.gds"
 
@@ -179,6 +179,11 @@ def main():
     drawing.label(top, "Metal1", tap_x + 0.5, dy - 1.1, "vdd")
     drawing.label(top, "Metal1", ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2, "vss")
 
+    # The block draws 0.14 mA at most (operating point of every block at ff_cold and Q code 31),
+    # which returns to vss on the ring's Metal1.
+    perimeter = 2 * (ring[2] - ring[0] + ring[3] - ring[1])
+    current_table("bias", [("vss ring", "supply", 0.14, [("Metal1", RING_WIDTH - 0.28, perimeter / 2)])])
+    check_vss(layout, top)
     write(layout, top, OUTPUT)
 
 

@@ -5,16 +5,17 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from drawing import PAD, RING_WIDTH, Drawing, write  # noqa: E402
+from drawing import PAD, RING_WIDTH, Drawing, check_vss, current_table, write  # noqa: E402
 
 OUTPUT = "build/layout/cap_bank.gds"
 
 # sizes, as in spice/cap_bank.spice
+# An odd number of gates gives xa and xb one end strip each and the same inner strips.
 BITS = [
-    {"mim": 10.95, "switch": {"w": "25u", "ng": 2}, "driver": 1},
-    {"mim": 15.5, "switch": {"w": "50u", "ng": 4}, "driver": 2},
-    {"mim": 21.9, "switch": {"w": "100u", "ng": 8}, "driver": 3},
-    {"mim": 31.0, "switch": {"w": "200u", "ng": 16}, "driver": 4},
+    {"mim": 10.95, "switch": {"w": "24.99u", "ng": 3}, "driver": 1},
+    {"mim": 15.5, "switch": {"w": "50u", "ng": 5}, "driver": 2},
+    {"mim": 21.9, "switch": {"w": "99.99u", "ng": 9}, "driver": 3},
+    {"mim": 31.0, "switch": {"w": "199.92u", "ng": 17}, "driver": 4},
 ]
 FIXED = 36.3
 BIAS = {"w": "0.5u", "l": "18u"}
@@ -114,7 +115,8 @@ class Bank:
             else:
                 self.rect("Metal1", sx + left, y0 + SOURCE_BAR[0], sx + right, ay + 0.1)
         first, last = strips[0], strips[-1]
-        self.rect("Metal2", -STACK_X, y0 + DRAIN_BUS - 0.15, sx + strips[-2][1], y0 + DRAIN_BUS + 0.15)
+        last_drain = max(right for index, (_, right, _) in enumerate(strips) if index % 2)
+        self.rect("Metal2", -STACK_X, y0 + DRAIN_BUS - 0.15, sx + last_drain, y0 + DRAIN_BUS + 0.15)
         self.rect("Metal1", sx + first[0], y0 + SOURCE_BAR[0], STACK_X + 0.15, y0 + SOURCE_BAR[1])
         self.rect("Metal1", STACK_X - 0.15, y0 + SOURCE_BAR[0], STACK_X + 0.15, y0 + DRAIN_BUS)
 
@@ -289,6 +291,9 @@ class Bank:
         self.rect("Metal1", PTAP_X + 0.14, ring[1] + 0.14, PTAP_X + 0.64, driver_bottom + 0.3)
         d.label(self.top, "Metal1", 0.0, ring[1] + RING_WIDTH / 2, "vss")
 
+        # Drivers and switches are static, so no path carries more than leakage.
+        current_table("cap_bank", [("driver supply", "supply", 0.0, [("Cont", 1)])])
+        check_vss(self.layout, self.top)
         write(self.layout, self.top, OUTPUT)
 
 

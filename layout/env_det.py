@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import PAD, Drawing, write  # noqa: E402
+from drawing import PAD, Drawing, check_vss, current_table, write  # noqa: E402
 
 OUTPUT = "build/layout/env_det.gds"
 PORTS = ["tp", "tn", "en", "det", "vbn", "vdd", "vss"]
@@ -173,15 +173,11 @@ SAME_SPAN = [("tp", "tn"), ("an", "ap")]
 
 CAP_X = 70.3
 
-# Largest DC currents in TEST, mA (block bench at ff_cold: 0.78 mA from vdd, of which the tail's
-# 0.64 mA runs on one track and through one joint), and the kit's limits: Metal2 and Metal3 2 mA/um
-# above 0.3 um, 0.4 mA a via, Metal1 0.36 mA at 0.16 to 0.36 um.
-HIGH_CURRENT = [
-    ("load, tail and vss tracks", "Metal2", POWER_TRACK, 0.66, 2.0 * POWER_TRACK),
-    ("vdd and vss spines", "Metal3", POWER_SPINE, 0.8, 2.0 * POWER_SPINE),
-    ("load and tail joints, two vias", "Via2", None, 0.66, 0.8),
-    ("preamp drain strips and load pads, one via", "Metal1", 0.2, 0.17, 0.36),
-]
+# Largest DC currents in TEST, mA: the operating point of every block at ff_cold and Q code 31
+# with en high, 0.78 mA from vdd, of which the tail's 0.64 mA runs on one track and through one joint.
+SUPPLY_CURRENT = 0.78
+TAIL_CURRENT = 0.66
+BRANCH_CURRENT = 0.17
 
 # pitches, um
 GAP = 1.6
@@ -351,6 +347,24 @@ class Detector:
         low, high = self.spans.get(net, (y, y))
         self.spans[net] = (min(low, y), max(high, y))
 
+    def current_paths(self):
+        """Supply and tail paths: a spine, its longest track and a doubled joint between them."""
+        longest = {}
+        for tracks, reach in self.channels:
+            for net in tracks:
+                low, high = reach[net]
+                longest[net] = max(longest.get(net, 0.0), high - low)
+        paths = []
+        for net in sorted(POWER):
+            current = SUPPLY_CURRENT if net in ("vdd", "vss") else TAIL_CURRENT
+            segments = [("Metal2", POWER_TRACK, longest.get(net, 0.0))]
+            if net in SPINES:
+                low, high = self.spans[net]
+                segments += [("Via2", 2), ("Metal3", POWER_SPINE, high - low)]
+            paths.append((net, "supply", current, segments))
+        paths.append(("preamp drain strip", "supply", BRANCH_CURRENT, [("Metal1", 0.2, 2.0), ("Via1", 1)]))
+        return paths
+
     def draw_spines(self):
         for net, x in SPINES.items():
             low, high = self.spans[net]
@@ -411,10 +425,9 @@ def main():
     det.tracks()
     det.wires()
     det.draw_spines()
+    current_table("env_det", det.current_paths())
+    check_vss(det.d.layout, det.top)
     write(det.d.layout, det.top, OUTPUT)
-    for path, layer, width, current, limit in HIGH_CURRENT:
-        drawn = f"{width:.2f} um" if width else "-"
-        print(f"{path}: {current:.2f} mA on {layer} {drawn}, {100 * current / limit:.0f} % of the limit")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from drawing import PAD, Drawing, write  # noqa: E402
+from drawing import PAD, Drawing, check_vss, current_table, write  # noqa: E402
 
 OUTPUT = "build/layout/input_pad.gds"
 
@@ -120,6 +120,9 @@ def main():
     drawing.rect(top, "Metal1", -2.36, TAP_Y + 0.14, 2.36, TAP_Y + 0.64)
     drawing.label(top, "Metal1", 0.0, TAP_Y + 0.39, "vss")
 
+    # The gate bias carries only gate leakage.
+    current_table("input_pad", [("gate bias", "bias", 0.0, [("Cont", 1)])])
+    check_vss(drawing.layout, top)
     write(drawing.layout, top, OUTPUT)
 
 

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
-from drawing import PAD, Drawing, write  # noqa: E402
+from drawing import PAD, Drawing, check_vss, current_table, write  # noqa: E402
 
 OUTPUT = "build/layout/kick.gds"
 
@@ -135,6 +135,9 @@ def main():
     top_rect(drawing, top, left - PIN_X - 1.8, low, left - CAP_X - 0.36, high)
     top_label(drawing, top, left - PIN_X - 0.9, CAP_Y + PLATE / 2, "tn")
 
+    # No static path but the 136 kohm return, under 0.01 mA at 1.32 V; the edges are brief.
+    current_table("kick", [("inverter supply", "supply", 0.01, [("Cont", 1)])])
+    check_vss(drawing.layout, top)
     write(drawing.layout, top, OUTPUT)
 
 

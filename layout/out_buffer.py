@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import PAD, Drawing, write  # noqa: E402
+from drawing import PAD, Drawing, check_vss, current_table, write  # noqa: E402
 
 # sizes, as in spice/out_buffer.spice
 FOLLOWER = {"w": "120u", "ng": 12}
@@ -17,8 +17,8 @@ WELL = 1.05
 OUTPUT = "build/layout/out_buffer.gds"
 
 # columns of one side, um from its outer edge
-OUT_X = 0.4
-VSS_X = 1.2
+OUT_X = 0.55
+VSS_X = 1.75
 SINK_X = 2.6
 TANK_X = 21.6
 AXIS_X = 22.4
@@ -30,6 +30,13 @@ STRAP = 0.5
 TRACK = 0.3
 TAP = 0.5
 
+# Largest DC current of one follower and its sink, mA: the operating point of every block at
+# ff_cold and Q code 31 (2.98 mA from vdd for both sides).
+SIDE_CURRENT = 1.49
+# spines that carry it, um wide
+POWER_SPINE = 0.9
+VDD_SPINE = (TANK_X + 0.42, AXIS_X + HALF_GAP)
+
 
 class Side:
     """The p side, drawn with its outer edge at x = 0 and the axis past AXIS_X; the n side is its mirror image."""
@@ -38,6 +45,7 @@ class Side:
         self.d = drawing
         self.cell = drawing.layout.create_cell("out_buffer_side")
         self.spans = {}
+        self.cuts = {}
         self.draw_sinks()
         self.draw_follower()
         self.draw_spines()
@@ -76,15 +84,20 @@ class Side:
         self.rect("Metal2", x - 0.45 - PAD / 2, track_y - TRACK / 2, right, track_y + TRACK / 2)
 
     def straps(self, x, dy, strips, plan):
-        """Metal2 straps across the strips, each (offset, net, parity, spine) tying every other strip to a spine."""
-        for offset, net, parity, spine in plan:
+        """Metal2 straps across the strips, each (offset, net, parity, spine, width) tying every other strip to a spine."""
+        for offset, net, parity, spine, width in plan:
             y = dy + offset
             for left, right, _ in strips[parity::2]:
                 self.via(x + (left + right) / 2, y, 1, 2)
             low = min(spine, x + strips[0][0])
             high = max(spine, x + strips[-1][1])
-            self.rect("Metal2", low - 0.2, y - STRAP / 2, high + 0.2, y + STRAP / 2)
-            self.via(spine, y, 2, 3)
+            self.rect("Metal2", low - 0.2, y - width / 2, high + 0.2, y + width / 2)
+            if net == "vdd":
+                box = (VDD_SPINE[0], y - width / 2, VDD_SPINE[1], y + width / 2)
+            else:
+                box = (spine - POWER_SPINE / 2, y - width / 2, spine + POWER_SPINE / 2, y + width / 2)
+            self.cuts[net] = self.d.via_array(self.cell, *box, 2, 3)
+            self.strap_length = high - low
             self.reach(net, y)
 
     def draw_sinks(self):
@@ -100,7 +113,7 @@ class Side:
             self.gate_bar(SINK_X, dy, fingers, width, base + 0.3, AXIS_X)
             self.via(AXIS_X, base + 0.3, 2, 3)
             self.reach("vbn", base + 0.3)
-            self.straps(SINK_X, dy, strips, [(1.0, "out", 1, OUT_X), (3.0, "vss", 0, VSS_X)])
+            self.straps(SINK_X, dy, strips, [(1.0, "out", 1, OUT_X, STRAP), (3.0, "vss", 0, VSS_X, STRAP)])
         self.sink_top = 1.0 + SINK_PIECES * ROW_PITCH
         self.tap(0.0, AXIS_X + HALF_GAP, self.sink_top + 0.2)
         self.via(VSS_X, self.sink_top + 0.2, 1, 3)
@@ -123,7 +136,7 @@ class Side:
         self.gate_bar(x, dy, fingers, width, yi + 0.6, TANK_X)
         self.via(TANK_X, yi + 0.6, 2, 3)
         self.reach("tank", yi + 0.6)
-        plan = [(2.0, "out", 0, OUT_X), (5.0, "vdd", 1, AXIS_X), (8.0, "out", 0, OUT_X)]
+        plan = [(2.0, "out", 0, OUT_X, 0.8), (5.0, "vdd", 1, AXIS_X, 1.3), (8.0, "out", 0, OUT_X, 0.8)]
         self.straps(x, dy, strips, plan)
         # Active in the well keeps 1.24 um inside the buried layer, which ends 0.65 um past the well's inner edge.
         tap_y = yi + inner[1] - 0.95
@@ -144,7 +157,11 @@ class Side:
         self.spans["tank"] = (self.spans["tank"][0], top)
         for net, (low, high) in self.spans.items():
             x = columns[net]
-            self.rect("Metal3", x - 0.2, low - PAD / 2, x + 0.2, high + PAD / 2)
+            if net == "vdd":
+                self.rect("Metal3", VDD_SPINE[0], low - 0.65, VDD_SPINE[1], high + PAD / 2)
+                continue
+            half = POWER_SPINE / 2 if net in ("out", "vss") else 0.2
+            self.rect("Metal3", x - half, low - PAD / 2, x + half, high + PAD / 2)
         self.ends = {net: (columns[net], high) for net, (low, high) in self.spans.items()}
 
 
@@ -226,7 +243,23 @@ def main():
         x, y = side.ends[net]
         drawing.label(top, "Metal3", sign * (offset - x), y, port)
     drawing.label(top, "Metal3", -(offset - AXIS_X), 1.3, "vbn")
-    drawing.label(top, "Metal1", 0.0, 0.0, "vss")
+    # both sinks return on a Metal3 bar across the bottom tap, with the vss port at its middle
+    drawing.rect(top, "Metal3", -(offset - VSS_X), -0.5, offset - VSS_X, 0.5)
+    drawing.label(top, "Metal3", 0.0, 0.0, "vss")
+
+    spans = {net: high - low for net, (low, high) in side.spans.items()}
+    current_table("out_buffer", [
+        ("follower drain", "supply", SIDE_CURRENT,
+         [("Metal3", VDD_SPINE[1] - VDD_SPINE[0], spans["vdd"]), ("Via2", side.cuts["vdd"]),
+          ("Metal2", 1.3, side.strap_length), ("Via1", 1, SIDE_CURRENT / (FOLLOWER["ng"] // 2))]),
+        ("follower source to sinks", "supply", SIDE_CURRENT,
+         [("Via2", side.cuts["out"], SIDE_CURRENT / 2), ("Metal3", POWER_SPINE, spans["out"]),
+          ("Via2", side.cuts["out"], SIDE_CURRENT / SINK_PIECES)]),
+        ("sink return", "supply", SIDE_CURRENT,
+         [("Via2", side.cuts["vss"], SIDE_CURRENT / SINK_PIECES), ("Metal3", POWER_SPINE, spans["vss"]),
+          ("Metal3", 1.0, offset - VSS_X)]),
+    ])
+    check_vss(drawing.layout, top)
     write(drawing.layout, top, OUTPUT)
 
 

@@ -39,28 +39,28 @@ xpo3 fg3 fb3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u
 * the differential signal is nulled, so each side sees half its on resistance.
 * 25u per LSB keeps each branch's Q above 60 at 915 MHz.
 xcp0 tp xa0 cap_cmim w=10.95u l=10.95u $ 0.18 pF, the LSB
-xsw0 xa0 fg0 xb0 vss sg13_lv_nmos w=25u l=0.13u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ 25u per LSB keeps each branch Q above 60
+xsw0 xa0 fg0 xb0 vss sg13_lv_nmos w=24.99u l=0.13u ng=3 as=5.9976p ad=5.9976p ps=34.76u pd=34.76u $ 25u per LSB keeps each branch Q above 60, three gates so xa and xb own like strips
 xcn0 tn xb0 cap_cmim w=10.95u l=10.95u $ mirror of xcp0
 xra0 xa0 fb0 vss rhigh w=0.5u l=18u $ 49 kohm, 50 times the LSB branch reactance
 xrb0 xb0 fb0 vss rhigh w=0.5u l=18u $ as xra0
 
 * bit 1, 0.36 pF per side
 xcp1 tp xa1 cap_cmim w=15.5u l=15.5u $ 0.36 pF
-xsw1 xa1 fg1 xb1 vss sg13_lv_nmos w=50u l=0.13u ng=4 as=13.25p ad=9.5p ps=77.12u pd=51.52u $ twice bit 0
+xsw1 xa1 fg1 xb1 vss sg13_lv_nmos w=50u l=0.13u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ twice bit 0
 xcn1 tn xb1 cap_cmim w=15.5u l=15.5u $ mirror of xcp1
 xra1 xa1 fb1 vss rhigh w=0.5u l=18u $ as xra0
 xrb1 xb1 fb1 vss rhigh w=0.5u l=18u $ as xra0
 
 * bit 2, 0.72 pF per side
 xcp2 tp xa2 cap_cmim w=21.9u l=21.9u $ 0.72 pF
-xsw2 xa2 fg2 xb2 vss sg13_lv_nmos w=100u l=0.13u ng=8 as=22.75p ad=19p ps=128.6u pd=103u $ twice bit 1
+xsw2 xa2 fg2 xb2 vss sg13_lv_nmos w=99.99u l=0.13u ng=9 as=20.6646p ad=20.6646p ps=114.82u pd=114.82u $ twice bit 1
 xcn2 tn xb2 cap_cmim w=21.9u l=21.9u $ mirror of xcp2
 xra2 xa2 fb2 vss rhigh w=0.5u l=18u $ as xra0
 xrb2 xb2 fb2 vss rhigh w=0.5u l=18u $ as xra0
 
 * bit 3, 1.44 pF per side
 xcp3 tp xa3 cap_cmim w=31.0u l=31.0u $ 1.44 pF
-xsw3 xa3 fg3 xb3 vss sg13_lv_nmos w=200u l=0.13u ng=16 as=41.75p ad=38p ps=231.7u pd=206.1u $ twice bit 2
+xsw3 xa3 fg3 xb3 vss sg13_lv_nmos w=199.92u l=0.13u ng=17 as=39.7488p ad=39.7488p ps=218.44u pd=218.44u $ twice bit 2
 xcn3 tn xb3 cap_cmim w=31.0u l=31.0u $ mirror of xcp3
 xra3 xa3 fb3 vss rhigh w=0.5u l=18u $ as xra0
 xrb3 xb3 fb3 vss rhigh w=0.5u l=18u $ as xra0
