@@ -377,12 +377,18 @@ def draw_qcell(drawing, top):
     for (group, net), (low, high) in spine_span.items():
         x = spine_x[(group, net)]
         half = spine_width[(group, net)] / 2
+        port_y = low
+        # A spine of one row runs on by 1 um, up on side a and down on side b, so that both
+        # cross the mirrored source straps of their group.
         if high - low < 1.0:
-            high = low + 1.0
+            if net in b_nets:
+                low = high - 1.0
+            else:
+                high = low + 1.0
         end = TAIL_WIDTH / 2 if net in ("ta", "tb") else PAD / 2
         drawing.rect(top, "Metal3", x - half, low - end, x + half, high + end)
         if net in ("ta", "tb"):
-            drawing.label(top, "Metal3", x, low, TAILS[group][0 if net == "ta" else 1])
+            drawing.label(top, "Metal3", x, port_y, TAILS[group][0 if net == "ta" else 1])
 
     # tp on the left and tn on the right, on Metal4 rows and Metal5 rails
     far = max(abs(x) + spine_width[key] / 2 for key, x in spine_x.items()) + 1.0 + RAIL_WIDTH / 2
