@@ -325,7 +325,7 @@ def draw_qcell(drawing, top):
                 x = ux + (span - x if mirrored else x)
                 y = track_of[(group, net)]
                 if net in ("ta", "tb"):
-                    drawing.via_array(top, x - 0.155, y - TAIL_WIDTH / 2, x + 0.155, y + TAIL_WIDTH / 2, 1, 2)
+                    drawing.via_array(top, x - 0.155, y - TAIL_WIDTH / 2, x + 0.155, y + TAIL_WIDTH / 2, 1, 4)
                     stubs_at.setdefault((group, net, y), []).append(x)
                 else:
                     drawing.via(top, x, y, 1, 2)
@@ -364,8 +364,10 @@ def draw_qcell(drawing, top):
             else:
                 low, high = -extent[group] - PAD / 2, sx + half
             if net in ("ta", "tb"):
-                drawing.rect(top, "Metal2", low, y - TAIL_WIDTH / 2, high, y + TAIL_WIDTH / 2)
-                drawing.via_array(top, sx - half, y - TAIL_WIDTH / 2, sx + half, y + TAIL_WIDTH / 2, 2, 3)
+                # Metal4 doubles the strap and Metal5 the spine; both are joined at every crossing.
+                for metal in ("Metal2", "Metal4"):
+                    drawing.rect(top, metal, low, y - TAIL_WIDTH / 2, high, y + TAIL_WIDTH / 2)
+                drawing.via_array(top, sx - half, y - TAIL_WIDTH / 2, sx + half, y + TAIL_WIDTH / 2, 2, 5)
                 strap_rows.setdefault((group, net), []).append((y, low, high))
             else:
                 drawing.rect(top, "Metal2", low - PAD / 2, y - TRACK_WIDTH / 2, high + PAD / 2,
@@ -388,6 +390,7 @@ def draw_qcell(drawing, top):
         end = TAIL_WIDTH / 2 if net in ("ta", "tb") else PAD / 2
         drawing.rect(top, "Metal3", x - half, low - end, x + half, high + end)
         if net in ("ta", "tb"):
+            drawing.rect(top, "Metal5", x - half, low - end, x + half, high + end)
             drawing.label(top, "Metal3", x, port_y, TAILS[group][0 if net == "ta" else 1])
 
     # tp on the left and tn on the right, on Metal4 rows and Metal5 rails
@@ -417,7 +420,11 @@ def draw_qcell(drawing, top):
 
 
 def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
-    """The worst tail path of each group: spine, strap and stub out to its farthest resistor."""
+    """The worst tail path of each group: spine, strap and stub out to its farthest resistor.
+
+    Strap and spine carry half their current on the Metal2 strap and Metal3 spine listed, and
+    the other half on the Metal4 and Metal5 drawn over them with the same width.
+    """
     resistance = lef_resistances()
     stub_current = UNIT_TAIL / 2
     paths = []
@@ -433,16 +440,16 @@ def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
             # spine from the port at its low end up to this row
             for low, high in zip(ys[:k], ys[1:k + 1]):
                 carried = sum(row_current[above] for above in ys if above >= high)
-                segments.append(("Metal3", spine_width[(group, net)], high - low, carried))
-            segments.append(("Via2", via_count(spine_width[(group, net)]), row_current[y]))
+                segments.append(("Metal3", spine_width[(group, net)], high - low, carried / 2))
+            segments.append(("Via2", via_count(spine_width[(group, net)]), row_current[y] / 2))
             # strap from the spine out past each stub
             xs = sorted(stubs_at[(group, net, y)], key=lambda x: abs(x - sx))
             position = sx
             for index, x in enumerate(xs):
                 if abs(x - position) > 1e-6:
-                    segments.append(("Metal2", TAIL_WIDTH, abs(x - position), stub_current * (len(xs) - index)))
+                    segments.append(("Metal2", TAIL_WIDTH, abs(x - position), stub_current * (len(xs) - index) / 2))
                 position = x
-            segments.append(("Via1", 2, stub_current))
+            segments.append(("Via1", via_count(0.31), stub_current))
             segments.append(("Metal1", STUB_WIDTH, stub_length(unit, y), stub_current))
             drop = sum(segment_drop(resistance, segment) for segment in segments)
             if worst is None or drop > worst[0]:

@@ -50,9 +50,12 @@ UNIT_CURRENT = 0.1023
 UNITS = {"b": 4, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
 CONTROL_CURRENT = 0.087
 # drain spines and switch source tracks, um wide for their group's current
-SPINE = {"b": 0.8, "0": 0.3, "1": 0.5, "2": 0.8, "3": 1.2, "4": 2.0}
-SOURCE_TRACK = {"b": 0.8, "0": 0.3, "1": 0.5, "2": 0.8, "3": 0.8, "4": 1.3}
-DRAIN_TRACK = 1.2
+# Metal5 doubles each drain spine, and Metal4 each drain row track, source track and tail track.
+SPINE = {"b": 1.2, "0": 0.5, "1": 0.8, "2": 1.2, "3": 2.0, "4": 4.0}
+SOURCE_TRACK = {"b": 0.8, "0": 0.8, "1": 0.8, "2": 0.8, "3": 1.3, "4": 1.3}
+DRAIN_TRACK = 1.3
+ROW_TRACK = 0.6
+ROW_PITCH = 0.9
 # vss straps: Metal4 over every tap bar, Metal5 and TopMetal1 up the block
 STRAPS = 6
 STRAP_WIDTH = 5.0
@@ -75,6 +78,7 @@ class Dac:
         self.top = self.layout.create_cell("q_dac")
         self.bars = []
         self.sinks = {}
+        self.row_cuts = {}
 
     def rect(self, name, x1, y1, x2, y2):
         self.drawing.rect(self.top, name, x1, y1, x2, y2)
@@ -124,10 +128,14 @@ class Dac:
         return px + width
 
     def stub(self, x1, x2, start, y, needs_via):
+        """A Metal1 strip out to y; needs_via True for one via, or a track's height for a column of cuts."""
         end = y + PAD / 2 if y > start else y - PAD / 2
         self.rect("Metal1", x1, min(start, end), x2, max(start, end))
-        if needs_via:
+        if needs_via is True:
             self.via((x1 + x2) / 2, y, 1, 2)
+        elif needs_via:
+            middle = (x1 + x2) / 2
+            self.drawing.via_array(self.top, middle - PAD / 2, y - needs_via / 2, middle + PAD / 2, y + needs_via / 2, 1, 2)
 
     def track(self, name, x1, x2, y, width=TRACK_WIDTH):
         self.rect(name, x1, y - width / 2, x2, y + width / 2)
@@ -166,8 +174,23 @@ def places(dac, line, left, right, pitch):
     return result
 
 
+def column_cuts(height):
+    """Cuts in the column under one strip on a track of this height, as drawing.cuts lays them."""
+    return max(1, int((height - 0.31) / 0.48 + 1e-6) + 1)
+
+
+def switch_stacks(px, width):
+    """x of the via stacks that join a switch's Metal2 tracks to the Metal4 over them."""
+    count = max(2, int(width / 8.0) + 1)
+    return [px + 1.5 + k * (width - 3.0) / (count - 1) for k in range(count)]
+
+
 def dac_paths(dac, straps, stack_cuts, switch_paths, spine_span, spine_width, drain_y, ring):
-    """Each group's tail path on side A (side B is its mirror image) and the vss return."""
+    """Each group's tail path on side A (side B is its mirror image) and the vss return.
+
+    Tracks and spines carry half their current on the Metal2 track or Metal3 spine listed and the
+    other half on the Metal4 or Metal5 of the same width drawn over them.
+    """
     paths = []
     for bit in SWITCH_ORDER:
         group = "A" + bit
@@ -175,28 +198,36 @@ def dac_paths(dac, straps, stack_cuts, switch_paths, spine_span, spine_width, dr
         total = UNITS[bit] * UNIT_CURRENT
         px, width, reach, cuts = switch_paths[group]
         fingers = SWITCH_FINGERS[bit]
-        segments = [("Metal2", DRAIN_TRACK, width / 2), ("Via1", 1, 2 * total / fingers),
-                    ("Via1", 1, 2 * total / (fingers + 2)), ("Metal2", SOURCE_TRACK[bit], reach), ("Via2", cuts)]
+
+        # tail track out from its middle, switch strips, source track in from the spine
+        segments = [("Metal2", DRAIN_TRACK, width / 4, total / 4),
+                    ("Via1", column_cuts(DRAIN_TRACK), total / (fingers // 2)),
+                    ("Via1", column_cuts(SOURCE_TRACK[bit]), total / (fingers // 2 + 1)),
+                    ("Metal2", SOURCE_TRACK[bit], width / 2, total / 2),
+                    ("Metal2", SOURCE_TRACK[bit], max(reach - width / 2, 0.0), total / 2),
+                    ("Via2", cuts, total / 2)]
+
+        # down the spine to each row, along its track to the farthest sink; the worst one is kept
         rows = sorted(((y, xs) for (name, y), xs in dac.sinks.items() if name == net), reverse=True)
-        top = spine_span[net][1]
-        worst, worst_segments = -1.0, None
-        for k, (y, xs) in enumerate(rows):
-            # spine from the source track down to this row, each piece carrying the rows below it
-            spine = []
-            upper = top
-            for row_y, _ in rows[:k + 1]:
-                carried = UNIT_CURRENT * sum(len(row_xs) for other, row_xs in rows if other <= row_y)
-                spine.append(("Metal3", spine_width[net], upper - row_y, carried))
-                upper = row_y
-            # row track from the spine out to the farthest sink, all of the row's current
-            far = max(abs(x - dac.spine_x[net]) for x in xs)
-            row = [("Via2", 1, UNIT_CURRENT * len(xs)),
-                   ("Metal2", TRACK_WIDTH, far, UNIT_CURRENT * len(xs)),
-                   ("Via1", 1, UNIT_CURRENT / 10)]
-            drop = sum(current * length / width for _, width, length, current in spine + row[1:2])
-            if drop > worst:
-                worst, worst_segments = drop, spine + row
-        paths.append((f"t{group[0].lower()}{bit} and tb{bit}", "tail", total, segments + worst_segments))
+        upper = spine_span[net][1]
+        spine, worst = [], None
+        for row_y, xs in rows:
+            carried = UNIT_CURRENT * sum(len(other) for y, other in rows if y <= row_y)
+            spine.append(("Metal3", spine_width[net], upper - row_y, carried / 2))
+            upper = row_y
+            row = [("Via2", dac.row_cuts[net], UNIT_CURRENT * len(xs) / 2)]
+            position = dac.spine_x[net]
+            ordered = sorted(xs, key=lambda x: abs(x - position))
+            for index, x in enumerate(ordered):
+                row.append(("Metal2", ROW_TRACK, abs(x - position), UNIT_CURRENT * (len(ordered) - index) / 2))
+                position = x
+            row.append(("Via1", 1, UNIT_CURRENT / 10))
+            candidate = list(spine) + row
+            drop = sum(current * length / width for _, width, length, current in
+                       [segment for segment in candidate if len(segment) == 4])
+            if worst is None or drop > worst[0]:
+                worst = (drop, candidate)
+        paths.append((f"t{group[0].lower()}{bit} and tb{bit}", "tail", total, segments + worst[1]))
 
     # vss: foot bar, one strap, a row's stack and its tap bar
     total = 2 * sum(UNITS.values()) * UNIT_CURRENT + CONTROL_CURRENT
@@ -261,7 +292,7 @@ def main():
                 nets.append("dq")
             elif group != "DD" and drain(group) not in nets:
                 nets.append(drain(group))
-        ys = {net: y0 + track_rise + i * TRACK_PITCH for i, net in enumerate(nets)}
+        ys = {net: y0 + track_rise + i * ROW_PITCH for i, net in enumerate(nets)}
         ground = (vss, False)
         reach = {}
 
@@ -282,7 +313,7 @@ def main():
             else:
                 net = drain(group)
                 dac.sinks.setdefault((net, ys[net]), []).append(px + unit_width / 2)
-                targets = [ground if k % 2 == 0 else (ys[net], True) for k in range(21)]
+                targets = [ground if k % 2 == 0 else (ys[net], ROW_TRACK) for k in range(21)]
                 dac.mos(SINK, px, dy, targets, (ys["vbq"], True))
                 use(net, px)
                 use(net, px + unit_width)
@@ -298,13 +329,26 @@ def main():
                 ends = (low, spine_x[net])
             else:
                 ends = (spine_x[net], high)
-            dac.track("Metal2", ends[0] - PAD / 2, ends[1] + PAD / 2, y)
+            wide = net.startswith("d") and net != "dq"
             for end, spine in ((ends[0], net), (ends[1], "vbq_right" if net == "vbq" else net)):
                 if spine in spine_x and abs(end - spine_x[spine]) < 1e-6:
-                    dac.via(end, y, 2, 3)
                     span = spine_span.get(spine, (y, y))
                     spine_span[spine] = (min(span[0], y), max(span[1], y))
-        y0 += track_rise + ROW_TRACKS * TRACK_PITCH + 0.2
+                    if not wide:
+                        dac.via(end, y, 2, 3)
+                        continue
+                    half = spine_width[net] / 2
+                    ends = (end - half, ends[1]) if end == ends[0] else (ends[0], end + half)
+                    dac.row_cuts[net] = dac.drawing.via_array(dac.top, end - half, y - ROW_TRACK / 2, end + half,
+                                                              y + ROW_TRACK / 2, 2, 5)
+            if wide:
+                for metal in ("Metal2", "Metal4"):
+                    dac.track(metal, ends[0], ends[1], y, ROW_TRACK)
+                for x in dac.sinks[(net, y)]:
+                    dac.drawing.via_array(dac.top, x - 1.0, y - ROW_TRACK / 2, x + 1.0, y + ROW_TRACK / 2, 2, 4)
+            else:
+                dac.track("Metal2", ends[0] - PAD / 2, ends[1] + PAD / 2, y)
+        y0 += track_rise + ROW_TRACKS * ROW_PITCH + 0.2
     array_top = y0
 
     # switch row: ties, source tracks, devices, drain segments, gate tracks
@@ -331,20 +375,29 @@ def main():
             px = -cursor - width if sign < 0 else cursor
             cursor += width + GAP
             group = side + bit
-            source = (source_y[bit], True)
-            drain_target = (drain_y, True)
+            source = (source_y[bit], SOURCE_TRACK[bit])
+            drain_target = (drain_y, DRAIN_TRACK)
             targets = [source if k % 2 == 0 else drain_target for k in range(fingers + 1)]
             gate = GATE[bit]
             dac.mos(params, px, sw_y, targets, (gate_y[gate], True), bar_above=True)
             first_drain = px + 0.58
-            dac.track("Metal2", first_drain, px + width - 0.58, drain_y, DRAIN_TRACK)
+            for metal in ("Metal2", "Metal4"):
+                dac.track(metal, first_drain, px + width - 0.58, drain_y, DRAIN_TRACK)
+            for x in switch_stacks(px, width):
+                dac.drawing.via_array(dac.top, x - 1.0, drain_y - DRAIN_TRACK / 2, x + 1.0, drain_y + DRAIN_TRACK / 2,
+                                      2, 4)
             dac.label("Metal2", px + width / 2, drain_y, tail(group))
             spine = spine_x[drain(group)]
             half = spine_width[drain(group)] / 2
             low, high = (spine - half, px + width + PAD / 2) if sign < 0 else (px - PAD / 2, spine + half)
-            dac.track("Metal2", low, high, source_y[bit], SOURCE_TRACK[bit])
-            cuts = dac.drawing.via_array(dac.top, spine - half, source_y[bit] - SOURCE_TRACK[bit] / 2, spine + half,
-                                         source_y[bit] + SOURCE_TRACK[bit] / 2, 2, 3)
+            track = SOURCE_TRACK[bit]
+            for metal in ("Metal2", "Metal4"):
+                dac.track(metal, low, high, source_y[bit], track)
+            cuts = dac.drawing.via_array(dac.top, spine - half, source_y[bit] - track / 2, spine + half,
+                                         source_y[bit] + track / 2, 2, 5)
+            for x in switch_stacks(px, width):
+                dac.drawing.via_array(dac.top, x - 1.0, source_y[bit] - track / 2, x + 1.0, source_y[bit] + track / 2,
+                                      2, 4)
             switch_paths[group] = (px, width, abs(spine - (px + width / 2)), cuts)
             span = spine_span[drain(group)]
             spine_span[drain(group)] = (span[0], source_y[bit])
@@ -437,7 +490,10 @@ def main():
     for spine, (low, high) in spine_span.items():
         x = spine_x[spine]
         half = spine_width[spine] / 2
-        dac.rect("Metal3", x - half, low - PAD / 2, x + half, high + PAD / 2)
+        end = SOURCE_TRACK["4"] / 2 if spine.startswith("d") and spine != "dq" else PAD / 2
+        dac.rect("Metal3", x - half, low - end, x + half, high + end)
+        if spine.startswith("d") and spine != "dq":
+            dac.rect("Metal5", x - half, low - end, x + half, high + end)
 
     # ring and ports
     ring = dac.drawing.ring(dac.top, inner_left, -1.0, inner_right, bus_y[bus[-1]] + 1.0)
