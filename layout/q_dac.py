@@ -94,6 +94,10 @@ class Dac:
     def width(self, params, kind="nmos"):
         return self.device(params, kind)[1][-1][1]
 
+    def drawn_width(self, params):
+        """Width of a sink or the reference with its two abutted dummy fingers."""
+        return self.width(with_dummies(params))
+
     def tap_bar(self, kind, x1, x2, y):
         params = {"w": f"{round(x2 - x1, 3)}u", "l": f"{TAP if kind == 'ptap1' else 1.0}u"}
         cell = self.drawing.device(kind, params)[0]
@@ -104,13 +108,29 @@ class Dac:
             self.bars.append((x1, x2, y + 0.14, y + height - 0.14))
         return y + height - 0.14
 
-    def mos(self, params, px, dy, targets, gate, kind="nmos", bar_above=False):
-        """Place a device; each strip runs to its target (y, needs a via), the gate likewise."""
-        cell, strips, fingers = self.device(params, kind)
+    def mos(self, params, px, dy, targets, gate, kind="nmos", bar_above=False, dummies=None):
+        """Place a device; each strip runs to its target (y, needs a via), the gate likewise.
+
+        With dummies (the ground target), a dummy finger is abutted at each end: its gate and
+        outer strip go to ground and the gate bar, drawn lower, joins only the inner fingers.
+        """
+        cell, strips, fingers = self.device(with_dummies(params) if dummies else params, kind)
         self.drawing.place(self.top, cell, px, dy)
         height = strips[0][2]
         width = strips[-1][1]
         bar = (dy + height + 0.25, dy + height + 0.55) if bar_above else (dy - 0.55, dy - 0.25)
+        if dummies:
+            bar = (dy - 0.75, dy - 0.45)
+            targets = [dummies] + list(targets) + [dummies]
+            for (left, right), (outer_left, outer_right, _) in ((fingers[0], strips[0]), (fingers[-1], strips[-1])):
+                middle = (left + right) / 2
+                top = dy + height
+                self.rect("GatPoly", px + left, top, px + right, top + 0.55)
+                self.rect("Cont", px + middle - 0.08, top + 0.27, px + middle + 0.08, top + 0.43)
+                self.rect("Metal1", px + min(middle - 0.15, outer_left), top + 0.2,
+                          px + max(middle + 0.15, outer_right), top + 0.5)
+                self.rect("Metal1", px + outer_left, top - 0.1, px + outer_right, top + 0.5)
+            fingers = fingers[1:-1]
         for left, right in fingers:
             if bar_above:
                 self.rect("GatPoly", px + left, dy + height, px + right, bar[0] + 0.01)
@@ -144,10 +164,17 @@ class Dac:
         self.drawing.label(self.top, metal, x, y, text)
 
 
+def with_dummies(params):
+    """The PCell of a device with one more finger of its own size at each end."""
+    fingers = params["ng"]
+    width = float(params["w"].rstrip("u")) * (fingers + 2) / fingers
+    return {"w": f"{width:g}u", "l": params["l"], "ng": fingers + 2}
+
+
 def places(dac, line, left, right, pitch):
     """(group, x, size) of every device in a row, end dummies included."""
     end_width = dac.width(END_DUMMY)
-    unit_width = dac.width(SINK)
+    unit_width = dac.drawn_width(SINK)
     first = left + end_width + GAP
     result = [("DD", left, END_DUMMY), ("DD", right - end_width, END_DUMMY)]
     if "RR" not in line:
@@ -157,7 +184,7 @@ def places(dac, line, left, right, pitch):
 
     # The centre row is built out from the reference, flanked by dummies, with its two
     # neighbours beside them and the rest filled with dummies of whatever width is left.
-    ref_width = dac.width(REFERENCE)
+    ref_width = dac.drawn_width(REFERENCE)
     flank_width = dac.width(SLOT_DUMMY)
     near = ref_width / 2 + GAP + flank_width + GAP
     result += [("RR", -ref_width / 2, None),
@@ -244,7 +271,7 @@ def dac_paths(dac, straps, stack_cuts, switch_paths, spine_span, spine_width, dr
 
 def main():
     dac = Dac()
-    unit_width = dac.width(SINK)
+    unit_width = dac.drawn_width(SINK)
     end_width = dac.width(END_DUMMY)
     pitch = unit_width + GAP
     row_width = 2 * (end_width + GAP) + 5 * unit_width + 4 * GAP
@@ -307,14 +334,14 @@ def main():
             elif group == "RR":
                 fingers = REFERENCE["ng"]
                 targets = [ground if k % 2 == 0 else (ys["dq"], True) for k in range(fingers + 1)]
-                end = dac.mos(REFERENCE, px, dy, targets, (ys["vbq"], True))
+                end = dac.mos(REFERENCE, px, dy, targets, (ys["vbq"], True), dummies=ground)
                 use("dq", px)
                 use("dq", end)
             else:
                 net = drain(group)
                 dac.sinks.setdefault((net, ys[net]), []).append(px + unit_width / 2)
                 targets = [ground if k % 2 == 0 else (ys[net], ROW_TRACK) for k in range(21)]
-                dac.mos(SINK, px, dy, targets, (ys["vbq"], True))
+                dac.mos(SINK, px, dy, targets, (ys["vbq"], True), dummies=ground)
                 use(net, px)
                 use(net, px + unit_width)
         if nets:
