@@ -155,6 +155,10 @@ def check_vss(layout, cell, net="vss"):
         raise SystemExit(f"{cell.name}: {net} is not one metal net ({pieces} pieces, {labelled} labelled)")
 
 
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
 def microns(text):
     return float(text.rstrip("u"))
 
@@ -170,6 +174,8 @@ class Drawing:
         return self.index[name]
 
     def rect(self, cell, name, x1, y1, x2, y2):
+        """A box with its edges on the kit's 5 nm grid."""
+        x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
         cell.shapes(self.layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def square(self, cell, name, x, y, size):
@@ -189,11 +195,13 @@ class Drawing:
         margin = CUT_MARGIN[cut]
         columns = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
-        left = (x1 + x2) / 2 - (columns - 1) * pitch / 2
-        bottom = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+        # cut edges on the kit's 5 nm grid
+        left = snap((x1 + x2) / 2 - (columns - 1) * pitch / 2 - size / 2)
+        bottom = snap((y1 + y2) / 2 - (rows - 1) * pitch / 2 - size / 2)
         for i in range(columns):
             for j in range(rows):
-                self.square(cell, cut, left + i * pitch, bottom + j * pitch, size)
+                x, y = left + i * pitch, bottom + j * pitch
+                self.rect(cell, cut, x, y, x + size, y + size)
         return columns * rows
 
     def via_array(self, cell, x1, y1, x2, y2, lower, upper):

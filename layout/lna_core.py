@@ -175,11 +175,12 @@ class Unit:
 
 # Q-cell array
 
-def vss_track(drawing, top, ring, y):
-    """A Metal2 vss track across the ring's inside, tied to the ring at both ends."""
-    drawing.rect(top, "Metal2", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
+def vss_track(drawing, top, ring, y, upper=2):
+    """A vss track across the ring's inside, tied to the ring at both ends, on Metal2 and up to Metal upper."""
+    for level in range(2, upper + 1, 2):
+        drawing.rect(top, f"Metal{level}", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
     for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
-        drawing.via(top, x, y, 1, 2)
+        drawing.via(top, x, y, 1, upper)
 
 
 def orientation(row, column, rows, columns):
@@ -307,9 +308,10 @@ def draw_qcell(drawing, top):
         vss = base_y + unit.track_y[-1]
 
         # vss track and shields across the row and into the ring, dummy rows too, because
-        # the bus lines of the row below face the first shield
+        # the bus lines of the row below face the first shield. They are doubled on Metal4, as
+        # the tail straps are, so that ta faces the tb of the group below only across a shield.
         for y in shields + [vss]:
-            vss_track(drawing, top, ring, y)
+            vss_track(drawing, top, ring, y, upper=4)
 
         reach = {}
         for i, place in enumerate(line):

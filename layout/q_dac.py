@@ -208,7 +208,9 @@ def column_cuts(height):
 
 def switch_stacks(px, width):
     """x of the via stacks that join a switch's Metal2 tracks to the Metal4 over them."""
-    count = max(2, int(width / 8.0) + 1)
+    count = int((width - 3.0) / 8.0) + 1
+    if count < 2:
+        return [px + width / 2]
     return [px + 1.5 + k * (width - 3.0) / (count - 1) for k in range(count)]
 
 
@@ -546,7 +548,10 @@ def main():
     for box in [(x - STRAP_WIDTH / 2, ring[1] + 0.2, x + STRAP_WIDTH / 2, ring[3] - 0.2) for x in straps] + [foot]:
         dac.rect("Metal5", *box)
         dac.rect("TopMetal1", *box)
-        dac.drawing.cuts(dac.top, "TopVia1", *box)
+    for x in straps:
+        dac.drawing.cuts(dac.top, "TopVia1", x - STRAP_WIDTH / 2, ring[1] + 0.2, x + STRAP_WIDTH / 2, ring[3] - 0.2)
+    for x, following in zip(straps, straps[1:]):
+        dac.drawing.cuts(dac.top, "TopVia1", x + STRAP_WIDTH / 2, foot[1], following - STRAP_WIDTH / 2, foot[3])
     dac.label("TopMetal1", 0.0, ring[1] + 0.2 + STRAP_WIDTH / 2, "vss")
 
     current_table("q_dac", dac_paths(dac, straps, stack_cuts, switch_paths, spine_span, spine_width, drain_y,

@@ -97,10 +97,9 @@ def test_vss_one_metal_net(outputs, block):
     assert (pieces, labelled) == (1, 1)
 
 
-# Listed misses: the tail paths of these blocks drop more than the whole budget (their tables
-# give each segment), so the cases stay in and are expected to fail until the wiring is redrawn.
-TAIL_MISSES = {"lna_core": "ta3/ta4 straps and spines, 3.9 and 4.6 mV",
-               "q_dac": "row tracks and drain spines, 14 to 33 mV"}
+# Listed miss: the DAC's tail paths alone drop more than the whole budget (its table gives each
+# segment), so the case stays in and is expected to fail until that wiring is redrawn.
+TAIL_MISSES = {"q_dac": "row tracks, spines and via arrays of every group, 4.5 to 8.4 mV"}
 
 
 @pytest.mark.parametrize("block", [
