@@ -180,7 +180,9 @@ def vss_track(drawing, top, ring, y, upper=2):
     for level in range(2, upper + 1, 2):
         drawing.rect(top, f"Metal{level}", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
     for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
-        drawing.via(top, x, y, 1, upper)
+        drawing.via(top, x, y, 1, 2)
+        if upper > 2:
+            drawing.via(top, x, y, 2, upper)
 
 
 def orientation(row, column, rows, columns):

@@ -51,11 +51,13 @@ UNITS = {"b": 4, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16}
 CONTROL_CURRENT = 0.087
 # drain spines and switch source tracks, um wide for their group's current
 # Metal5 doubles each drain spine, and Metal4 each drain row track, source track and tail track.
-SPINE = {"b": 1.2, "0": 0.5, "1": 0.8, "2": 1.2, "3": 2.0, "4": 4.0}
-SOURCE_TRACK = {"b": 0.8, "0": 0.8, "1": 0.8, "2": 0.8, "3": 1.3, "4": 1.3}
+SPINE = {"b": 2.0, "0": 1.64, "1": 1.64, "2": 2.0, "3": 2.4, "4": 4.0}
+SOURCE_TRACK = {"b": 1.3, "0": 1.3, "1": 1.3, "2": 1.3, "3": 1.6, "4": 2.0}
+# Inside the rows Metal3 joins them as well, and TopMetal1 runs over every drain spine.
+TOP_SPACE = 1.7
 DRAIN_TRACK = 1.3
-ROW_TRACK = 0.6
-ROW_PITCH = 0.9
+ROW_TRACK = 0.8
+ROW_PITCH = 1.1
 # vss straps: Metal4 over every tap bar, Metal5 and TopMetal1 up the block
 STRAPS = 6
 STRAP_WIDTH = 5.0
@@ -217,8 +219,9 @@ def switch_stacks(px, width):
 def dac_paths(dac, straps, stack_cuts, switch_paths, spine_span, spine_width, drain_y, ring):
     """Each group's tail path on side A (side B is its mirror image) and the vss return.
 
-    Tracks and spines carry half their current on the Metal2 track or Metal3 spine listed and the
-    other half on the Metal4 or Metal5 of the same width drawn over them.
+    Tracks carry half their current on the Metal2 listed and the other half on the Metal4 of the
+    same width drawn over them; inside the rows, Metal3 takes a third of a row track's current.
+    Source tracks are counted without their Metal3. Spines are listed by their TopMetal1.
     """
     paths = []
     for bit in SWITCH_ORDER:
@@ -242,13 +245,16 @@ def dac_paths(dac, straps, stack_cuts, switch_paths, spine_span, spine_width, dr
         spine, worst = [], None
         for row_y, xs in rows:
             carried = UNIT_CURRENT * sum(len(other) for y, other in rows if y <= row_y)
-            spine.append(("Metal3", spine_width[net], upper - row_y, carried / 2))
+            # TopMetal1 takes 0.71 of the current beside Metal3 and Metal5 (sheet resistance)
+            spine.append(("TopMetal1", spine_width[net], upper - row_y, 0.71 * carried))
             upper = row_y
-            row = [("Via2", dac.row_cuts[net], UNIT_CURRENT * len(xs) / 2)]
-            position = dac.spine_x[net]
+            row_current = UNIT_CURRENT * len(xs)
+            row = [("Via2", dac.row_cuts[net], row_current / 2),
+                   ("Metal2", ROW_TRACK, abs(dac.row_left - dac.spine_x[net]), row_current / 2)]
+            position = dac.row_left
             ordered = sorted(xs, key=lambda x: abs(x - position))
             for index, x in enumerate(ordered):
-                row.append(("Metal2", ROW_TRACK, abs(x - position), UNIT_CURRENT * (len(ordered) - index) / 2))
+                row.append(("Metal2", ROW_TRACK, abs(x - position), UNIT_CURRENT * (len(ordered) - index) / 3))
                 position = x
             row.append(("Via1", 1, UNIT_CURRENT / 10))
             candidate = list(spine) + row
@@ -278,6 +284,7 @@ def main():
     pitch = unit_width + GAP
     row_width = 2 * (end_width + GAP) + 5 * unit_width + 4 * GAP
     left = -row_width / 2
+    dac.row_left = left
     right = row_width / 2
 
     # spines: side a and the reference nets on the left, side b on the right
@@ -292,7 +299,7 @@ def main():
             width = SPINE[net[2]] if net.startswith("d") and net != "dq" else SPINE_WIDTH
             spine_x[net] = edge + sign * width / 2
             spine_width[net] = width
-            edge += sign * (width + 0.3)
+            edge += sign * (width + (TOP_SPACE if net in a_nets[:-1] + b_nets[:-1] else 0.3))
     inner_left = min(x - spine_width[net] / 2 for net, x in spine_x.items()) - 0.9
     inner_right = max(x + spine_width[net] / 2 for net, x in spine_x.items()) + 0.9
 
@@ -373,6 +380,7 @@ def main():
             if wide:
                 for metal in ("Metal2", "Metal4"):
                     dac.track(metal, ends[0], ends[1], y, ROW_TRACK)
+                dac.track("Metal3", max(ends[0], left), min(ends[1], right), y, ROW_TRACK)
                 for x in dac.sinks[(net, y)]:
                     dac.drawing.via_array(dac.top, x - 1.0, y - ROW_TRACK / 2, x + 1.0, y + ROW_TRACK / 2, 2, 4)
             else:
@@ -427,6 +435,9 @@ def main():
             for x in switch_stacks(px, width):
                 dac.drawing.via_array(dac.top, x - 1.0, source_y[bit] - track / 2, x + 1.0, source_y[bit] + track / 2,
                                       2, 4)
+            inside = (max(px, left), min(px + width, right))
+            if inside[1] > inside[0]:
+                dac.track("Metal3", *inside, source_y[bit], track)
             switch_paths[group] = (px, width, abs(spine - (px + width / 2)), cuts)
             span = spine_span[drain(group)]
             spine_span[drain(group)] = (span[0], source_y[bit])
@@ -523,6 +534,9 @@ def main():
         dac.rect("Metal3", x - half, low - end, x + half, high + end)
         if spine.startswith("d") and spine != "dq":
             dac.rect("Metal5", x - half, low - end, x + half, high + end)
+        if spine.startswith("d") and spine != "dq":
+            dac.rect("TopMetal1", x - half, low - end, x + half, high + end)
+            dac.drawing.cuts(dac.top, "TopVia1", x - half, low - end, x + half, high + end)
 
     # ring and ports
     ring = dac.drawing.ring(dac.top, inner_left, -1.0, inner_right, bus_y[bus[-1]] + 1.0)

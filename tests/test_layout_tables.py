@@ -99,7 +99,7 @@ def test_vss_one_metal_net(outputs, block):
 
 # Listed miss: the DAC's tail paths alone drop more than the whole budget (its table gives each
 # segment), so the case stays in and is expected to fail until that wiring is redrawn.
-TAIL_MISSES = {"q_dac": "row tracks, spines and via arrays of every group, 4.5 to 8.4 mV"}
+TAIL_MISSES = {"q_dac": "switch source tracks, row tracks and via arrays, up to 5.4 mV"}
 
 
 @pytest.mark.parametrize("block", [
