@@ -37,10 +37,10 @@ MIM_GAP = 2.0
 # heights within a bit row, from its bottom
 FB_Y = 0.72
 TAP_Y = 1.2
-SOURCE_BAR = (2.3, 2.5)
 ACTIVE_Y = 2.92
 GATE_TRACK = 16.6
 DRAIN_BUS = 17.4
+SOURCE_BUS = 18.2
 RESISTOR_Y = 1.0
 ROW_MIN = 20.2
 
@@ -97,11 +97,12 @@ class Bank:
         mim_y = y0 + height - 0.6 - size
         self.mim(size, -INNER - size, mim_y)
         self.mim(size, INNER, mim_y)
-        for sign in (-1, 1):
-            self.rect("Metal5", sign * STACK_X, y0 + DRAIN_BUS - 0.15, sign * (INNER - 0.55), y0 + DRAIN_BUS + 0.15)
-            d.via(self.top, sign * STACK_X, y0 + DRAIN_BUS, 1, 5)
+        for sign, bus in ((-1, DRAIN_BUS), (1, SOURCE_BUS)):
+            self.rect("Metal5", sign * STACK_X, y0 + bus - 0.15, sign * (INNER - 0.55), y0 + bus + 0.15)
+            d.via(self.top, sign * STACK_X, y0 + bus, 1, 5)
 
-        # switch on the axis: drains up to the xa bus, sources down to the xb bar
+        # switch on the axis: every strip up past both buses, drains joined on the xa bus to the
+        # left and sources on the xb bus to the right, so that both sides are wired alike
         cell, strips, fingers = d.mos(bit["switch"])
         width = cell.dbbox().width()
         sx = -width / 2
@@ -109,25 +110,21 @@ class Bank:
         active = strips[0][2]
         d.place(self.top, cell, sx, ay)
         for index, (left, right, _) in enumerate(strips):
-            if index % 2:
-                self.rect("Metal1", sx + left, ay + active - 0.1, sx + right, y0 + DRAIN_BUS)
-                d.via(self.top, sx + (left + right) / 2, y0 + DRAIN_BUS, 1, 2)
-            else:
-                self.rect("Metal1", sx + left, y0 + SOURCE_BAR[0], sx + right, ay + 0.1)
+            bus = DRAIN_BUS if index % 2 else SOURCE_BUS
+            self.rect("Metal1", sx + left, ay + active - 0.1, sx + right, y0 + SOURCE_BUS + PAD / 2)
+            d.via(self.top, sx + (left + right) / 2, y0 + bus, 1, 2)
         first, last = strips[0], strips[-1]
-        last_drain = max(right for index, (_, right, _) in enumerate(strips) if index % 2)
-        self.rect("Metal2", -STACK_X, y0 + DRAIN_BUS - 0.15, sx + last_drain, y0 + DRAIN_BUS + 0.15)
-        self.rect("Metal1", sx + first[0], y0 + SOURCE_BAR[0], STACK_X + 0.15, y0 + SOURCE_BAR[1])
-        self.rect("Metal1", STACK_X - 0.15, y0 + SOURCE_BAR[0], STACK_X + 0.15, y0 + DRAIN_BUS)
+        self.rect("Metal2", -STACK_X, y0 + DRAIN_BUS - 0.15, sx + last[1], y0 + DRAIN_BUS + 0.15)
+        self.rect("Metal2", sx + first[0], y0 + SOURCE_BUS - 0.15, STACK_X, y0 + SOURCE_BUS + 0.15)
 
-        # gate bar with its contact over the first source strip, out to the fg line
+        # gate bar with its contact past the first strip, out to the fg line
         bar = (ay + active + 0.25, ay + active + 0.55)
         for left, right in fingers:
             self.rect("GatPoly", sx + left, ay + active, sx + right, bar[0] + 0.01)
-        contact_x = sx + (first[0] + first[1]) / 2
+        contact_x = sx + first[0] - 0.45
         self.rect("GatPoly", contact_x - 0.15, bar[0], sx + fingers[-1][1], bar[1])
         self.rect("Cont", contact_x - 0.08, bar[0] + 0.07, contact_x + 0.08, bar[1] - 0.07)
-        self.rect("Metal1", sx + first[0], bar[0] + 0.02, sx + first[1], y0 + GATE_TRACK)
+        self.rect("Metal1", contact_x - 0.08, bar[0] + 0.02, contact_x + 0.08, y0 + GATE_TRACK)
         d.via(self.top, contact_x, y0 + GATE_TRACK, 1, 2)
         fg = f"fg{k}"
         self.rect("Metal2", contact_x, y0 + GATE_TRACK - 0.15, line_x(fg), y0 + GATE_TRACK + 0.15)

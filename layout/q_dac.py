@@ -294,7 +294,7 @@ def main():
     spine_width = {}
     dac.spine_x = spine_x
     for nets, sign in ((a_nets + ["vbq", "dq"], -1), (b_nets + ["vbq_right"], 1)):
-        edge = (right if sign > 0 else left) + sign * 1.05
+        edge = (right if sign > 0 else left) + sign * 1.2
         for net in nets:
             width = SPINE[net[2]] if net.startswith("d") and net != "dq" else SPINE_WIDTH
             spine_x[net] = edge + sign * width / 2
