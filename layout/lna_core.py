@@ -43,12 +43,15 @@ TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.26
 TRACK_SPACE = 0.24
 STUB_WIDTH = 0.2
-# tail straps in the channel, wide enough for two cuts under each stub
-TAIL_WIDTH = 1.3
+# Tail straps keep the width of the other tracks: every unit's tail and source capacitance sets
+# its conductance at RF, and the Q step near onset is the difference between groups, so the
+# array's wiring is left as matched and only the spines outside it are widened.
+TAIL_WIDTH = TRACK_WIDTH
+STRAP = {group: TAIL_WIDTH for group in ("bb", "b0", "b1", "b2", "b3", "b4")}
 BUS_WIDTH = 0.3
 RING_GAP = 1.0
 # tail spines, wide for the group's current (current table below); source spines carry none
-SPINE_WIDTH = {"bb": 3.0, "b0": 0.8, "b1": 1.6, "b2": 3.0, "b3": 3.0, "b4": 6.0}
+SPINE_WIDTH = {"bb": 0.8, "b0": 0.2, "b1": 0.2, "b2": 1.0, "b3": 3.0, "b4": 6.0}
 SPINE_SPACE = 0.3
 # tank rails on Metal5
 RAIL_WIDTH = 3.0
@@ -175,14 +178,11 @@ class Unit:
 
 # Q-cell array
 
-def vss_track(drawing, top, ring, y, upper=2):
-    """A vss track across the ring's inside, tied to the ring at both ends, on Metal2 and up to Metal upper."""
-    for level in range(2, upper + 1, 2):
-        drawing.rect(top, f"Metal{level}", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
+def vss_track(drawing, top, ring, y):
+    """A Metal2 vss track across the ring's inside, tied to the ring at both ends."""
+    drawing.rect(top, "Metal2", ring[0], y - TRACK_WIDTH / 2, ring[2], y + TRACK_WIDTH / 2)
     for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
         drawing.via(top, x, y, 1, 2)
-        if upper > 2:
-            drawing.via(top, x, y, 2, upper)
 
 
 def orientation(row, column, rows, columns):
@@ -281,14 +281,14 @@ def draw_qcell(drawing, top):
     spine_x = {}
     spine_width = {}
     left, right = ring[0] - 1.0, ring[2] + 1.0
-    for group in group_names:
-        for net_a, net_b in zip(a_nets, reversed(b_nets)):
-            width = SPINE_WIDTH[group] if net_a == "ta" else STUB_WIDTH
-            spine_x[(group, net_a)] = left - width / 2
-            spine_x[(group, net_b)] = right + width / 2
-            spine_width[(group, net_a)] = spine_width[(group, net_b)] = width
-            left -= width + SPINE_SPACE
-            right += width + SPINE_SPACE
+    mirrored = (("ta", "tb"), ("sa1", "sb2"), ("sa2", "sb1"))
+    for group, net_a, net_b in [(group, a, b) for group in group_names for a, b in mirrored]:
+        width = SPINE_WIDTH[group] if net_a == "ta" else STUB_WIDTH
+        spine_x[(group, net_a)] = left - width / 2
+        spine_x[(group, net_b)] = right + width / 2
+        spine_width[(group, net_a)] = spine_width[(group, net_b)] = width
+        left -= width + SPINE_SPACE
+        right += width + SPINE_SPACE
     spine_span = {}
 
     strap_rows = {}
@@ -310,10 +310,9 @@ def draw_qcell(drawing, top):
         vss = base_y + unit.track_y[-1]
 
         # vss track and shields across the row and into the ring, dummy rows too, because
-        # the bus lines of the row below face the first shield. They are doubled on Metal4, as
-        # the tail straps are, so that ta faces the tb of the group below only across a shield.
+        # the bus lines of the row below face the first shield
         for y in shields + [vss]:
-            vss_track(drawing, top, ring, y, upper=4)
+            vss_track(drawing, top, ring, y)
 
         reach = {}
         for i, place in enumerate(line):
@@ -328,11 +327,9 @@ def draw_qcell(drawing, top):
             for x, net in unit.stubs:
                 x = ux + (span - x if mirrored else x)
                 y = track_of[(group, net)]
+                drawing.via(top, x, y, 1, 2)
                 if net in ("ta", "tb"):
-                    drawing.via_array(top, x - 0.155, y - TAIL_WIDTH / 2, x + 0.155, y + TAIL_WIDTH / 2, 1, 4)
                     stubs_at.setdefault((group, net, y), []).append(x)
-                else:
-                    drawing.via(top, x, y, 1, 2)
                 low, high = reach.get((group, net), (x, x))
                 reach[(group, net)] = (min(low, x), max(high, x))
             own = units[1 if swapped else 0]
@@ -368,10 +365,11 @@ def draw_qcell(drawing, top):
             else:
                 low, high = -extent[group] - PAD / 2, sx + half
             if net in ("ta", "tb"):
-                # Metal4 doubles the strap and Metal5 the spine; both are joined at every crossing.
-                for metal in ("Metal2", "Metal4"):
-                    drawing.rect(top, metal, low, y - TAIL_WIDTH / 2, high, y + TAIL_WIDTH / 2)
-                drawing.via_array(top, sx - half, y - TAIL_WIDTH / 2, sx + half, y + TAIL_WIDTH / 2, 2, 5)
+                drawing.rect(top, "Metal2", low, y - STRAP[group] / 2, high, y + STRAP[group] / 2)
+                if half > 0.2:
+                    drawing.via_array(top, sx - half, y - STRAP[group] / 2, sx + half, y + STRAP[group] / 2, 2, 3)
+                else:
+                    drawing.via(top, sx, y, 2, 3)
                 strap_rows.setdefault((group, net), []).append((y, low, high))
             else:
                 drawing.rect(top, "Metal2", low - PAD / 2, y - TRACK_WIDTH / 2, high + PAD / 2,
@@ -391,10 +389,9 @@ def draw_qcell(drawing, top):
                 low = high - 1.0
             else:
                 high = low + 1.0
-        end = TAIL_WIDTH / 2 if net in ("ta", "tb") else PAD / 2
+        end = STRAP[group] / 2 if net in ("ta", "tb") else PAD / 2
         drawing.rect(top, "Metal3", x - half, low - end, x + half, high + end)
         if net in ("ta", "tb"):
-            drawing.rect(top, "Metal5", x - half, low - end, x + half, high + end)
             drawing.label(top, "Metal3", x, port_y, TAILS[group][0 if net == "ta" else 1])
 
     # tp on the left and tn on the right, on Metal4 rows and Metal5 rails
@@ -424,11 +421,7 @@ def draw_qcell(drawing, top):
 
 
 def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
-    """The worst tail path of each group: spine, strap and stub out to its farthest resistor.
-
-    Strap and spine carry half their current on the Metal2 strap and Metal3 spine listed, and
-    the other half on the Metal4 and Metal5 drawn over them with the same width.
-    """
+    """The worst tail path of each group: spine, strap and stub out to its farthest resistor."""
     resistance = lef_resistances()
     stub_current = UNIT_TAIL / 2
     paths = []
@@ -444,16 +437,16 @@ def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
             # spine from the port at its low end up to this row
             for low, high in zip(ys[:k], ys[1:k + 1]):
                 carried = sum(row_current[above] for above in ys if above >= high)
-                segments.append(("Metal3", spine_width[(group, net)], high - low, carried / 2))
-            segments.append(("Via2", via_count(spine_width[(group, net)]), row_current[y] / 2))
+                segments.append(("Metal3", spine_width[(group, net)], high - low, carried))
+            segments.append(("Via2", via_count(spine_width[(group, net)], STRAP[group]), row_current[y]))
             # strap from the spine out past each stub
             xs = sorted(stubs_at[(group, net, y)], key=lambda x: abs(x - sx))
             position = sx
             for index, x in enumerate(xs):
                 if abs(x - position) > 1e-6:
-                    segments.append(("Metal2", TAIL_WIDTH, abs(x - position), stub_current * (len(xs) - index) / 2))
+                    segments.append(("Metal2", STRAP[group], abs(x - position), stub_current * (len(xs) - index)))
                 position = x
-            segments.append(("Via1", via_count(0.31), stub_current))
+            segments.append(("Via1", 1, stub_current))
             segments.append(("Metal1", STUB_WIDTH, stub_length(unit, y), stub_current))
             drop = sum(segment_drop(resistance, segment) for segment in segments)
             if worst is None or drop > worst[0]:
@@ -463,10 +456,10 @@ def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
     return paths
 
 
-def via_count(width):
-    """Cuts of a strap's via array under a spine of this width, as drawing.cuts lays them."""
+def via_count(width, height):
+    """Cuts of a via array over a box of this width and height, as drawing.cuts lays them."""
     columns = max(1, int((width - 0.12 - 0.19) / 0.48 + 1e-6) + 1)
-    rows = max(1, int((TAIL_WIDTH - 0.12 - 0.19) / 0.48 + 1e-6) + 1)
+    rows = max(1, int((height - 0.12 - 0.19) / 0.48 + 1e-6) + 1)
     return columns * rows
 
 

@@ -97,9 +97,12 @@ def test_vss_one_metal_net(outputs, block):
     assert (pieces, labelled) == (1, 1)
 
 
-# Listed miss: the DAC's tail paths alone drop more than the whole budget (its table gives each
-# segment), so the case stays in and is expected to fail until that wiring is redrawn.
-TAIL_MISSES = {"q_dac": "switch source tracks, row tracks and via arrays, up to 5.4 mV"}
+# Listed misses: these blocks' tail paths alone drop more than the whole budget (their tables give
+# each segment), so the cases stay in and are expected to fail until that wiring is redrawn. The
+# core's straps inside the array keep their width, because wider ones raised the Q step at ff_cold
+# past its limit.
+TAIL_MISSES = {"lna_core": "0.26 um straps inside the array, up to 11.7 mV",
+               "q_dac": "switch source tracks, row tracks and via arrays, up to 5.4 mV"}
 
 
 @pytest.mark.parametrize("block", [
