@@ -17,7 +17,7 @@ BITS = [
     {"mim": 21.9, "switch": {"w": "99.99u", "ng": 9}, "driver": 3},
     {"mim": 31.0, "switch": {"w": "199.92u", "ng": 17}, "driver": 4},
 ]
-FIXED = 36.3
+FIXED = 36.1
 BIAS = {"w": "0.5u", "l": "18u"}
 
 # layers the shared helpers leave out

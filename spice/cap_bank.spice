@@ -3,16 +3,16 @@
 .subckt cap_bank tp tn f0 f1 f2 f3 vdd vss
 
 * fixed tank capacitance
-* 4 x 2.02 pF per side puts the typical centre of the whole extracted circuit near code 7.5, and
+* 4 x 2.0 pF per side puts the typical centre of the whole extracted circuit near code 7, and
 * the slow and fast corners two codes from the ends of the bank
-xcfp0 tp vss cap_cmim w=36.3u l=36.3u $ fixed MIM split evenly per side
-xcfp1 tp vss cap_cmim w=36.3u l=36.3u $ as xcfp0
-xcfp2 tp vss cap_cmim w=36.3u l=36.3u $ as xcfp0
-xcfp3 tp vss cap_cmim w=36.3u l=36.3u $ as xcfp0
-xcfn0 tn vss cap_cmim w=36.3u l=36.3u $ as xcfp0
-xcfn1 tn vss cap_cmim w=36.3u l=36.3u $ as xcfp0
-xcfn2 tn vss cap_cmim w=36.3u l=36.3u $ as xcfp0
-xcfn3 tn vss cap_cmim w=36.3u l=36.3u $ as xcfp0
+xcfp0 tp vss cap_cmim w=36.1u l=36.1u $ fixed MIM split evenly per side
+xcfp1 tp vss cap_cmim w=36.1u l=36.1u $ as xcfp0
+xcfp2 tp vss cap_cmim w=36.1u l=36.1u $ as xcfp0
+xcfp3 tp vss cap_cmim w=36.1u l=36.1u $ as xcfp0
+xcfn0 tn vss cap_cmim w=36.1u l=36.1u $ as xcfp0
+xcfn1 tn vss cap_cmim w=36.1u l=36.1u $ as xcfp0
+xcfn2 tn vss cap_cmim w=36.1u l=36.1u $ as xcfp0
+xcfn3 tn vss cap_cmim w=36.1u l=36.1u $ as xcfp0
 
 * bit drivers
 * fb is the inverted bit, which biases the switch's diffusions high when it is off, so that
