@@ -53,6 +53,8 @@ RING_GAP = 1.0
 # tail spines, wide for the group's current (current table below); source spines carry none
 SPINE_WIDTH = {"bb": 0.8, "b0": 0.2, "b1": 0.2, "b2": 1.0, "b3": 3.0, "b4": 6.0}
 SPINE_SPACE = 0.3
+# Metal4 beside a heavy tail strap from its spine to the dummy column, where it meets no unit
+BYPASS = 0.8
 # tank rails on Metal5
 RAIL_WIDTH = 3.0
 # input tracks that carry the pair's current, um wide
@@ -283,16 +285,17 @@ def draw_qcell(drawing, top):
     left, right = ring[0] - 1.0, ring[2] + 1.0
     mirrored = (("ta", "tb"), ("sa1", "sb2"), ("sa2", "sb1"))
     for group, net_a, net_b in [(group, a, b) for group in group_names for a, b in mirrored]:
-        width = SPINE_WIDTH[group] if net_a == "ta" else STUB_WIDTH
-        spine_x[(group, net_a)] = left - width / 2
-        spine_x[(group, net_b)] = right + width / 2
-        spine_width[(group, net_a)] = spine_width[(group, net_b)] = width
-        left -= width + SPINE_SPACE
-        right += width + SPINE_SPACE
+        thickness = SPINE_WIDTH[group] if net_a == "ta" else STUB_WIDTH
+        spine_x[(group, net_a)] = left - thickness / 2
+        spine_x[(group, net_b)] = right + thickness / 2
+        spine_width[(group, net_a)] = spine_width[(group, net_b)] = thickness
+        left -= thickness + SPINE_SPACE
+        right += thickness + SPINE_SPACE
     spine_span = {}
 
     strap_rows = {}
     stubs_at = {}
+    bypass = {}
     stack_x = {"tp": [], "tn": []}
     line_y = {"tp": [], "tn": []}
     for j, line in enumerate(grid):
@@ -368,6 +371,15 @@ def draw_qcell(drawing, top):
                 drawing.rect(top, "Metal2", low, y - STRAP[group] / 2, high, y + STRAP[group] / 2)
                 if half > 0.2:
                     drawing.via_array(top, sx - half, y - STRAP[group] / 2, sx + half, y + STRAP[group] / 2, 2, 3)
+                    inner = (x0 + 1.0, x0 + 5.0) if net in a_nets else (x0 + width - 5.0, x0 + width - 1.0)
+                    near = inner[1] if net in a_nets else inner[0]
+                    drawing.rect(top, "Metal4", min(sx - half, near), y - BYPASS / 2, max(sx + half, near), y + BYPASS / 2)
+                    drawing.rect(top, "Metal3", inner[0], y - BYPASS / 2, inner[1], y + BYPASS / 2)
+                    bypass[(group, net)] = (
+                        drawing.cuts(top, "Via3", sx - half, y - BYPASS / 2, sx + half, y + BYPASS / 2),
+                        drawing.cuts(top, "Via3", inner[0], y - BYPASS / 2, inner[1], y + BYPASS / 2),
+                        drawing.cuts(top, "Via2", inner[0], y - STRAP[group] / 2, inner[1], y + STRAP[group] / 2),
+                        abs(near - sx))
                 else:
                     drawing.via(top, sx, y, 2, 3)
                 strap_rows.setdefault((group, net), []).append((y, low, high))
@@ -389,7 +401,9 @@ def draw_qcell(drawing, top):
                 low = high - 1.0
             else:
                 high = low + 1.0
-        end = STRAP[group] / 2 if net in ("ta", "tb") else PAD / 2
+        end = PAD / 2
+        if net in ("ta", "tb"):
+            end = BYPASS / 2 if spine_width[(group, net)] > 0.4 else STRAP[group] / 2
         drawing.rect(top, "Metal3", x - half, low - end, x + half, high + end)
         if net in ("ta", "tb"):
             drawing.label(top, "Metal3", x, port_y, TAILS[group][0 if net == "ta" else 1])
@@ -413,15 +427,19 @@ def draw_qcell(drawing, top):
     drawing.label(top, "Metal1", ring[0] + RING_WIDTH / 2, (ring[1] + ring[3]) / 2, "vss")
     # both rails start at the lowest row line, so that they have the same length
     start = min(line_y["tp"] + line_y["tn"])
-    paths = tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width)
+    paths = tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width, bypass)
     rows = max(len([place for place in line if place]) for line in grid)
     paths.append(("tank row line", "tank", rows * UNIT_TAIL,
                   [("Metal4", ROW_LINE, width + RAIL_WIDTH), ("Via4", row_cuts)]))
     return ring, rails, (start, start), paths, line_y
 
 
-def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
-    """The worst tail path of each group: spine, strap and stub out to its farthest resistor."""
+def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width, bypass):
+    """The worst tail path of each group: spine, strap and stub out to its farthest resistor.
+
+    Where Metal4 runs beside a strap, the strap is listed with its share of the current, which
+    gives the drop of the two in parallel, and the Metal4 branch follows as a path of its own.
+    """
     resistance = lef_resistances()
     stub_current = UNIT_TAIL / 2
     paths = []
@@ -438,10 +456,24 @@ def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
             for low, high in zip(ys[:k], ys[1:k + 1]):
                 carried = sum(row_current[above] for above in ys if above >= high)
                 segments.append(("Metal3", spine_width[(group, net)], high - low, carried))
-            segments.append(("Via2", via_count(spine_width[(group, net)], STRAP[group]), row_current[y]))
-            # strap from the spine out past each stub
+            # strap from the spine out past each stub, beside Metal4 as far as the dummy column
+            spine_cuts = via_count(spine_width[(group, net)], STRAP[group])
             xs = sorted(stubs_at[(group, net, y)], key=lambda x: abs(x - sx))
             position = sx
+            branch = None
+            if (group, net) in bypass:
+                top_cuts, inner_top, inner_bottom, length = bypass[(group, net)]
+                strap = resistance["Via2"] / spine_cuts + resistance["Metal2"] * length / STRAP[group]
+                upper = (resistance["Via3"] / top_cuts + resistance["Metal4"] * length / BYPASS
+                         + resistance["Via3"] / inner_top + resistance["Via2"] / inner_bottom)
+                share = row_current[y] * upper / (strap + upper)
+                segments += [("Via2", spine_cuts, share), ("Metal2", STRAP[group], length, share)]
+                rest = row_current[y] - share
+                branch = [("Via3", top_cuts, rest), ("Metal4", BYPASS, length, rest), ("Via3", inner_top, rest),
+                          ("Via2", inner_bottom, rest)]
+                position = sx + (length if sx < 0 else -length)
+            else:
+                segments.append(("Via2", spine_cuts, row_current[y]))
             for index, x in enumerate(xs):
                 if abs(x - position) > 1e-6:
                     segments.append(("Metal2", STRAP[group], abs(x - position), stub_current * (len(xs) - index)))
@@ -450,9 +482,12 @@ def tail_paths(unit, strap_rows, stubs_at, spine_x, spine_width):
             segments.append(("Metal1", STUB_WIDTH, stub_length(unit, y), stub_current))
             drop = sum(segment_drop(resistance, segment) for segment in segments)
             if worst is None or drop > worst[0]:
-                worst = (drop, segments)
+                worst = (drop, segments, branch)
         total = sum(row_current.values())
-        paths.append((f"{TAILS[group][0]} and {TAILS[group][1]}", "tail", total, worst[1]))
+        name = f"{TAILS[group][0]} and {TAILS[group][1]}"
+        paths.append((name, "tail", total, worst[1]))
+        if worst[2]:
+            paths.append((f"{name} beside", "branch", worst[2][0][2], worst[2]))
     return paths
 
 

@@ -101,7 +101,7 @@ def test_vss_one_metal_net(outputs, block):
 # each segment), so the cases stay in and are expected to fail until that wiring is redrawn. The
 # core's straps inside the array keep their width, because wider ones raised the Q step at ff_cold
 # past its limit.
-TAIL_MISSES = {"lna_core": "0.26 um straps inside the array, up to 11.7 mV",
+TAIL_MISSES = {"lna_core": "0.26 um straps inside the array, up to 9.2 mV",
                "q_dac": "switch source tracks, row tracks and via arrays, up to 5.4 mV"}
 
 
