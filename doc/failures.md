@@ -412,3 +412,37 @@ it. In mismatch sample 8 at tt that pulse lasted from 45 to 237 ns, past the QCO
 from which the run two codes below onset reads DET, so test_below_detect_mismatch read 1 there (CI of
 47acb59). The tank stayed under 7 mVpp and DET low from 237 ns on, through the load at 250 ns and the
 whole watch. The row stays listed until the detector's start-up is shortened.
+
+## The Q DAC's sinks returned to VSS through tap diffusion
+Each sink row's VSS bar stopped 0.28 um short of the ring's Metal1, and VSS had no metal above
+Metal1 in the block, so up to 5.9 mA at the top code returned through p+ tap diffusion at the row
+ends. LVS passed it through the substrate. Every tap bar now joins the ring's Metal1, via stacks tie
+each row to six 5 um Metal5 and TopMetal1 straps on a foot bar, and the port sits on TopMetal1. Each
+layout script now checks that VSS is one piece on the metal and via layers alone.
+
+## DC paths over the kit's current density
+The tail spines, the DAC's tail lines, the core's tank rails and out_buffer's VSS (a 0.38 um Metal1
+tap strip carrying 1.5 mA a side) were over the limits of the process specification's Maximum
+Current Densities, up to 2.05 times, and the core's ta4 path dropped 54.9 mV by its table. Each was
+widened or doubled on upper metal with via arrays, and every block's table is now within its limits.
+The currents come from one operating point of the extracted blocks at QCODE 31 at every corner
+(largest at ff_cold: 1.64 mA in ta4, 4.55 mA a tank side).
+
+## Wider tail straps in the core raised the Q step at ff_cold
+Straps of 1.3 um on Metal2 and Metal4 inside the Q cell's array brought the core's worst tail drop
+to 2.7 mV, but the added tail and source capacitance moved the per-unit conductance of the groups
+near onset apart, and the Q step at ff_cold rose to 0.067 against its limit of 0.065. Narrower
+straps with short stubs gave 4.4 mV and 0.066 to 0.069. The array's wiring is kept as it was, the
+spines outside it widen, and the core drops up to 9.2 mV (q_dac up to 5.4 mV). The tail-drop budget
+stays listed until the array gets a new tail floorplan checked against the Q step.
+
+## The bank's switches loaded tn more than tp
+Every switch had its drains on tp and its sources on tn with an even number of gates, so tn owned
+one more diffusion strip, 11 fF more than tp at code 0 on the schematic. The switches now have 3, 5,
+9 and 17 gates, drains to the left and sources to the right, and tp and tn differ by 0.60 fF at code
+0 and 0.10 fF at code 15 on the merged extraction at tt.
+
+## Wider tank rails moved the slow corners off the bank
+The core's tank rails, widened for their 4.55 mA, added about 35 fF a side and left the slow corners
+one code from the end of the bank. The fixed MIMs are now 36.1 um a side, 89 fF less, and every
+corner keeps two codes of bank margin.
