@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 from drawing import current_table, lef_resistances  # noqa: E402
 
-OUTPUT = "build/layout/lna915.gds"
-LEF = "build/layout/lna915.lef"
+OUTPUT = "build/layout/lna915_macro.gds"
+LEF = "build/layout/lna915_macro.lef"
 BLOCKS = ["q_dac", "lna_core", "out_buffer", "kick", "env_det", "cap_bank", "input_pad", "bias"]
 LOGIC = "build/flow/results/ihp-sg13g2/test_ctrl/base/6_final.gds"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -54,7 +54,7 @@ PIN_DEPTH = 2.0
 WEST = -130.0
 LOGIC_EAST = -145.0
 BIAS_BOTTOM = 230.0
-ENABLE_X = -166.0
+ENABLE_X = -170.0
 ENABLE_Y = 203.5
 # west channel: Metal3 columns between the left-hand blocks and the axis, x
 COLUMNS = {
@@ -65,13 +65,14 @@ COLUMNS = {
     "qcode0": -115.8, "qcode1": -115.2, "qcode3": -114.6, "done": -114.0,
 }
 WIRE = 0.3
-# input nets from the core to the pad: Via2 span on the core's line (core-local x), stack rows
-# (macro y below the core's top), widths, and the pad's entry (pad-local x span)
+# input nets from the core to the pad: Via2 span on the core's line (core-local x), the band of
+# its stack and TopMetal1 run (core-local y), and the pad's entry (pad-local x span). The bands
+# sit above the core's tank rows at local y 140.
 INPUTS = {
-    "sp": ((-11.6, -8.0), 58.0, 8.0, (-45.0, -34.0), "Metal5"),
-    "gp": ((-5.0, -2.0), 47.0, 6.0, (-18.0, -12.0), "TopMetal1"),
-    "gn": ((2.0, 5.0), 38.0, 6.0, (12.0, 18.0), "TopMetal1"),
-    "sn": ((8.0, 11.6), 27.0, 8.0, (34.0, 45.0), "Metal5"),
+    "sp": ((-11.6, -8.0), (141.65, 146.15), (-45.0, -34.0), "Metal5"),
+    "gp": ((-5.0, -2.0), (148.45, 152.45), (-18.0, -12.0), "TopMetal1"),
+    "gn": ((2.0, 5.0), (154.75, 158.75), (12.0, 18.0), "TopMetal1"),
+    "sn": ((8.0, 11.6), (161.05, 165.55), (34.0, 45.0), "Metal5"),
 }
 
 
@@ -83,7 +84,7 @@ class Macro:
     def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("lna915")
+        self.top = self.layout.create_cell("lna915_macro")
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.blocks = {}
         self.paths = []
@@ -289,14 +290,15 @@ class Block:
 
 # tail bands on the core's spines, core-local y: (first, last) of the Via3 span, and for the
 # two short stubs the inner Metal3 plate that reaches them (x from the spine inward, y span).
-# The spans stay clear of the core's Metal4 tank bars, and no two share a y.
+# The spans stay clear of the core's Metal4 tank rows (left 46.2, 68.95, 93.1, 115.85, 140.0; right
+# 45.5, 69.65, 92.4, 116.55, 139.3), and no two share a y.
 TAIL_BANDS = {
     "ta4": ((27.8, 45.9), None), "tab": ((46.9, 54.5), (-36.2, 46.9, 72.5)),
     "ta1": ((54.76, 68.65), None), "ta0": ((74.0, 79.5), (-36.2, 74.0, 79.5)),
-    "ta3": ((80.0, 100.0), None), "ta2": ((100.5, 125.39), None),
-    "tb4": ((30.3, 45.3), None), "tbb": ((46.2, 56.9), (36.2, 46.2, 75.0)),
-    "tb1": ((57.26, 69.45), None), "tb0": ((75.3, 82.0), (36.2, 75.3, 82.0)),
-    "tb3": ((82.5, 102.5), None), "tb2": ((103.0, 127.89), None),
+    "ta3": ((80.0, 92.8), None), "ta2": ((93.8, 115.55), None),
+    "tb4": ((30.3, 45.2), None), "tbb": ((46.2, 56.9), (36.2, 46.2, 75.0)),
+    "tb1": ((57.26, 69.35), None), "tb0": ((75.3, 82.0), (36.2, 75.3, 82.0)),
+    "tb3": ((82.5, 92.1), None), "tb2": ((93.1, 116.25), None),
 }
 # columns outside the core, from the core's edge outward, and their order in the channel
 TAIL_ORDER = ["0", "1", "b", "2", "3"]
@@ -486,17 +488,20 @@ def inputs(m, core, pad):
     """gp, gn, sp and sn: the core's Metal2 lines to the pad's plates, and their pins."""
     columns, x = {}, WEST + 3.0
     for net in ("sp", "gp", "gn", "sn"):
-        width = INPUTS[net][2]
+        low, high = INPUTS[net][1]
+        width = max(high - low, 6.0)
         columns[net] = x + width / 2
         x += width + TOP_SPACE
     under = {"sp": pad.outline.bottom - 40.0, "gp": pad.outline.bottom - 28.0,
              "gn": pad.outline.bottom - 18.0, "sn": pad.outline.bottom - 8.0}
-    for net, ((x1, x2), depth, width, (e1, e2), layer) in INPUTS.items():
+    for net, ((x1, x2), (low, high), (e1, e2), layer) in INPUTS.items():
         _, _, line = core.port(net)
         span = box(x1, line.bottom, x2, line.top)
         m.stack(span, "Metal2", "Metal3")
-        y = core.outline.top - depth
-        m.rect("Metal3", x1, y - width / 2, x2, line.top)
+        low, high = ((core.trans * db.DPoint(0, value)).y for value in (low, high))
+        width = high - low
+        y = (low + high) / 2
+        m.rect("Metal3", x1, low, x2, line.top)
         m.stack(box(x1, y - width / 2, x2, y + width / 2), "Metal3", "TopMetal1")
         column = columns[net]
         m.wire("TopMetal1", [(x2, y), (column, y), (column, under[net]), (pad.trans.disp.x + (e1 + e2) / 2, under[net])],
@@ -571,7 +576,8 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
         y = area.center().y
         edge = logic.outline.right if x_step > 0 else logic.outline.left
         x = edge + x_step
-        m.rect(metal, edge - 0.5 if x_step > 0 else x - 0.2, area.bottom, x + 0.2 if x_step > 0 else edge + 0.5, area.top)
+        y = point.y
+        m.rect(metal, edge - 0.5 if x_step > 0 else x - 0.2, y - 0.1, x + 0.2 if x_step > 0 else edge + 0.5, y + 0.1)
         m.via_at(x, y, metal, "Metal4")
         return x, y
 
@@ -589,8 +595,8 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
     for net, target, level in (("qsel[2]", "s2", 45.0), ("qsel[4]", "s4", 43.0), ("qcode[2]", "qcode2", None),
                                ("qcode[4]", "qcode4", None)):
         metal, point, area = logic.port(net)
-        x = area.center().x
-        m.rect(metal, area.left, low - 1.5, area.right, low + 0.5)
+        x = point.x
+        m.rect(metal, x - 0.1, low - 1.5, x + 0.1, low + 0.5)
         m.via_at(x, low - 1.2, metal, "Metal3")
         if level is None:
             m.south_pin(target, x, low - 1.2)
@@ -615,8 +621,8 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
     levels = {"test": 209.0, "pd": 210.5, "ten": 212.0, "det": 213.5}
     for net in ("test", "pd", "det"):
         metal, point, area = logic.port(net)
-        x = area.center().x
-        m.rect(metal, area.left, top - 0.5, area.right, top + 1.5)
+        x = point.x
+        m.rect(metal, x - 0.1, top - 0.5, x + 0.1, top + 1.5)
         m.via_at(x, top + 1.2, metal, "Metal3")
         m.signal(net, [(x, top + 1.2), (x, levels[net]), (column[net], levels[net])])
         m.via_at(column[net], levels[net], "Metal3", "Metal4")
@@ -661,11 +667,12 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
         m.via_at(x, y, "Metal3", "Metal4")
 
     # pdb: the DAC's output to out_buffer's top line
+    # Its line is reached from above at the axis, since Metal2 of the outputs' hold straps lies in line
+    # with it on both sides.
     metal, point, area = buffer.port("pdb")
     y = buffer.outline.top + 1.6
-    m.rect("Metal2", area.left - 2.3, area.bottom, area.right, area.top)
-    m.via_at(area.left - 2.1, area.center().y, "Metal2", "Metal3")
-    m.signal("pdb", [(column["pdb"], dac["pdb"]), (column["pdb"], y), (area.left - 2.1, y), (area.left - 2.1, area.center().y)])
+    m.via_at(area.center().x, area.center().y, "Metal2", "Metal3")
+    m.signal("pdb", [(column["pdb"], dac["pdb"]), (column["pdb"], y), (area.center().x, y), (area.center().x, area.center().y)])
 
     # vbin: bias to the pad's bottom line
     metal, point, area = pad.port("vbin")
@@ -680,6 +687,7 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
         y = buffer.outline.top + 8.2
         m.rect("Metal3", port.left, port.top - 0.3, port.right, y)
         x = -side * column["outp"]
+        m.via_at(port.center().x, y, "Metal3", "Metal4")
         m.signal(net, [(port.center().x, y), (x, y), (x, m.north - WIRE / 2)])
         m.pin("Metal3", box(x - WIRE / 2, m.north - PIN_DEPTH, x + WIRE / 2, m.north), net)
 
@@ -696,7 +704,9 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
 
 
 # supply straps on TopMetal2 across the macro, y spans
-STRAPS = {"vdd": [(100.0, 130.0), (250.0, 266.0), (508.0, 512.0)], "vss": [(150.0, 190.0), (514.5, 519.5)]}
+# The two lowest start east of the test logic's own rings, which fill its TopMetal1 and TopMetal2.
+STRAPS = {"vdd": [(150.0, 170.0), (250.0, 266.0), (508.0, 512.0)], "vss": [(100.0, 130.0), (514.5, 519.5)]}
+STRAP_START = {(150.0, 170.0): -143.5, (100.0, 130.0): -160.66}
 # supply rails on Metal5 beside the tank's axis, x spans, from the core's top to the bank
 RAILS = {"vdd": (-48.0, -43.0), "vss": (-40.5, -35.5)}
 
@@ -710,39 +720,51 @@ def rail_tap(m, net, y1, y2, x_from, layer="Metal4"):
 
 def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enable):
     """Every block's VDD and VSS joined on metal to the straps, rails and rings."""
-    # test logic: its TopMetal1 stripes under the straps
-    for net in ("vdd", "vss"):
-        _, _, stripe = logic.port(net.upper(), "TopMetal1")
-        for y1, y2 in STRAPS[net]:
-            low, high = max(y1, stripe.bottom), min(y2, stripe.top)
-            if high - low > 2.0:
-                m.stack(box(stripe.left, low, stripe.right, high), "TopMetal1", "TopMetal2")
+    # test logic: VSS from its ring's inner stripe up to the strap over it, VDD from its outer
+    # stripe east on TopMetal1 to the strap's start
+    _, _, stripe = logic.port("VSS", "TopMetal1")
+    y1, y2 = STRAPS["vss"][0]
+    m.stack(box(stripe.left, y1, stripe.right, y2), "TopMetal1", "TopMetal2")
+    _, _, stripe = logic.port("VDD", "TopMetal1")
+    y1, y2 = STRAPS["vdd"][0]
+    start = STRAP_START[(y1, y2)]
+    m.rect("TopMetal1", stripe.left, y1, start + 4.0, y2)
+    m.stack(box(start, y1, start + 4.0, y2), "TopMetal1", "TopMetal2")
 
     # q_dac: VSS from its ring out to the west, VDD from its Metal1 strip
     _, point, _ = q_dac.port("vss")
     ring = q_dac.outline.left + 0.14
-    m.rect("Metal1", ring - 12.0, 150.0, ring + 0.5, 190.0)
-    m.stack(box(ring - 12.0, 151.0, ring - 3.0, 189.0), "Metal1", "TopMetal2")
-    strip = box(46.15, 251.0, 46.96, 266.4)
-    m.stack(strip, "Metal1", "TopMetal1")
-    m.stack(box(45.5, 252.0, 47.6, 265.5), "TopMetal1", "TopMetal2")
+    m.rect("Metal1", ring - 12.0, 100.0, ring + 0.5, 130.0)
+    m.stack(box(ring - 12.0, 101.0, ring - 3.0, 129.0), "Metal1", "TopMetal2")
+    # the VDD bar along the top of the sink array, clear of the tb3 and tb4 drops above it
+    bar = box(42.5, q_dac.trans.disp.y + 187.1, 52.0, q_dac.trans.disp.y + 187.95)
+    m.stack(bar, "Metal1", "Metal5")
+    m.rect("Metal5", bar.left, bar.bottom, bar.right, bar.top + 8.0)
+    m.stack(box(bar.left, bar.top + 2.0, bar.right, bar.top + 8.0), "Metal5", "TopMetal2")
 
     # bias: VDD at its bottom up to a TopMetal2 column, VSS from its ring's bottom bar
     origin = bias.trans.disp
-    vdd_area = box(origin.x - 44.0, origin.y - 1.4, origin.x - 31.0, origin.y + 3.8)
-    m.stack(vdd_area, "Metal1", "TopMetal2")
+    # the VDD bar's upper part holds the gate strips of other nets, so only its foot is used
+    m.stack(box(origin.x - 45.6, origin.y - 1.5, origin.x - 30.2, origin.y - 0.75), "Metal1", "Metal2")
+    m.rect("Metal2", origin.x - 45.6, origin.y - 8.0, origin.x - 30.2, origin.y - 0.75)
+    vdd_area = box(origin.x - 44.0, origin.y - 8.0, origin.x - 31.0, origin.y - 4.6)
+    m.stack(vdd_area, "Metal2", "TopMetal2")
     m.rect("TopMetal2", vdd_area.left, 205.0, vdd_area.right, STRAPS["vdd"][1][1])
     ring_bar = origin.y - 3.5
     vss_area = box(origin.x - 25.0, ring_bar - 8.5, origin.x - 10.0, ring_bar)
     m.rect("Metal1", vss_area.left, vss_area.bottom, vss_area.right, ring_bar + 0.1)
-    m.stack(box(vss_area.left, vss_area.bottom + 0.5, vss_area.right, vss_area.top - 2.0), "Metal1", "TopMetal2")
-    m.rect("TopMetal2", vss_area.left, STRAPS["vss"][0][0], vss_area.right, vss_area.top - 2.0)
+    # down on TopMetal1 between the logic's stripes into its VSS ring's top side
+    column = box(vss_area.left, vss_area.bottom + 0.5, vss_area.right - 5.0, vss_area.top - 2.0)
+    m.stack(column, "Metal1", "TopMetal1")
+    _, _, ring_side = logic.port("VSS", "TopMetal2")
+    m.rect("TopMetal1", column.left, logic.outline.top - 17.9, column.right, column.top)
+    m.stack(box(column.left, logic.outline.top - 17.8, column.right, logic.outline.top - 13.8), "TopMetal1", "TopMetal2")
 
     # the enable cell's rails
     ex, ey = enable.disp.x, enable.disp.y
     m.stack(box(ex, ey - 0.22, ex + 2.4, ey + 0.22), "Metal1", "Metal2")
     m.rect("Metal2", ex, logic.outline.top + 0.3, ex + 2.4, ey + 0.22)
-    m.stack(box(ex - 2.0, logic.outline.top + 0.3, ex + 4.0, ey - 0.5), "Metal2", "TopMetal2")
+    m.stack(box(ex - 2.0, logic.outline.top + 0.3, ex + 4.0, ey - 0.5), "Metal2", "TopMetal1")
     m.stack(box(ex, ey + 3.56, ex + 2.4, ey + 4.0), "Metal1", "Metal2")
     m.wire("Metal2", [(ex + 1.2, ey + 4.1), (vdd_area.left + 4.5, ey + 4.1)], 0.6)
     m.stack(box(vdd_area.left, ey + 1.5, vdd_area.left + 9.0, ey + 4.7), "Metal2", "TopMetal2")
@@ -766,10 +788,12 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     m.rect("Metal1", x1, bar.bottom, bar.left + 0.5, bar.top)
     m.rect("Metal1", x1, STRAPS["vss"][-1][0], x2, bar.top)
     m.stack(box(x1, STRAPS["vss"][-1][0], x2, bar.top - 0.05), "Metal1", "Metal5")
+    # VDD turns west below the pdb line, which crosses above its port
     _, _, port = buffer.port("vdd")
-    m.rect("Metal3", port.left, port.top - 0.3, port.right, 577.2)
-    m.stack(box(port.left, 575.2, port.right, 577.2), "Metal3", "Metal4")
-    rail_tap(m, "vdd", 575.2, 577.2, port.left + 0.1)
+    low, high = port.top + 0.2, port.top + 2.2
+    m.rect("Metal3", port.left, port.top - 0.3, port.right, high)
+    m.stack(box(port.left, low, port.right, high), "Metal3", "Metal4")
+    rail_tap(m, "vdd", low, high, port.left + 0.1)
 
     # kick: VSS at its bottom strip, VDD at its Metal1 bar
     bottom = kick.outline.bottom
@@ -816,15 +840,20 @@ def rings(m):
                      box(x1, y1, x1 + RING_WIDTH, y2), box(x2 - RING_WIDTH, y1, x2, y2)):
             m.rect("TopMetal2", area.left, area.bottom, area.right, area.top)
     for y1, y2 in STRAPS["vss"]:
-        m.rect("TopMetal2", m.west + 10.0, y1, m.east - 10.0, y2)
+        m.rect("TopMetal2", STRAP_START.get((y1, y2), m.west + 10.0), y1, m.east - 10.0, y2)
     for y1, y2 in STRAPS["vdd"]:
         inner_west, inner_east = m.west + EDGE - 1.0, m.east - EDGE + 1.0
-        m.rect("TopMetal2", inner_west, y1, inner_east, y2)
-        for x_in, x_out in ((inner_west, m.west + 1.0), (inner_east, m.east - 1.0)):
+        m.rect("TopMetal2", STRAP_START.get((y1, y2), inner_west), y1, inner_east, y2)
+        ends = [(inner_east, m.east - 1.0)]
+        if (y1, y2) not in STRAP_START:
+            ends.append((inner_west, m.west + 1.0))
+        for x_in, x_out in ends:
             lo, hi = min(x_in, x_out), max(x_in, x_out)
             m.rect("TopMetal1", lo, y1, hi, y2)
-            inside = box(x_in - 4.0 if x_in > x_out else x_in, y1, x_in if x_in > x_out else x_in + 4.0, y2)
-            outside = box(x_out - RING_WIDTH if x_out > x_in else x_out, y1, x_out if x_out > x_in else x_out + RING_WIDTH, y2)
+            if x_out > x_in:
+                inside, outside = box(x_in - 4.0, y1, x_in, y2), box(x_out - RING_WIDTH, y1, x_out, y2)
+            else:
+                inside, outside = box(x_in, y1, x_in + 4.0, y2), box(x_out, y1, x_out + RING_WIDTH, y2)
             m.stack(inside, "TopMetal1", "TopMetal2")
             m.stack(outside, "TopMetal1", "TopMetal2")
 

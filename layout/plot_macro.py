@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/lna915.gds"
+GDS = "build/layout/lna915_macro.gds"
 PNG = sys.argv[1] if len(sys.argv) > 1 else "doc/macro_layout.png"
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
