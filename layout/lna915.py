@@ -51,6 +51,7 @@ EDGE = 2 * RING_WIDTH + 2 * RING_GAP + 2.0
 CHANNEL = 14.0
 TANK_TRACK = (8.86, 30.0)
 PIN_DEPTH = 2.0
+GRID = 0.005
 WEST = -130.0
 LOGIC_EAST = -145.0
 BIAS_BOTTOM = 230.0
@@ -94,6 +95,8 @@ class Macro:
     # drawing
 
     def rect(self, layer, x1, y1, x2, y2):
+        # every edge on the kit's 5 nm drawing grid
+        x1, y1, x2, y2 = (round(value / GRID) * GRID for value in (x1, y1, x2, y2))
         self.top.shapes(self.index[layer]).insert(box(x1, y1, x2, y2))
 
     def wire(self, layer, points, width, net=None):
@@ -121,8 +124,8 @@ class Macro:
                 nx, ny = (nx, 1) if area.width() > area.height() else (1, ny)
         if area.width() < size - 1e-6 or area.height() < size - 1e-6:
             return 0
-        x0 = area.center().x - (nx - 1) * pitch / 2
-        y0 = area.center().y - (ny - 1) * pitch / 2
+        x0 = round((area.center().x - (nx - 1) * pitch / 2) / GRID) * GRID
+        y0 = round((area.center().y - (ny - 1) * pitch / 2) / GRID) * GRID
         for i in range(nx):
             for j in range(ny):
                 x, y = x0 + i * pitch, y0 + j * pitch
@@ -291,19 +294,20 @@ class Block:
 # tail bands on the core's spines, core-local y: (first, last) of the Via3 span, and for the
 # two short stubs the inner Metal3 plate that reaches them (x from the spine inward, y span).
 # The spans stay clear of the core's Metal4 tank rows (left 46.2, 68.95, 93.1, 115.85, 140.0; right
-# 45.5, 69.65, 92.4, 116.55, 139.3), and no two share a y.
+# 45.5, 69.65, 92.4, 116.55, 139.3) by the 0.6 um that wide Metal4 needs (M4.f), and so do the
+# bands from each other.
 TAIL_BANDS = {
-    "ta4": ((27.8, 45.9), None), "tab": ((46.9, 54.5), (-36.2, 46.9, 72.5)),
-    "ta1": ((54.76, 68.65), None), "ta0": ((74.0, 79.5), (-36.2, 74.0, 79.5)),
-    "ta3": ((80.0, 92.8), None), "ta2": ((93.8, 115.55), None),
-    "tb4": ((30.3, 45.2), None), "tbb": ((46.2, 56.9), (36.2, 46.2, 75.0)),
-    "tb1": ((57.26, 69.35), None), "tb0": ((75.3, 82.0), (36.2, 75.3, 82.0)),
-    "tb3": ((82.5, 92.1), None), "tb2": ((93.1, 116.25), None),
+    "ta4": ((27.8, 45.55), None), "tab": ((47.25, 54.5), (-36.2, 47.25, 72.5)),
+    "ta1": ((55.1, 68.3), None), "ta0": ((74.0, 79.5), (-36.2, 74.0, 79.5)),
+    "ta3": ((80.1, 92.45), None), "ta2": ((94.15, 115.2), None),
+    "tb4": ((30.3, 44.85), None), "tbb": ((46.55, 56.6), (36.2, 46.55, 75.0)),
+    "tb1": ((57.26, 69.0), None), "tb0": ((75.3, 82.0), (36.2, 75.3, 82.0)),
+    "tb3": ((82.6, 91.75), None), "tb2": ((93.45, 115.9), None),
 }
 # columns outside the core, from the core's edge outward, and their order in the channel
 TAIL_ORDER = ["0", "1", "b", "2", "3"]
 TAIL_WIDTH = {"4": 16.0, "3": 4.0, "2": 2.0, "b": 2.0, "1": 1.64, "0": 1.64}
-TOP_SPACE = 2.0
+TOP_SPACE = 2.4
 
 
 def tail_current(net):
@@ -373,12 +377,14 @@ def tails(m, q_dac, core):
             if plate:
                 inner, plate_low, plate_high = plate
                 inner = (core.trans * db.DPoint(inner, 0)).x
-                near = strand.left if side < 0 else strand.right
-                far = strand.right if side < 0 else strand.left
+                # from the spine's middle, since the spine is narrower than its via pads
+                far = strand.center().x
                 m.rect("Metal3", far, (core.trans * db.DPoint(0, plate_low)).y, inner,
                        (core.trans * db.DPoint(0, plate_high)).y)
                 landing = box(far, y1, inner, y2)
             else:
+                # the spine is filled out to its via pads' width from its end, so that no notch is left
+                m.rect("Metal3", strand.left, strand.bottom, strand.right, y2)
                 landing = box(strand.left, y1, strand.right, y2)
             segments += m.stack(landing, "Metal3", "Metal4")
             column = columns[key]
@@ -393,7 +399,7 @@ def tails(m, q_dac, core):
             _, _, line = q_dac.port(net)
             segments += m.stack(line, "Metal2", "Metal3")
             # the DAC's middle Metal3 lines start 0.5 um above the ta0 and tb0 lines
-            rise = 0.3 if key == "0" else 2.5
+            rise = 0.2 if key == "0" else 2.5
             segments += m.stack(box(line.left, line.bottom, line.right, line.top + rise), "Metal3", "Metal4")
             plate_box = box(line.left, line.bottom, line.right, line.top + 3.0)
             m.rect("Metal4", plate_box.left, plate_box.bottom, plate_box.right, plate_box.top)
@@ -428,7 +434,7 @@ def tank(m, core, buffer, kick, detector, bank):
 
         # core rail up to TopMetal1 and across to the axis track
         _, _, rail = core.port(net)
-        segments += m.stack(box(rail.left, rail.top - 20.0, rail.right, rail.top), "Metal5", "TopMetal1")
+        segments += m.stack(box(rail.left, rail.top - 19.5, rail.right, rail.top), "Metal5", "TopMetal1")
         low = rail.top - 12.0
         m.rect("TopMetal1", rail.left - 0.42 if side < 0 else rail.right + 0.42, low, side * inner, rail.top + 0.42)
         m.lengths.setdefault(net, []).append(("TopMetal1", 12.0, abs(rail.center().x) - inner))
@@ -615,6 +621,7 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
     m.signal("kick", [(x, y), (logic.outline.left - 5.4, y), (logic.outline.left - 5.4, 52.0),
                       (column["kick"], 52.0), (column["kick"], above), (kick_point.x, above), (kick_point.x, kick_point.y)])
     m.via_at(kick_point.x, kick_point.y, "Metal1", "Metal3")
+    m.rect("Metal2", kick_point.x - 0.145, kick_point.y - 0.145, kick_point.x + 0.145, kick_point.y + 0.45)
 
     # north pins of the logic: TEST, PD, DET; the detector's enable cell between the logic and the bias
     top = logic.outline.top
@@ -868,10 +875,58 @@ def rings(m):
     m.top.shapes(m.layout.layer(189, 4)).insert(box(m.west, m.south, m.east, m.north))
 
 
+
+DIRECTIONS = {
+    "clk": "INPUT", "test": "INPUT", "pd": "INPUT", "sdo": "OUTPUT", "done": "OUTPUT", "outp": "OUTPUT",
+    "outn": "OUTPUT", "vdd": "INOUT", "vss": "INOUT",
+}
+
+
+def write_lef(m, path):
+    """A LEF abstract from the drawn pins: size, pins on their metal, every metal layer obstructed."""
+    width, height = m.east - m.west, m.north - m.south
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO lna915_macro",
+             "  CLASS BLOCK ;", "  FOREIGN lna915_macro 0 0 ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
+    for net in sorted({net for net, _, _ in m.pins}):
+        direction = DIRECTIONS.get(net, "INPUT" if net.startswith(("fcode", "qcode")) else "INOUT")
+        use = {"vdd": "POWER", "vss": "GROUND"}.get(net, "ANALOG" if direction == "INOUT" or net in ("outp", "outn") else "SIGNAL")
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for name, layer, area in m.pins:
+            if name == net:
+                lines += [f"      LAYER {layer} ;",
+                          f"        RECT {area.left - m.west:.3f} {area.bottom - m.south:.3f} "
+                          f"{area.right - m.west:.3f} {area.top - m.south:.3f} ;"]
+        lines += ["    END", f"  END {net}"]
+    lines.append("  OBS")
+    for layer in METALS:
+        lines += [f"    LAYER {layer} ;", f"      RECT 0.000 0.000 {width:.3f} {height:.3f} ;"]
+    lines += ["  END", "END lna915_macro", "", "END LIBRARY", ""]
+    with open(path, "w") as stream:
+        stream.write("\n".join(lines))
+    print(f"{path}: {len(set(net for net, _, _ in m.pins))} pins, {width:.2f} x {height:.2f} um")
+
+
+def report(m):
+    """The current table, the tank loop and the drawn length of each matched pair's tracks."""
+    current_table("lna915_macro", m.paths)
+    for one, two in (("tp", "tn"), ("gp", "gn"), ("sp", "sn"), ("outp", "outn"), ("tab", "tbb")) + tuple(
+            (f"ta{bit}", f"tb{bit}") for bit in range(5)):
+        first = sum(length for _, _, length in m.lengths.get(one, []))
+        second = sum(length for _, _, length in m.lengths.get(two, []))
+        print(f"track length {one} {first:.1f} um, {two} {second:.1f} um")
+
+
 if __name__ == "__main__":
     macro = build()
+    # the macro's lower left corner goes to the origin
+    macro.top.transform(db.DTrans(db.DVector(-macro.west, -macro.south)))
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     macro.layout.write(OUTPUT)
-    current_table("lna915", macro.paths)
-    for name, block in macro.blocks.items():
-        print(name, block.outline, {net: (round(p[1].x, 2), round(p[1].y, 2)) for net, [p, *_] in block.ports.items()})
+    box_ = macro.top.dbbox()
+    print(f"lna915_macro: {box_.width():.2f} x {box_.height():.2f} um, written to {OUTPUT}")
+    write_lef(macro, LEF)
+    report(macro)
