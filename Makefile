@@ -84,14 +84,34 @@ detector-mismatch:
 
 # drawn blocks, each from its own script and the kit's PCells (needs a Python with the klayout module)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN := $(sort $(basename $(notdir $(filter-out layout/drawing.py layout/plot_%.py,$(wildcard layout/*.py)))))
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/drawing.py layout/plot_%.py layout/lna915.py,$(wildcard layout/*.py)))))
 
-.PHONY: layout layout-plot
-layout:
+# the macro places the drawn blocks and the routed test logic, so the flow runs first in a fresh clone
+FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/test_ctrl/base/6_final.gds
+MACRO := $(BUILD)/macro
+
+.PHONY: layout layout-plot macro
+layout: $(FLOW_GDS)
 	@for block in $(DRAWN); do echo "$(KLAYOUT_PYTHON) layout/$$block.py"; $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done
+	$(KLAYOUT_PYTHON) layout/lna915.py
+
+$(FLOW_GDS):
+	$(PYTHON) flow/run.py
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_blocks.py
+	$(KLAYOUT_PYTHON) layout/plot_macro.py
+
+# the macro's extraction against its netlist with the logic at gate level, merged as the blocks are,
+# and the balance of its matched pairs (the tank sides simulated at the bank's two end codes)
+macro: layout
+	@mkdir -p $(MACRO)
+	$(PYTHON) -m lna915.gates $(MACRO)/test_ctrl_gates.spice
+	signoff extract -D netlist= signoff/lna915_macro.toml lna915_macro
+	$(PYTHON) -m lna915.merge $(BUILD)/extracted/lna915_macro.spice $(BUILD)/extracted/lna915_macro_merged.spice
+	$(PYTHON) -m lna915.pairs --macro $(BUILD)/extracted/lna915_macro_merged.spice > $(MACRO)/pairs.txt \
+		|| { cat $(MACRO)/pairs.txt; exit 1; }
+	@cat $(MACRO)/pairs.txt
 
 # transistor two-tone after trim, outside CI, at every sign-off corner side by side
 IIP3_STEP ?= 10p
@@ -114,6 +134,7 @@ extract: layout
 		$(PYTHON) -m lna915.merge $(BUILD)/extracted/$$block.spice $(BUILD)/extracted/$${block}_merged.spice || exit 1; \
 	done
 	$(PYTHON) -m lna915.pairs $(BUILD)/extracted/lna_core_merged.spice
+	$(MAKE) --no-print-directory macro
 
 # Verilog-A model, compiled by OpenVAF
 OPENVAF ?= openvaf

@@ -23,6 +23,24 @@ PROBE_SWEEP = "ac lin 41 815meg 1.015g"
 
 
 class MacroLna(Lna):
+    """The LNA session with the code pins set by alter, without parsing the deck again.
+
+    A reset parses the whole extracted macro again, which costs more than the AC run itself.
+    """
+
+    def __init__(self, ng, vdd):
+        super().__init__(ng)
+        self.vdd = vdd
+
+    def set_codes(self, fcode, qcode):
+        if self.codes == (fcode, qcode):
+            return
+        for name, code, bits in (("vf", fcode, 4), ("vq", qcode, 5)):
+            for bit in range(bits):
+                level = self.vdd if (code >> bit) & 1 else 0.0
+                self.ng.command(f"alter {name}{bit} dc={level:.6g}")
+        self.codes = (fcode, qcode)
+
     def port_run(self, fcode, qcode):
         self.set_codes(fcode, qcode)
         self.drive(1, 0)
@@ -53,9 +71,18 @@ def standalone(run_dir, corner_name):
     os.environ["SIGNOFF_NETLIST"] = str(run / "cells.spice")
 
 
+def supply(header):
+    """The corner's supply voltage, from the header's .param vdd."""
+    for line in Path(header).read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if words[:2] == [".param", "vdd"]:
+            return float(words[2])
+    raise SetupError(f"{header} gives no .param vdd")
+
+
 def run(run_dir, corner_name):
     ng = open_session(run_dir, DECK, corner_name)
-    lna = MacroLna(ng)
+    lna = MacroLna(ng, supply(Path(run_dir) / "header.spice"))
     result = trim(lna)
     print_trim(result)
 
