@@ -295,14 +295,14 @@ class Block:
 # two short stubs the inner Metal3 plate that reaches them (x from the spine inward, y span).
 # The spans stay clear of the core's Metal4 tank rows (left 46.2, 68.95, 93.1, 115.85, 140.0; right
 # 45.5, 69.65, 92.4, 116.55, 139.3) by the 0.6 um that wide Metal4 needs (M4.f), and so do the
-# bands from each other.
+# bands from each other. Each pair's bands have one height, so that ta and tb carry the same strip.
 TAIL_BANDS = {
-    "ta4": ((27.8, 45.55), None), "tab": ((47.25, 54.5), (-36.2, 47.25, 72.5)),
-    "ta1": ((55.1, 68.3), None), "ta0": ((74.0, 79.5), (-36.2, 74.0, 79.5)),
-    "ta3": ((80.1, 92.45), None), "ta2": ((94.15, 115.2), None),
-    "tb4": ((30.3, 44.85), None), "tbb": ((46.55, 56.6), (36.2, 46.55, 75.0)),
-    "tb1": ((57.26, 69.0), None), "tb0": ((75.3, 82.0), (36.2, 75.3, 82.0)),
-    "tb3": ((82.6, 91.75), None), "tb2": ((93.45, 115.9), None),
+    "ta4": ((29.8, 44.35), None), "tab": ((47.25, 54.5), (-36.2, 47.25, 72.5)),
+    "ta1": ((55.1, 66.84), None), "ta0": ((74.0, 79.5), (-36.2, 74.0, 80.5)),
+    "ta3": ((80.1, 89.25), None), "ta2": ((94.15, 115.2), None),
+    "tb4": ((30.3, 44.85), None), "tbb": ((46.55, 53.8), (36.2, 46.55, 75.0)),
+    "tb1": ((57.26, 69.0), None), "tb0": ((75.5, 81.0), (36.2, 75.5, 82.0)),
+    "tb3": ((82.6, 91.75), None), "tb2": ((93.45, 114.5), None),
 }
 # columns outside the core, from the core's edge outward, and their order in the channel
 TAIL_ORDER = ["0", "1", "b", "2", "3"]
