@@ -59,7 +59,7 @@ ENABLE_X = -170.0
 ENABLE_Y = 203.5
 # west channel: Metal3 columns between the left-hand blocks and the axis, x
 COLUMNS = {
-    "fcode3": -129.6, "fcode2": -129.0, "fcode1": -128.4, "fcode0": -127.8, "outp": -126.6,
+    "fcode3": -129.6, "fcode2": -129.0, "fcode1": -128.4, "fcode0": -127.8, "outp": -90.0,
     "vbin": -125.4, "vbn": -124.8, "det": -124.2, "ten": -123.6, "kick": -123.0, "pdb": -122.4,
     "s0": -121.2, "s1": -120.6, "s2": -120.0, "s3": -119.4, "s4": -118.8,
     "pd": -117.6, "test": -117.0, "iref": -116.4,
