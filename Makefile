@@ -98,13 +98,17 @@ layout: $(FLOW_GDS)
 $(FLOW_GDS):
 	$(PYTHON) flow/run.py
 
+# make layout redraws it each time; on its own, make macro draws it only when it is missing
+$(BUILD)/layout/lna915_macro.gds:
+	$(MAKE) --no-print-directory layout
+
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_blocks.py
 	$(KLAYOUT_PYTHON) layout/plot_macro.py
 
 # the macro's extraction against its netlist with the logic at gate level, merged as the blocks are,
 # and the balance of its matched pairs (the tank sides simulated at the bank's two end codes)
-macro: layout
+macro: $(BUILD)/layout/lna915_macro.gds
 	@mkdir -p $(MACRO)
 	$(PYTHON) -m lna915.gates $(MACRO)/test_ctrl_gates.spice
 	signoff extract -D netlist= signoff/lna915_macro.toml lna915_macro
