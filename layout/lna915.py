@@ -782,6 +782,13 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     m.rect("Metal2", x1 + 0.5, line.bottom, line.left, line.top)
     m.stack(box(x1 + 1.0, line.bottom, x2 - 1.0, line.top), "Metal2", "Metal5")
 
+    # the core's ring down to the DAC's ring on Metal2, so that the core's VSS is on metal too
+    for x in (-20.0, 20.0):
+        upper, lower = core.outline.bottom + 0.4, q_dac.outline.top - 0.4
+        m.via_at(x, upper, "Metal1", "Metal2")
+        m.via_at(x, lower, "Metal1", "Metal2")
+        m.wire("Metal2", [(x, upper), (x, lower)], 0.4)
+
     # rails, and their feet on the straps
     for net, (x1, x2) in RAILS.items():
         foot = STRAPS[net][-1]
