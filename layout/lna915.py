@@ -1,6 +1,5 @@
 """lna915 macro: the drawn blocks and the routed test logic, wired on written-out tracks."""
 
-import math
 import os
 import sys
 
@@ -10,7 +9,6 @@ from drawing import current_table, lef_resistances  # noqa: E402
 
 OUTPUT = "build/layout/lna915_macro.gds"
 LEF = "build/layout/lna915_macro.lef"
-BLOCKS = ["q_dac", "lna_core", "out_buffer", "kick", "env_det", "cap_bank", "input_pad", "bias"]
 LOGIC = "build/flow/results/ihp-sg13g2/test_ctrl/base/6_final.gds"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 ENABLE_CELL = "sg13g2_nor2b_1"
@@ -22,7 +20,6 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-LEF_NAMES = {name: name for name in METALS}
 
 # cut size, cut space, enclosure below and above, um (SG13G2 layout rules)
 CUT_RULES = {
@@ -40,8 +37,6 @@ TAIL_UNITS = {"tab": 4, "ta0": 1, "ta1": 2, "ta2": 4, "ta3": 8, "ta4": 16}
 INPUT_DEVICE = 1.07
 TANK_SIDE = SPREAD * (INPUT_DEVICE + UNIT_TAIL * sum(TAIL_UNITS.values()))
 SOURCE_SIDE = SPREAD * INPUT_DEVICE
-BUFFER = SPREAD * 2 * 1.4
-DETECTOR = SPREAD * 1.0
 DAC_RETURN = SPREAD * 2 * UNIT_TAIL * sum(TAIL_UNITS.values())
 
 # floorplan, um
@@ -460,10 +455,6 @@ def tank(m, core, buffer, kick, detector, bank):
             m.via_at(side * middle, y, "Metal4", "TopMetal1", 2, 2)
             m.lengths.setdefault(net, []).append(("Metal3", port.width(), y - port.top))
 
-        # the inductor pin: TopMetal1 from the inner fixed MIMs' plate to the RF edge
-        m.tank_pins = getattr(m, "tank_pins", {})
-        m.tank_pins[net] = bank
-
 
 
 def tank_pins(m, bank):
@@ -503,12 +494,12 @@ def inputs(m, core, pad):
     for net, ((x1, x2), (low, high), (e1, e2), layer) in INPUTS.items():
         _, _, line = core.port(net)
         span = box(x1, line.bottom, x2, line.top)
-        m.stack(span, "Metal2", "Metal3")
+        cuts = m.stack(span, "Metal2", "Metal3")
         low, high = ((core.trans * db.DPoint(0, value)).y for value in (low, high))
         width = high - low
         y = (low + high) / 2
         m.rect("Metal3", x1, low, x2, line.top)
-        m.stack(box(x1, y - width / 2, x2, y + width / 2), "Metal3", "TopMetal1")
+        cuts += m.stack(box(x1, y - width / 2, x2, y + width / 2), "Metal3", "TopMetal1")
         column = columns[net]
         m.wire("TopMetal1", [(x2, y), (column, y), (column, under[net]), (pad.trans.disp.x + (e1 + e2) / 2, under[net])],
                width, net)
@@ -525,12 +516,19 @@ def inputs(m, core, pad):
             m.wire("TopMetal1", [(entry_x, under[net]), (entry_x, reach.bottom + 1.0)], e2 - e1, net)
 
         # the pin on TopMetal2 up from the column's corner, down to TopMetal1 under the ring
-        m.stack(box(column - width / 2, under[net] - width / 2, column + width / 2, under[net] + width / 2),
-                "TopMetal1", "TopMetal2")
+        up = m.stack(box(column - width / 2, under[net] - width / 2, column + width / 2, under[net] + width / 2),
+                     "TopMetal1", "TopMetal2")
         below_ring = m.north - EDGE - 4.0
         m.wire("TopMetal2", [(column, under[net]), (column, below_ring)], width, net)
-        m.stack(box(column - width / 2, below_ring - 4.0, column + width / 2, below_ring + 1.0), "TopMetal1", "TopMetal2")
+        down = m.stack(box(column - width / 2, below_ring - 4.0, column + width / 2, below_ring + 1.0),
+                       "TopMetal1", "TopMetal2")
         m.rect("TopMetal1", column - width / 2, below_ring - 4.0, column + width / 2, m.north)
+        if net.startswith("s"):
+            # the source's DC path: the core's line out to the pin, where the off-chip coil returns it
+            m.paths.append((net, "source", SOURCE_SIDE, cuts + [
+                ("TopMetal1", width, abs(column - x2) + abs(under[net] - y))] + up + [
+                ("TopMetal2", width, below_ring - under[net])] + down + [
+                ("TopMetal1", width, m.north - below_ring)]))
         m.pin("TopMetal1", box(column - width / 2, m.north - PIN_DEPTH, column + width / 2, m.north), net)
 
     # inp, inn on TopMetal1 straight up; ap, an from their Metal5 plates through TopVia1
@@ -742,7 +740,8 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     _, point, _ = q_dac.port("vss")
     ring = q_dac.outline.left + 0.14
     m.rect("Metal1", ring - 12.0, 100.0, ring + 0.5, 130.0)
-    m.stack(box(ring - 12.0, 101.0, ring - 3.0, 129.0), "Metal1", "TopMetal2")
+    cuts = m.stack(box(ring - 12.0, 101.0, ring - 3.0, 129.0), "Metal1", "TopMetal2")
+    m.paths.append(("q_dac_vss", "supply", DAC_RETURN, [("Metal1", 30.0, 3.0)] + cuts))
     # the VDD bar along the top of the sink array, clear of the tb3 and tb4 drops above it
     bar = box(42.5, q_dac.trans.disp.y + 187.1, 52.0, q_dac.trans.disp.y + 187.95)
     m.stack(bar, "Metal1", "Metal5")
@@ -799,15 +798,19 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     # out_buffer: VSS bar west to the VSS rail's foot, VDD up its Metal3 and west to the VDD rail
     _, _, bar = buffer.port("vss")
     x1, x2 = RAILS["vss"]
-    m.rect("Metal1", x1, bar.bottom, bar.left + 0.5, bar.top)
-    m.rect("Metal1", x1, STRAPS["vss"][-1][0], x2, bar.top)
-    m.stack(box(x1, STRAPS["vss"][-1][0], x2, bar.top - 0.05), "Metal1", "Metal5")
-    # VDD turns west below the pdb line, which crosses above its port
+    # The block's bar is 0.38 um of Metal1, so the run to the rail is a plate below the block.
+    foot = STRAPS["vss"][-1][0]
+    m.rect("Metal1", x1, foot, bar.left + 0.5, bar.top)
+    vss_cuts = m.stack(box(x1, foot, x2, bar.top - 0.05), "Metal1", "Metal5")
+    m.paths.append(("out_buffer_vss", "supply", SPREAD * 2 * 1.4,
+                    [("Metal1", bar.top - foot, bar.left - x2)] + vss_cuts))
+    # VDD leaves its port on Metal4 over the port's top, below the pdb line that crosses above it
     _, _, port = buffer.port("vdd")
-    low, high = port.top + 0.2, port.top + 2.2
-    m.rect("Metal3", port.left, port.top - 0.3, port.right, high)
-    m.stack(box(port.left, low, port.right, high), "Metal3", "Metal4")
+    low, high = port.top - 2.5, port.top
+    vdd_cuts = m.stack(box(port.left, low, port.right, high), "Metal3", "Metal4")
     rail_tap(m, "vdd", low, high, port.left + 0.1)
+    m.paths.append(("out_buffer_vdd", "supply", SPREAD * 2 * 1.4,
+                    vdd_cuts + [("Metal4", high - low, port.left - RAILS["vdd"][1]), ("Via4", 40)]))
 
     # kick: VSS at its bottom strip, VDD at its Metal1 bar
     bottom = kick.outline.bottom
