@@ -806,7 +806,7 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
                     [("Metal1", bar.top - foot, bar.left - x2)] + vss_cuts))
     # VDD leaves its port on Metal4 over the port's top, below the pdb line that crosses above it
     _, _, port = buffer.port("vdd")
-    low, high = port.top - 2.5, port.top
+    low, high = port.top - 8.0, port.top
     vdd_cuts = m.stack(box(port.left, low, port.right, high), "Metal3", "Metal4")
     rail_tap(m, "vdd", low, high, port.left + 0.1)
     m.paths.append(("out_buffer_vdd", "supply", SPREAD * 2 * 1.4,
