@@ -809,6 +809,8 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     low, high = port.top - 8.0, port.top
     vdd_cuts = m.stack(box(port.left, low, port.right, high), "Metal3", "Metal4")
     rail_tap(m, "vdd", low, high, port.left + 0.1)
+    # the same plate across the tn and outn side, so that both sides see it alike
+    m.rect("Metal4", port.right - 0.1, low, buffer.outline.right + 0.4, high)
     m.paths.append(("out_buffer_vdd", "supply", SPREAD * 2 * 1.4,
                     vdd_cuts + [("Metal4", high - low, port.left - RAILS["vdd"][1]), ("Via4", 40)]))
 
