@@ -10,7 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "layout"
-BLOCKS = sorted(path.stem for path in LAYOUT.glob("*.py") if path.stem != "drawing" and not path.stem.startswith("plot_"))
+# the macro's script places the drawn blocks' GDS, so it is run by make layout, not here
+BLOCKS = sorted(path.stem for path in LAYOUT.glob("*.py")
+                if path.stem not in ("drawing", "lna915") and not path.stem.startswith("plot_"))
 PYTHON = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE") or sys.executable
 TAIL_DROP_MV = 3.0
 
