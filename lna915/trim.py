@@ -326,3 +326,19 @@ def trim(tank, f_target=915e6, max_runs=30):
         first_onset=first_onset,
         picked_qcode=picked_qcode,
     )
+
+
+def field_qcode(reported_onset, factory_onset, factory_qcode):
+    """QCODE for a re-trim in the field, from the onset that the test reports there.
+
+    The factory's distance from its reported onset to its QCODE is kept, and one more code is
+    given up because the search may report onset+1. The result is clipped to the legal codes.
+    """
+    for name, value in (("reported onset", reported_onset), ("factory onset", factory_onset),
+                        ("factory QCODE", factory_qcode)):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= QCODE_MAX:
+            raise ValueError(f"{name} {value!r} is not a code from 0 to {QCODE_MAX}")
+    if factory_qcode >= factory_onset:
+        raise ValueError(f"factory QCODE {factory_qcode} is not below its reported onset {factory_onset}")
+    code = reported_onset - (factory_onset - factory_qcode) - 1
+    return min(max(code, 0), QCODE_MAX)

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from lna915 import measure
-from lna915.trim import (BANDWIDTH_MAX, MIN_MARGIN, REJECTION_MIN_DB, TrimError, _Search, centre, find_onset,
-                         trim)
+from lna915.trim import (BANDWIDTH_MAX, MIN_MARGIN, REJECTION_MIN_DB, TrimError, _Search, centre, field_qcode,
+                         find_onset, trim)
 
 MHZ = 1e6
 INDUCTANCE = 10e-9
@@ -320,3 +320,36 @@ def test_without_19_db_a_code_under_45_mhz_is_taken():
 def test_onset_too_low_for_a_legal_code_raises():
     with pytest.raises(TrimError, match="leaves no code 4 below it"):
         pick(SS_COLD, onset=3)
+
+
+# Field re-trim
+def test_field_qcode_keeps_the_factory_distance():
+    # factory: onset read as 17, trimmed at 10; the field reads 20
+    assert field_qcode(20, 17, 10) == 12
+    assert field_qcode(17, 17, 10) == 9
+    assert field_qcode(14, 17, 10) == 6
+
+
+def test_field_qcode_one_below_a_plain_shift():
+    # a search that reports onset+1 in the field still leaves the factory's distance
+    factory_onset, factory_qcode = 15, 10
+    true_onset = 18
+    assert true_onset - field_qcode(true_onset + 1, factory_onset, factory_qcode) == factory_onset - factory_qcode
+    assert true_onset - field_qcode(true_onset, factory_onset, factory_qcode) == factory_onset - factory_qcode + 1
+
+
+def test_field_qcode_clips_at_zero():
+    assert field_qcode(5, 20, 8) == 0
+    assert field_qcode(0, 31, 0) == 0
+
+
+def test_field_qcode_reaches_the_top_code():
+    assert field_qcode(31, 5, 0) == 25
+    assert field_qcode(31, 1, 0) == 29
+
+
+@pytest.mark.parametrize("arguments", [(32, 17, 10), (-1, 17, 10), (20, 17, 17), (20, 17, 18),
+                                       (20.0, 17, 10), (None, 17, 10), (True, 17, 10)])
+def test_field_qcode_rejects_bad_codes(arguments):
+    with pytest.raises(ValueError):
+        field_qcode(*arguments)
