@@ -104,6 +104,14 @@ iip3: cosim extract
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(IIP3_CORNERS); do grep -v '^ *$$' $(BUILD)/iip3/$$corner.log; done; exit $$status
 
+# Production screen, outside CI: escapes of the onset test over the tank coils' Q, and the trim's
+# drift with temperature. It simulates the extracted blocks of build/extracted (make extract) and
+# reads back any run whose command, corner and netlist are unchanged.
+SCREEN_JOBS ?= 3
+.PHONY: screen
+screen: cosim model
+	$(PYTHON) -m lna915.screen all --jobs $(SCREEN_JOBS)
+
 # extracted blocks: Magic's netlist through signoff, then parallel fingers and units merged
 extract: layout
 	@for block in $(DRAWN); do \

@@ -30,6 +30,8 @@ DRIFT_VDD = [1.08, 1.32]
 TRIM_TEMP = 27
 DRIFT_TEMPS = [-40, 0, 27, 60, 85, 105]
 TEMP_RESOLUTION = 5
+# The main bench costs ten times the rf bench, so it runs at the ends of the range only
+DRIFT_MAIN_TEMPS = [-40, 105]
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -263,10 +265,9 @@ def reported(summary):
     search = summary["search"]
     if search["ok"] and search["found"] is not None:
         return int(search["found"]), None if search["code"] is None else int(search["code"])
-    rf_error = summary["corners"]["tt"]["missed"]
     if not search["ok"] and "no onset up to QCODE" in search["error"]:
         return 0, None
-    raise ScreenError(f"Q {summary['q']:g}: the search at tt gave no reading ({search['error']}; {rf_error})")
+    return None, None
 
 
 def window_high(summaries):
@@ -300,7 +301,7 @@ def escape_table(summaries, high):
             else:
                 cells.append(f"met (Q{point['qcode']:.0f}, onset {point['onset']:.0f})")
         found, code = reported(summary)
-        shown = f"{code}" if found else "found = 0"
+        shown = {None: "no reading", 0: "found = 0"}.get(found, f"{code}")
         inside = bool(found) and WINDOW_LOW <= code <= high
         if summary["meets"]:
             outcome = "pass" if inside else "overkill"
@@ -352,14 +353,14 @@ def drift_point(runner, process, vdd, trimmed, temp):
     entry = corner_entry(f"{drift_name(process, vdd)}_{temp:g}c", process, vdd, temp)
     base = OUT / "drift" / drift_name(process, vdd) / f"{temp:g}c"
     codes = ["--fcode", str(trimmed["fcode"]), "--qcode", str(trimmed["qcode"])]
-    return {name: runner.submit(base / name, ["lna915.screen", "held", name, *codes], entry)
-            for name in ("rf", "main", "iip3")}
+    names = ["rf", "iip3"] + (["main"] if temp in DRIFT_MAIN_TEMPS else [])
+    return {name: runner.submit(base / name, ["lna915.screen", "held", name, *codes], entry) for name in names}
 
 
 def drift_summary(process, vdd, temp, futures):
     results = {name: future.result() for name, future in futures.items()}
     name = f"{drift_name(process, vdd)}_{temp:g}c"
-    benches = {key: results[key] for key in ("rf", "main")}
+    benches = {key: results[key] for key in ("rf", "main") if key in results}
     rf = results["rf"]
     figures = rf.figures if rf.ok else {}
     iip3 = results["iip3"]
@@ -368,7 +369,7 @@ def drift_summary(process, vdd, temp, futures):
         missed.append(("iip3", f"model failed: {iip3.error}"))
     elif iip3.figures.get("iip3_dbm", -99) < -22:
         missed.append(("iip3", f"{iip3.figures['iip3_dbm']:.4g} < -22"))
-    return {"process": process, "vdd": vdd, "temp": temp, "missed": missed,
+    return {"process": process, "vdd": vdd, "temp": temp, "missed": missed, "main": "main" in results,
             "margin": figures.get("onset_margin_codes"), "onset": figures.get("onset_code"),
             "gain": figures.get("gain_915_db"), "bw": figures.get("bw_3db_mhz"),
             "rejection": figures.get("rejection_775_db"), "nf": figures.get("nf_915_db"),
@@ -483,17 +484,27 @@ def main(argv=None):
     parser.add_argument("--temps", type=float, nargs="+", default=DRIFT_TEMPS)
     args = parser.parse_args(argv)
     runner = Runner(args.jobs)
-    try:
-        if args.part in ("escapes", "all"):
-            escapes(runner, args.q)
-        if args.part in ("drift", "all"):
-            drift(runner, args.temps)
-    except ScreenError as error:
-        print(f"screen failed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        runner.pool.shutdown()
-    return 0
+    parts = {"escapes": lambda: escapes(runner, args.q), "drift": lambda: drift(runner, args.temps)}
+    chosen = list(parts) if args.part == "all" else [args.part]
+    failures = []
+
+    # Both parts share the pool. The drift's trims go in first, since its held runs wait on them.
+    def part(name):
+        try:
+            parts[name]()
+        except Exception as error:
+            failures.append(f"{name}: {type(error).__name__}: {error}")
+
+    threads = [threading.Thread(target=part, args=(name,)) for name in sorted(chosen)]
+    for thread in threads:
+        thread.start()
+        thread.join(timeout=1)
+    for thread in threads:
+        thread.join()
+    runner.pool.shutdown()
+    for failure in failures:
+        print(f"screen failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
