@@ -473,6 +473,31 @@ def drift_table(trimmed, points, ranges):
     return "\n".join(lines)
 
 
+def cpu_table():
+    """CPU seconds of every run under OUT, by kind of run."""
+    kinds = {}
+    for record in sorted(OUT.glob("**/result.json")):
+        data = json.loads(record.read_text())
+        command = data["command"]
+        kind = " ".join(command[1:3]) if command[0] == "lna915.screen" else " ".join(command)
+        cpu = data["figures"].get("cpu_s")
+        entry = kinds.setdefault(kind, {"runs": 0, "timed": 0, "total": 0.0, "tt": []})
+        entry["runs"] += 1
+        if cpu is not None:
+            entry["timed"] += 1
+            entry["total"] += cpu
+            if data["corner"]["name"] == "tt" and data.get("q_tank") == 8.0:
+                entry["tt"].append(cpu)
+    lines = ["| Run | Runs | Runs that printed cpu_s | CPU seconds, total | CPU seconds, mean | At tt, Q 8 |",
+             "|---|---|---|---|---|---|"]
+    for kind, entry in sorted(kinds.items()):
+        mean = entry["total"] / entry["timed"] if entry["timed"] else None
+        lines.append(f"| {kind} | {entry['runs']} | {entry['timed']} | {entry['total']:.0f} | "
+                     f"{'n/a' if mean is None else f'{mean:.0f}'} | "
+                     f"{', '.join(f'{value:.0f}' for value in entry['tt']) or 'n/a'} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] == "held":
@@ -502,6 +527,7 @@ def main(argv=None):
     for thread in threads:
         thread.join()
     runner.pool.shutdown()
+    print(cpu_table())
     for failure in failures:
         print(f"screen failed: {failure}", file=sys.stderr)
     return 1 if failures else 0
