@@ -95,6 +95,10 @@ class Result:
     def ok(self):
         return self.returncode == 0
 
+    @property
+    def missing(self):
+        return self.returncode is None
+
 
 def corner_entry(name, process=None, vdd=None, temp=None):
     """A sign-off corner by name, or one made of the process's own res, cap and hbt corners."""
@@ -118,9 +122,10 @@ class Runner:
     A folder whose last run had the same command, header and cells is read back, not run again.
     """
 
-    def __init__(self, jobs):
+    def __init__(self, jobs, cached_only=False):
         self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
         self.lock = threading.Lock()
+        self.cached_only = cached_only
 
     def submit(self, folder, arguments, entry, q_tank=8.0):
         return self.pool.submit(self.run, Path(folder), arguments, entry, q_tank)
@@ -135,6 +140,8 @@ class Runner:
             data = json.loads(record.read_text())
             if data.get("key") == key:
                 return Result(folder, data)
+        if self.cached_only:
+            return Result(folder, {"returncode": None, "figures": {}, "error": "not run"})
 
         (folder / "screen_header.spice").write_text(header)
         (folder / "screen_cells.spice").write_text(cells)
@@ -252,7 +259,8 @@ def escape_summary(q_tank, futures):
     search = results[("tt", "search")]
     summary["search"] = {"ok": search.ok, "error": search.error, "found": search.figures.get("search_found"),
                          "code": search.figures.get("search_code"), "onset": search.figures.get("onset_code")}
-    summary["meets"] = all(not summary["corners"][c]["missed"] for c in ESCAPE_CORNERS)
+    summary["complete"] = not any(result.missing for result in results.values())
+    summary["meets"] = all(not summary["corners"][c]["missed"] for c in ESCAPE_CORNERS) if summary["complete"] else None
     return summary
 
 
@@ -278,7 +286,7 @@ def window_high(summaries):
     """
     lowest = WINDOW_HIGH + 1
     for summary in summaries:
-        if summary["meets"]:
+        if summary["meets"] is not False:
             continue
         found, code = reported(summary)
         candidates = [summary["corners"]["tt"]["onset"], summary["search"]["onset"], code if found else None]
@@ -292,6 +300,9 @@ def escape_table(summaries, high):
     lines = ["| Tank Q | tt | ss_hot | ff_cold | Onset by AC at tt | Reported at tt | Screen | Outcome |",
              "|---|---|---|---|---|---|---|---|"]
     for summary in sorted(summaries, key=lambda s: -s["q"]):
+        if not summary["complete"]:
+            lines.append(f"| {summary['q']:g} | " + " | ".join(["not run"] * 7) + " |")
+            continue
         cells = []
         for corner in ESCAPE_CORNERS:
             point = summary["corners"][corner]
@@ -323,6 +334,8 @@ def escapes(runner, sweep):
     # refine between the last Q that meets every row and the first that does not
     for _ in range(8):
         ordered = sorted(summaries, reverse=True)
+        if not all(summaries[q]["complete"] for q in ordered):
+            break
         good = [q for q in ordered if summaries[q]["meets"]]
         bad = [q for q in ordered if not summaries[q]["meets"]]
         if not good or not bad:
@@ -370,6 +383,7 @@ def drift_summary(process, vdd, temp, futures):
     elif iip3.figures.get("iip3_dbm", -99) < -22:
         missed.append(("iip3", f"{iip3.figures['iip3_dbm']:.4g} < -22"))
     return {"process": process, "vdd": vdd, "temp": temp, "missed": missed, "main": "main" in results,
+            "complete": not any(result.missing for result in results.values()),
             "margin": figures.get("onset_margin_codes"), "onset": figures.get("onset_code"),
             "gain": figures.get("gain_915_db"), "bw": figures.get("bw_3db_mhz"),
             "rejection": figures.get("rejection_775_db"), "nf": figures.get("nf_915_db"),
@@ -384,8 +398,10 @@ def holds(summary):
 
 def drift_range(points):
     """Widest span of temperatures around 27 C over which every point holds."""
-    ordered = sorted(points, key=lambda p: p["temp"])
+    ordered = sorted((p for p in points if p["complete"]), key=lambda p: p["temp"])
     temps = [p["temp"] for p in ordered]
+    if TRIM_TEMP not in temps:
+        return None
     start = temps.index(TRIM_TEMP)
     if not holds(ordered[start]):
         return None
@@ -408,6 +424,8 @@ def drift(runner, temps):
     trimmed = {}
     for key, future in trims.items():
         result = future.result()
+        if result.missing:
+            continue
         if not result.ok:
             raise ScreenError(f"trim at {drift_name(*key)} failed: {result.error}")
         trimmed[key] = {"fcode": int(result.figures["centre_code"]), "qcode": int(result.figures["qcode"]),
@@ -425,7 +443,7 @@ def drift(runner, temps):
             span = drift_range(own)
             if span is None:
                 continue
-            ordered = sorted(p["temp"] for p in own)
+            ordered = sorted(p["temp"] for p in own if p["complete"])
             for edge, step in ((span[0], -1), (span[1], 1)):
                 index = ordered.index(edge)
                 if not 0 <= index + step < len(ordered):
@@ -462,6 +480,10 @@ def drift_table(trimmed, points, ranges):
     for point in sorted(points, key=lambda p: (list(DRIFT_PROCESS).index(p["process"]), p["vdd"], p["temp"])):
         key = (point["process"], point["vdd"])
         codes = trimmed[key]
+        if not point["complete"]:
+            lines.append(f"| {drift_name(*key)} F{codes['fcode']} Q{codes['qcode']} | {point['temp']:g} | "
+                         + " | ".join(["not run"] * 8) + " |")
+            continue
         rows_text = "met" if not point["missed"] else ", ".join(name for name, _ in point["missed"])
         lines.append(f"| {drift_name(*key)} F{codes['fcode']} Q{codes['qcode']} | {point['temp']:g} | "
                      f"{shown(point['onset'], 0)} | {shown(point['margin'], 0)} | {shown(point['gain'])} | "
@@ -469,7 +491,8 @@ def drift_table(trimmed, points, ranges):
                      f"{shown(point['iip3'])} | {rows_text} |")
     lines.append("")
     for name, span in ranges.items():
-        lines.append(f"{name}: " + ("no range, 27 C itself misses" if span is None else f"{span[0]:g} to {span[1]:g} C"))
+        lines.append(f"{name}: " + ("no range: 27 C misses a row or has not run" if span is None
+                                    else f"{span[0]:g} to {span[1]:g} C"))
     return "\n".join(lines)
 
 
@@ -507,8 +530,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--q", type=float, nargs="+", default=Q_SWEEP)
     parser.add_argument("--temps", type=float, nargs="+", default=DRIFT_TEMPS)
+    parser.add_argument("--cached", action="store_true", help="tables from finished runs only, running none")
     args = parser.parse_args(argv)
-    runner = Runner(args.jobs)
+    runner = Runner(args.jobs, cached_only=args.cached)
     parts = {"escapes": lambda: escapes(runner, args.q), "drift": lambda: drift(runner, args.temps)}
     chosen = list(parts) if args.part == "all" else [args.part]
     failures = []
