@@ -89,6 +89,12 @@ class Result:
         self.returncode = data["returncode"]
         self.figures = data["figures"]
         self.error = data.get("error", "")
+        # the benches print the cause on a line of its own, ahead of the trim's log
+        log = None if folder is None else Path(folder) / "log.txt"
+        if self.returncode and log is not None and log.is_file():
+            causes = [line for line in log.read_text().splitlines() if " failed: " in line]
+            if causes:
+                self.error = causes[0]
         self.cpu_s = self.figures.get("cpu_s")
 
     @property
@@ -160,8 +166,9 @@ class Runner:
                 figures[match.group(1)] = float(match.group(2))
         error = ""
         if child.returncode != 0:
-            tail = [line for line in child.stderr.strip().splitlines() if line.strip()]
-            error = tail[-1] if tail else f"exit {child.returncode}"
+            lines = [line for line in child.stderr.strip().splitlines() if line.strip()]
+            causes = [line for line in lines if " failed: " in line]
+            error = (causes or lines[-1:] or [f"exit {child.returncode}"])[0]
         data = {"key": key, "command": arguments, "corner": entry, "q_tank": q_tank,
                 "returncode": child.returncode, "figures": figures, "error": error}
         record.write_text(json.dumps(data, indent=1))
