@@ -369,11 +369,11 @@ def drift_name(process, vdd):
     return f"{process}_{vdd:.2f}v"
 
 
-def drift_point(runner, process, vdd, trimmed, temp):
+def drift_point(runner, process, vdd, trimmed, temp, with_main=False):
     entry = corner_entry(f"{drift_name(process, vdd)}_{temp:g}c", process, vdd, temp)
     base = OUT / "drift" / drift_name(process, vdd) / f"{temp:g}c"
     codes = ["--fcode", str(trimmed["fcode"]), "--qcode", str(trimmed["qcode"])]
-    names = ["rf", "iip3"] + (["main"] if temp in DRIFT_MAIN_TEMPS else [])
+    names = ["rf", "iip3"] + (["main"] if with_main or temp in DRIFT_MAIN_TEMPS else [])
     return {name: runner.submit(base / name, ["lna915.screen", "held", name, *codes], entry) for name in names}
 
 
@@ -443,6 +443,7 @@ def drift(runner, temps):
     points = {key: drift_summary(*key, futures) for key, futures in pending.items()}
 
     # refine each edge of the range to TEMP_RESOLUTION
+    main_rows = {row["name"] for row in rows() if row["bench"] == "main"}
     for _ in range(6):
         added = {}
         for key in trimmed:
@@ -458,8 +459,11 @@ def drift(runner, temps):
                 outside = ordered[index + step]
                 if abs(outside - edge) > TEMP_RESOLUTION:
                     temp = round(0.5 * (edge + outside))
+                    # a point between runs the main bench too when the one outside missed a main row
+                    missed = {name for name, _ in points[(*key, outside)]["missed"]}
+                    with_main = bool(missed & main_rows)
                     if (*key, temp) not in points and (*key, temp) not in added:
-                        added[(*key, temp)] = drift_point(runner, *key, trimmed[key], temp)
+                        added[(*key, temp)] = drift_point(runner, *key, trimmed[key], temp, with_main)
         if not added:
             break
         points.update({key: drift_summary(*key, futures) for key, futures in added.items()})
@@ -544,14 +548,14 @@ def main(argv=None):
     chosen = list(parts) if args.part == "all" else [args.part]
     failures = []
 
-    # Both parts share the pool. The drift's trims go in first, since its held runs wait on them.
+    # Both parts share the pool. The escapes go in first, since their refinement runs one Q at a time.
     def part(name):
         try:
             parts[name]()
         except Exception as error:
             failures.append(f"{name}: {type(error).__name__}: {error}")
 
-    threads = [threading.Thread(target=part, args=(name,)) for name in sorted(chosen)]
+    threads = [threading.Thread(target=part, args=(name,)) for name in chosen]
     for thread in threads:
         thread.start()
         thread.join(timeout=1)
