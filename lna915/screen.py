@@ -61,16 +61,17 @@ def judge(corner_name, results, stretch=False):
     results maps a bench to its Result; a bench that failed misses each of its rows.
     """
     missed = []
+    for bench, result in results.items():
+        if not result.ok:
+            cause = result.error.split(" failed: ", 1)[-1]
+            missed.append(("trim" if "trim failed" in result.error else bench, cause.split(", so ")[0]))
     for row in rows():
         if row["stretch"] != stretch:
             continue
         if row["corners"] and corner_name not in row["corners"]:
             continue
         result = results.get(row["bench"])
-        if result is None:
-            continue
-        if not result.ok:
-            missed.append((row["name"], f"{row['bench']} failed: {result.error}"))
+        if result is None or not result.ok:
             continue
         value = result.figures.get(row["figure"])
         if value is None:
