@@ -281,21 +281,29 @@ whether the test or run that covers a finding exists in the project now.
        at 34 row ends, lifting the sinks' sources by 1 to 2 mV at the row centres. LVS passes it
        through the substrate and capacitance-only extraction cannot see it.
      - high
-     - Open, planned with the macro: every sink row joins the ring on metal, a VSS strap on upper
-       metal is via'd to every row, and the block's VSS port is on upper metal.
-     - Planned: the layout script shows the block's VSS as one metal net, and the macro's IR table
-       includes the DAC's return.
-     - no
+     - Every tap bar joins the ring's Metal1, via stacks tie each row to six 5 um Metal5 and TopMetal1
+       straps on a foot bar, and the VSS port is on TopMetal1. The DAC's return drops 4.3 mV by its
+       table.
+     - Each layout script checks that the block's VSS is one piece on the metal and via layers alone
+       and fails otherwise; ``make layout`` and the layout-table test run it for all eight blocks
+       (one piece each), and the macro's table carries the DAC's return.
+     - yes
    * - Q2
      - The tail spines ta4/tb4 carry up to 1.34 mA in 0.2 um Metal3 (0.6 mA allowed below 0.3 um at
        105 C), q_dac's tail lines are 0.2 to 0.3 um for the same currents, and the 0.8 um Metal5 tank
        rails carry 3 to 4 mA against 1.6 mA.
      - high
-     - Open, planned with the macro: every DC path sized for its largest current at any code and
-       corner against the kit's Maximum Current Densities, each layout script printing its
-       high-current paths with density and IR drop, tail paths under 3 mV.
-     - Planned: a test holds each printed density within the kit's limit.
-     - no
+     - Every DC path in the blocks and the macro is sized for its largest current, from one operating
+       point of the extracted blocks at QCODE 31 at every corner (ff_cold is the largest: 1.64 mA in
+       ta4, 4.55 mA a tank side). Each layout script prints its high-current paths with density and
+       IR drop from the tech LEF, and every density is within the kit's limit (worst 0.975, in
+       env_det). The tail paths are not under 3 mV: the core drops up to 9.2 mV and q_dac up to
+       5.4 mV, because straps wide enough inside the Q cell's array raised the Q step at ff_cold
+       past its limit (three attempts, listed in signoff/pending).
+     - The layout-table test holds every printed density at or under the limit and fails on a
+       missing or unparsed table; its tail-drop cases for lna_core and q_dac stay in as listed
+       misses.
+     - yes, tail drop unmet
    * - Q3
      - Every cap_bank switch has its drains on tp and sources on tn with an even number of gates, so
        tn carries 11 fF more than tp at code 0 and 5.5 fF at codes 5 and 10 (schematic, tt).
@@ -308,10 +316,11 @@ whether the test or run that covers a finding exists in the project now.
      - The DAC's reference is one 6-finger device among 20-finger sinks, without abutted dummies, so
        diffusion-edge stress enters the 80/24 ratio that sets every tail current.
      - low
-     - Open, planned with the macro: the reference built from the sinks' unit device, with abutted
-       dummies at both ends of every sink row and of the reference.
-     - Planned: the drawing of q_dac, read with its extraction.
-     - no
+     - The reference and every sink are drawn from the same unit, each with one dummy finger abutted
+       at both ends (gate and outer strip on VSS), and the 80/24 ratio is unchanged.
+     - The drawing of q_dac with its LVS in q_dac.toml, whose step_error row holds at every corner;
+       the qdac_reference_wide fault still applies and is caught.
+     - yes
    * - Q5
      - The detector preamp's load poles sat near 915 MHz (2.67 kohm against 9 to 15 fF), so the
        threshold at the tank read 75 to 92 mVpp on Magic's netlist and 41.7 to 58.5 mVpp at the

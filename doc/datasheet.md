@@ -326,8 +326,28 @@ finds its onset at code 17 sends 1, 1, 0, 0, 0, 1, and one with no onset sends 0
 
 ### Pass window
 
-A die passes when found is 1 and the code lies within the specification's window for the onset,
-codes 5 to 28. The search lands within one code of the onset taken from the tank's admittance,
+A die passes when found is 1 and the code lies within 5 to 19. The upper edge comes from a sweep of
+the tank coils' Q with the trim and the rf and main rows at tt, ss_hot and ff_cold (`make screen`,
+outside CI, on the extracted blocks of the CI build of 0e1ec42). The last Q that meets every row at
+every corner is 6.625 and the first that misses one is 6.562 (one code of bank margin at ss_hot),
+where the onset by AC at tt is 20, so a reading of 20 or more fails the die. No point of the sweep
+escapes the window, and dies between Q 6.56 and 6.75 that meet every row are overkill.
+
+| Tank Q | First row missed | Reported at tt | Verdict |
+|---|---|---|---|
+| 8 | none | 17 | pass |
+| 7 | none | 19 | pass |
+| 6.75 | none | 20 | overkill |
+| 6.625 | none | 20 | overkill |
+| 6.562 | bank_margin at ss_hot | 21 | caught |
+| 6.5 | bank_margin at ss_hot | 21 | caught |
+| 6 | bank_margin at ss_hot | 23 | caught |
+| 5.5 | bank_margin at ss_hot | 24 | caught |
+| 5 | onset_window at ss_hot | 27 | caught |
+| 4.5 | onset_window at tt | 30 | caught |
+| 4 | trim at tt (no onset) | found = 0 | caught |
+
+The production screen notes give each corner's codes and the runs' CPU time. The search lands within one code of the onset taken from the tank's admittance,
 the lowest code at which its real part at resonance is negative. The search bench shows this at
 every corner: the test logic, in d_cosim, steps the Verilog-A model fitted to the extracted core
 from start code 8, with CLK and TEST through source resistors with 200 ps edges.
@@ -370,3 +390,21 @@ one code. At tt dg/G_T is about 0.058 in the whole sign-off run, so each code of
 17% more tank loss than typical. A die with no onset by code 31 reports found = 0. The reading
 compares the tank's loss with the Q cell's own conductance, so a shift of the Q cell's gm moves it
 as well, which is why the window is wide across the corners.
+
+### Trim drift and field re-trim
+
+A die is trimmed once at 27 C. With its FCODE and QCODE held, one trim keeps the specification's
+four codes of margin and every row from -25 to 105 C, for trims at ss, tt and ff at 1.08 and 1.32 V
+(`make screen`, same build as above). The margin stays at four codes or more over the whole range
+from -40 C, because the onset moves up with temperature. The cold edge is set by the Q cell's
+flatness at RF (q_cell_rf_flatness), missed below -25 C by the tt trim at 1.08 V and at -40 C by the
+ss trim at 1.08 V. At 105 C the model's IIP3 is -10.9 to -17.8 dBm and at -40 C -16.7 to -19.6 dBm.
+
+Outside that range the system re-trims with the test mode:
+
+QCODE = reported onset - (factory reported onset - factory QCODE) - 1
+
+clipped to codes 0 to 31, where the factory's reported onset and QCODE are stored for the die at its
+trim. The rule keeps the distance that the factory trim chose on that die, and one code more for the
+search's error. For example, a die trimmed at code 10 that read 17 at the factory and reads 20 in
+the field is set to code 12. The rule is `field_qcode` in lna915/trim.py.
