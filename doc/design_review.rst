@@ -349,12 +349,14 @@ whether the test or run that covers a finding exists in the project now.
        codes, and the factory trim does not sit at onset-4 (tt code 10 of onset 15), so the rule
        would move tt near 19 MHz and ss_hot near 15 MHz, about 7 dB less IIP3 on the model.
      - high
-     - Open, planned with the production screen: the field rule keeps the distance that the factory
-       trim chose on that die plus one code for the search's error, the drift range is where four
-       codes and every row hold, and trims are taken at 27 C at ss, tt and ff at both supplies.
-     - Planned: the trim-drift table of the production screen with the margin and the model's IIP3
-       at each temperature.
-     - no
+     - The field rule keeps the distance that the factory trim chose on that die plus one code,
+       QCODE = reported onset - (factory reported onset - factory QCODE) - 1, as product code
+       (``field_qcode``). Trims at 27 C at ss, tt and ff at both supplies hold four codes of margin and
+       every row from -25 to 105 C, and the margin alone from -40 C.
+     - ``make screen`` (outside CI) prints the trim-drift table with the margin, gain, bandwidth,
+       rejection, noise figure and the model's IIP3 at each temperature, and the escape table; a
+       pytest covers the rule and its clipping.
+     - yes
    * - S2
      - About 9.4 pF a side sits in the bank, so series resistance between an inductor pin and the
        bank adds w^2 C^2 R of loss, 0.3 mS for each 0.1 ohm; 200 um of 10 um TopMetal1 would move
