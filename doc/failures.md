@@ -446,3 +446,28 @@ one more diffusion strip, 11 fF more than tp at code 0 on the schematic. The swi
 The core's tank rails, widened for their 4.55 mA, added about 35 fF a side and left the slow corners
 one code from the end of the bank. The fixed MIMs are now 36.1 um a side, 89 fF less, and every
 corner keeps two codes of bank margin.
+
+## The macro's supplies shorted where straps crossed other wiring
+The first drawing of the macro shorted VDD to VSS twice: the VDD straps' jumper stacks sat on the
+VSS ring's side, and a strap crossed the routed logic, whose own TopMetal1 and TopMetal2 grid fills
+its area. The stacks now sit inside each strap's end, and the low straps start east of the logic and
+join its VSS stripe through TopVia2. Taps on q_dac's and bias's VDD bars also landed on gate strips
+of other nets that run inside those bars, so only the bars' feet are tapped.
+
+## The core's VSS reached the macro only through the substrate
+LVS passed the first macro although the core's VSS ring touched no metal of the macro's grid,
+because signoff's LVS joins p+ taps through the substrate. The core's ring is now joined on Metal2
+to the DAC's ring, and a connectivity run on metal alone shows every block's supplies on the pins'
+nets.
+
+## Redrawn blocks broke the macro's wiring
+The macro's script reads each block's outline and port labels, but its tracks assumed free metal
+where the redrawn blocks now have some: the TopMetal1 runs of gp, gn, sp and sn crossed the core's
+new TopMetal1 tank rails, the west tap of q_dac's old Metal1 VSS crossed the digital pins' Metal3
+columns, and out_buffer's VSS run, a Metal1 plate reaching down from the block, lay over the core.
+The input runs now hop the rail on TopMetal2, q_dac's VSS leaves its TopMetal1 foot bar down the
+axis to the VSS ring, and out_buffer's VSS runs west on Metal3 along the block's bottom edge.
+
+## Tail bands of different heights unbalanced tab and tbb
+The macro's first tail bands on the core's spines had the heights that each spine left free, and
+tab and tbb differed by 3.4 fF. Each pair now has one band height.
