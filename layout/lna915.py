@@ -72,6 +72,11 @@ INPUTS = {
 }
 
 
+# half width of the core's tank rail, and the TopVia2 landing at each end of a hop over it
+RAIL_HALF = 1.5
+BRIDGE_LANDING = 4.0
+
+
 def box(x1, y1, x2, y2):
     return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
@@ -331,6 +336,10 @@ def build():
     m.south = 0.0
     m.west = min(logic.outline.left, pad.outline.left) - 12.0 - EDGE
     m.east = max(q_dac.outline.right, bank.outline.right) + 48.0 + EDGE
+    _, _, plate = q_dac.port("vdd")
+    STRAPS["vdd"][1] = (plate.bottom + 1.2, plate.top - 0.6)
+    STRAPS["vdd"][2] = (core.outline.top + 1.0, core.outline.top + 5.0)
+    STRAPS["vss"][1] = (core.outline.top + 7.5, core.outline.top + 12.5)
     tails(m, q_dac, core)
     tank(m, core, buffer, kick, detector, bank)
     tank_pins(m, bank)
@@ -339,6 +348,35 @@ def build():
     supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enable)
     rings(m)
     return m
+
+
+def dac_straps(q_dac):
+    """x spans of the DAC's full-height VSS straps on Metal5 and TopMetal1."""
+    spans = []
+    for polygon in q_dac.region("TopMetal1").each():
+        shape = polygon.bbox().to_dtype(0.001)
+        if shape.height() > 0.5 * q_dac.outline.height() and shape.width() < 10.0:
+            spans.append((shape.left, shape.right))
+    return sorted(spans)
+
+
+def clear_span(straps, low, high, space=1.0):
+    """The widest part of low..high that keeps space from every strap."""
+    pieces = [(low, high)]
+    for left, right in straps:
+        cut = []
+        for a, b in pieces:
+            if b <= left - space or a >= right + space:
+                cut.append((a, b))
+                continue
+            if a < left - space:
+                cut.append((a, left - space))
+            if b > right + space:
+                cut.append((right + space, b))
+        pieces = cut
+    if not pieces:
+        raise SystemExit(f"no gap between the DAC's straps over {low:.2f}..{high:.2f}")
+    return max(pieces, key=lambda piece: piece[1] - piece[0])
 
 
 def tails(m, q_dac, core):
@@ -352,6 +390,7 @@ def tails(m, q_dac, core):
     if level > core.outline.bottom - 1.0:
         raise SystemExit("the tail channel is too low for its tracks")
 
+    straps = dac_straps(q_dac)
     for side, prefix in ((-1, "ta"), (1, "tb")):
         x = abs(core.outline.left if side < 0 else core.outline.right) + 2.0
         columns = {}
@@ -390,32 +429,46 @@ def tails(m, q_dac, core):
             segments.append(("Metal4", y2 - y1, abs(reach - column)))
             segments += m.stack(box(column - width / 2, y1, column + width / 2, y2), "Metal4", "TopMetal1")
 
-            # q_dac end: Via2 and Via3 along the line, then Via4 and TopVia1 over a plate above it
+            # q_dac end: Via2 and Via3 along the line, a Metal4 plate above it
             _, _, line = q_dac.port(net)
             segments += m.stack(line, "Metal2", "Metal3")
             # the DAC's middle Metal3 lines start 0.5 um above the ta0 and tb0 lines
             rise = 0.2 if key == "0" else 2.5
             segments += m.stack(box(line.left, line.bottom, line.right, line.top + rise), "Metal3", "Metal4")
+
+            if key == "4":
+                # The widest tail comes down its column beside the DAC's array and joins the line's
+                # end on Metal4, since the DAC's VSS straps cover the line on Metal5 and TopMetal1.
+                points = [(column, y1 + (y2 - y1) / 2), (column, line.center().y)]
+                m.wire("TopMetal1", points, width, net)
+                foot = box(column - width / 2, line.bottom - 1.0, column + width / 2, line.top + 1.0)
+                segments.append(("TopMetal1", width, abs(points[0][1] - points[1][1])))
+                segments += m.stack(foot, "Metal4", "TopMetal1")
+                reach = line.left if side < 0 else line.right
+                m.rect("Metal4", foot.right if side < 0 else reach, line.bottom, reach if side < 0 else foot.left,
+                       line.top)
+                segments.append(("Metal4", line.height(), abs(reach - column) - width / 2))
+                m.paths.append((net, "tail", current, segments))
+                continue
+
+            # the rest rise on Metal5 through the gaps between the DAC's VSS straps
+            left, right = clear_span(straps, line.left, line.right)
             plate_box = box(line.left, line.bottom, line.right, line.top + 3.0)
             m.rect("Metal4", plate_box.left, plate_box.bottom, plate_box.right, plate_box.top)
-            segments += m.stack(box(line.left, line.top + 0.6, line.right, line.top + 3.0), "Metal4", "TopMetal1")
-            drop_x = line.center().x
-            drop_y = line.top + 1.8
+            segments += m.stack(box(left, line.top + 0.6, right, line.top + 3.0), "Metal4", "Metal5")
+            drop_x = (left + right) / 2
+            drop_width = min(width, right - left)
+            level = heights[key]
+            m.wire("Metal5", [(drop_x, line.top + 1.8), (drop_x, level)], drop_width, net)
+            segments += m.stack(box(drop_x - drop_width / 2, level - width / 2, drop_x + drop_width / 2,
+                                    level + width / 2), "Metal5", "TopMetal1")
+            segments.append(("Metal5", drop_width, level - line.top - 1.8))
 
-            # TopMetal1 from the column down the channel to the line
-            drop_width = min(width, line.width())
-            if key == "4":
-                points = [(column, y1 + (y2 - y1) / 2), (column, drop_y)]
-                m.wire("TopMetal1", points, width, net)
-                segments.append(("TopMetal1", width, abs(points[0][1] - points[1][1])))
-            else:
-                level = heights[key]
-                points = [(column, y1 + (y2 - y1) / 2), (column, level)]
-                m.wire("TopMetal1", points, width, net)
-                m.wire("TopMetal1", [(column, level), (drop_x, level)], width, net)
-                m.wire("TopMetal1", [(drop_x, level), (drop_x, drop_y)], max(drop_width, MIN_WIDTH["TopMetal1"]), net)
-                segments += [("TopMetal1", width, abs(points[0][1] - level) + abs(column - drop_x)),
-                             ("TopMetal1", max(drop_width, MIN_WIDTH["TopMetal1"]), abs(level - drop_y))]
+            # TopMetal1 from the column down the channel to the drop
+            points = [(column, y1 + (y2 - y1) / 2), (column, level)]
+            m.wire("TopMetal1", points, width, net)
+            m.wire("TopMetal1", [(column, level), (drop_x, level)], width, net)
+            segments.append(("TopMetal1", width, abs(points[0][1] - level) + abs(column - drop_x)))
             m.paths.append((net, "tail", current, segments))
 
 
@@ -491,6 +544,8 @@ def inputs(m, core, pad):
         x += width + TOP_SPACE
     under = {"sp": pad.outline.bottom - 40.0, "gp": pad.outline.bottom - 28.0,
              "gn": pad.outline.bottom - 18.0, "sn": pad.outline.bottom - 8.0}
+    _, rail_point, _ = core.port("tp")
+    rail = box(rail_point.x - RAIL_HALF, 0.0, rail_point.x + RAIL_HALF, 1.0)
     for net, ((x1, x2), (low, high), (e1, e2), layer) in INPUTS.items():
         _, _, line = core.port(net)
         span = box(x1, line.bottom, x2, line.top)
@@ -501,7 +556,13 @@ def inputs(m, core, pad):
         m.rect("Metal3", x1, low, x2, line.top)
         cuts += m.stack(box(x1, y - width / 2, x2, y + width / 2), "Metal3", "TopMetal1")
         column = columns[net]
-        m.wire("TopMetal1", [(x2, y), (column, y), (column, under[net]), (pad.trans.disp.x + (e1 + e2) / 2, under[net])],
+        # the core's tp rail runs up its west edge on Metal5 and TopMetal1, so the run hops it on TopMetal2
+        east, west = rail.right + TOP_SPACE + BRIDGE_LANDING, rail.left - TOP_SPACE - BRIDGE_LANDING
+        m.wire("TopMetal1", [(x2, y), (east, y)], width, net)
+        hop = m.stack(box(east - BRIDGE_LANDING, y - width / 2, east, y + width / 2), "TopMetal1", "TopMetal2")
+        m.wire("TopMetal2", [(east, y), (west, y)], width, net)
+        hop += m.stack(box(west, y - width / 2, west + BRIDGE_LANDING, y + width / 2), "TopMetal1", "TopMetal2")
+        m.wire("TopMetal1", [(west, y), (column, y), (column, under[net]), (pad.trans.disp.x + (e1 + e2) / 2, under[net])],
                width, net)
         entry_x = pad.trans.disp.x + (e1 + e2) / 2
         _, _, plate = pad.port(net)
@@ -525,8 +586,8 @@ def inputs(m, core, pad):
         m.rect("TopMetal1", column - width / 2, below_ring - 4.0, column + width / 2, m.north)
         if net.startswith("s"):
             # the source's DC path: the core's line out to the pin, where the off-chip coil returns it
-            m.paths.append((net, "source", SOURCE_SIDE, cuts + [
-                ("TopMetal1", width, abs(column - x2) + abs(under[net] - y))] + up + [
+            m.paths.append((net, "source", SOURCE_SIDE, cuts + hop + [("TopMetal2", width, east - west),
+                ("TopMetal1", width, abs(column - x2) - (east - west) + abs(under[net] - y))] + up + [
                 ("TopMetal2", width, below_ring - under[net])] + down + [
                 ("TopMetal1", width, m.north - below_ring)]))
         m.pin("TopMetal1", box(column - width / 2, m.north - PIN_DEPTH, column + width / 2, m.north), net)
@@ -710,7 +771,9 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
 
 # supply straps on TopMetal2 across the macro, y spans
 # The two lowest start east of the test logic's own rings, which fill its TopMetal1 and TopMetal2.
-STRAPS = {"vdd": [(150.0, 170.0), (250.0, 266.0), (508.0, 512.0)], "vss": [(100.0, 130.0), (514.5, 519.5)]}
+# The third VDD strap crosses q_dac over its VDD plate and the last pair runs just above the core;
+# build() sets both from the placed blocks.
+STRAPS = {"vdd": [(150.0, 170.0), None, None], "vss": [(100.0, 130.0), None]}
 STRAP_START = {(150.0, 170.0): -143.5, (100.0, 130.0): -160.66}
 # supply rails on Metal5 beside the tank's axis, x spans, from the core's top to the bank
 RAILS = {"vdd": (-48.0, -43.0), "vss": (-40.5, -35.5)}
@@ -736,17 +799,21 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     m.rect("TopMetal1", stripe.left, y1, start + 4.0, y2)
     m.stack(box(start, y1, start + 4.0, y2), "TopMetal1", "TopMetal2")
 
-    # q_dac: VSS from its ring out to the west, VDD from its Metal1 strip
-    _, point, _ = q_dac.port("vss")
-    ring = q_dac.outline.left + 0.14
-    m.rect("Metal1", ring - 12.0, 100.0, ring + 0.5, 130.0)
-    cuts = m.stack(box(ring - 12.0, 101.0, ring - 3.0, 129.0), "Metal1", "TopMetal2")
-    m.paths.append(("q_dac_vss", "supply", DAC_RETURN, [("Metal1", 30.0, 3.0)] + cuts))
-    # the VDD bar along the top of the sink array, clear of the tb3 and tb4 drops above it
-    bar = box(42.5, q_dac.trans.disp.y + 187.1, 52.0, q_dac.trans.disp.y + 187.95)
-    m.stack(bar, "Metal1", "Metal5")
-    m.rect("Metal5", bar.left, bar.bottom, bar.right, bar.top + 8.0)
-    m.stack(box(bar.left, bar.top + 2.0, bar.right, bar.top + 8.0), "Metal5", "TopMetal2")
+    # q_dac: VSS from the foot bar of its TopMetal1 straps down the axis to the VSS ring
+    _, point, _ = q_dac.port("vss", "TopMetal1")
+    ring_top = m.south + 10.0 + RING_WIDTH
+    foot = box(-10.0, point.y - 2.3, 10.0, point.y + 2.3)
+    cuts = m.stack(foot, "TopMetal1", "TopMetal2")
+    m.rect("TopMetal2", foot.left, m.south + 10.0, foot.right, foot.top)
+    m.paths.append(("q_dac_vss", "supply", DAC_RETURN, cuts + [("TopMetal2", 20.0, point.y - ring_top)]))
+    # VDD from its Metal1 bar under the gate strips up to the strap across them, east of the
+    # tb2 and tb3 drops and clear of the DAC's VSS strap beside it
+    _, _, plate = q_dac.port("vdd")
+    y1, y2 = STRAPS["vdd"][1]
+    x1, x2 = plate.right - 6.15, plate.right - 0.15
+    m.stack(box(x1, plate.bottom + 0.02, x2, plate.bottom + 0.92), "Metal1", "Metal2")
+    m.rect("Metal2", x1, plate.bottom + 0.02, x2, y2)
+    m.stack(box(x1, y1, x2, y2), "Metal2", "TopMetal2")
 
     # bias: VDD at its bottom up to a TopMetal2 column, VSS from its ring's bottom bar
     origin = bias.trans.disp
@@ -798,12 +865,13 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     # out_buffer: VSS bar west to the VSS rail's foot, VDD up its Metal3 and west to the VDD rail
     _, _, bar = buffer.port("vss")
     x1, x2 = RAILS["vss"]
-    # The block's bar is 0.38 um of Metal1, so the run to the rail is a plate below the block.
-    foot = STRAPS["vss"][-1][0]
-    m.rect("Metal1", x1, foot, bar.left + 0.5, bar.top)
-    vss_cuts = m.stack(box(x1, foot, x2, bar.top - 0.05), "Metal1", "Metal5")
+    # The block's VSS is a Metal3 plate along its bottom edge, so the run west keeps to that edge.
+    plate_left = buffer.outline.left + 1.4
+    low, high = buffer.outline.bottom + 0.05, buffer.outline.bottom + 3.05
+    m.rect("Metal3", x1, low, plate_left + 0.6, high)
+    vss_cuts = m.stack(box(x1, low, x2, high), "Metal3", "Metal5")
     m.paths.append(("out_buffer_vss", "supply", SPREAD * 2 * 1.4,
-                    [("Metal1", bar.top - foot, bar.left - x2)] + vss_cuts))
+                    [("Metal3", high - low, plate_left - x2)] + vss_cuts))
     # VDD leaves its port on Metal4 over the port's top, below the pdb line that crosses above it
     _, _, port = buffer.port("vdd")
     low, high = port.top - 8.0, port.top
