@@ -430,7 +430,10 @@ def tails(m, q_dac, core):
             segments += m.stack(box(column - width / 2, y1, column + width / 2, y2), "Metal4", "TopMetal1")
 
             # q_dac end: Via2 and Via3 along the line, a Metal4 plate above it
-            _, _, line = q_dac.port(net)
+            # The DAC's VSS straps come down to Metal4 over the lines, so the cuts keep clear of them.
+            _, _, full = q_dac.port(net)
+            left, right = clear_span(straps, full.left, full.right)
+            line = box(left, full.bottom, right, full.top)
             segments += m.stack(line, "Metal2", "Metal3")
             # the DAC's middle Metal3 lines start 0.5 um above the ta0 and tb0 lines
             rise = 0.2 if key == "0" else 2.5
@@ -452,7 +455,6 @@ def tails(m, q_dac, core):
                 continue
 
             # the rest rise on Metal5 through the gaps between the DAC's VSS straps
-            left, right = clear_span(straps, line.left, line.right)
             plate_box = box(line.left, line.bottom, line.right, line.top + 3.0)
             m.rect("Metal4", plate_box.left, plate_box.bottom, plate_box.right, plate_box.top)
             segments += m.stack(box(left, line.top + 0.6, right, line.top + 3.0), "Metal4", "Metal5")
@@ -715,11 +717,13 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
     m.wire("Metal3", [(column["pd"], lines["pd"]), (column["pd"], dac["pd"])], WIRE, "pd")
 
     # vbn to out_buffer (below it) and env_det (below it)
+    # out_buffer's VSS plate wraps the foot of its vbn line on Metal3, so the line is reached on Metal4
     _, _, port = buffer.port("vbn")
     y = buffer.outline.bottom - 11.15
-    m.rect("Metal3", port.left, y, port.right, port.bottom + 0.3)
+    landing = port.bottom + 6.0
     m.signal("vbn", [(column["vbn"], dac["vbn"]), (column["vbn"], y), (port.center().x, y)])
-    m.via_at(port.center().x, y, "Metal3", "Metal4")
+    m.wire("Metal4", [(port.center().x, y), (port.center().x, landing)], WIRE, "vbn")
+    m.via_at(port.center().x, landing, "Metal3", "Metal4")
     channel = kick.outline.top
     rows = m.rows = {"kick": channel + 2.8, "vbn": channel + 4.0, "det": channel + 5.2, "vdd": channel + 6.4,
             "vss": channel + 8.2, "ten": channel + 9.6}
@@ -825,7 +829,9 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     m.rect("TopMetal2", vdd_area.left, 205.0, vdd_area.right, STRAPS["vdd"][1][1])
     ring_bar = origin.y - 3.5
     vss_area = box(origin.x - 25.0, ring_bar - 8.5, origin.x - 10.0, ring_bar)
-    m.rect("Metal1", vss_area.left, vss_area.bottom, vss_area.right, ring_bar + 0.1)
+    # the ring's bottom bar stops short of the lines' end, so the plate runs west under the VDD foot to it
+    _, _, ring = bias.port("vss")
+    m.rect("Metal1", ring.left + 3.0, vss_area.bottom, vss_area.right, ring.bottom + 0.6)
     # down on TopMetal1 between the logic's stripes into its VSS ring's top side
     column = box(vss_area.left, vss_area.bottom + 0.5, vss_area.right - 5.0, vss_area.top - 2.0)
     m.stack(column, "Metal1", "TopMetal1")
