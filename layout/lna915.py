@@ -293,16 +293,17 @@ class Block:
 
 # tail bands on the core's spines, core-local y: (first, last) of the Via3 span, and for the
 # two short stubs the inner Metal3 plate that reaches them (x from the spine inward, y span).
-# The spans stay clear of the core's Metal4 tank rows (left 46.2, 68.95, 93.1, 115.85, 140.0; right
-# 45.5, 69.65, 92.4, 116.55, 139.3) by the 0.6 um that wide Metal4 needs (M4.f), and so do the
-# bands from each other. Each pair's bands have one height, so that ta and tb carry the same strip.
+# The spans keep 0.6 um (M4.f) from the core's own Metal4 rows, which are its tank rows and the
+# tails' straps into the pairs (left 24.05 to 28.35, 31.05, 46.2 to 51.8, 68.9 to 75.25, 93.1 to 98.7,
+# 115.8 and up; right 26.55 to 34.35, 45.5, 50.0 to 54.3, 69.6 to 77.75, 92.4 to 101.2, 116.5 and up).
+# Each pair's bands have one height, so that ta and tb carry the same strip.
 TAIL_BANDS = {
-    "ta4": ((29.8, 44.35), None), "tab": ((47.25, 54.5), (-36.2, 47.25, 72.5)),
-    "ta1": ((55.1, 66.84), None), "ta0": ((74.0, 79.5), (-36.2, 74.0, 80.5)),
-    "ta3": ((80.1, 89.25), None), "ta2": ((94.15, 115.2), None),
-    "tb4": ((30.3, 44.85), None), "tbb": ((46.55, 53.8), (36.2, 46.55, 75.0)),
-    "tb1": ((57.26, 69.0), None), "tb0": ((75.5, 81.0), (36.2, 75.5, 82.0)),
-    "tb3": ((82.6, 91.75), None), "tb2": ((93.45, 114.5), None),
+    "ta4": ((33.0, 39.0), None), "tab": ((61.0, 66.9), (-36.2, 61.0, 72.75)),
+    "ta1": ((55.0, 60.0), None), "ta0": ((76.0, 81.0), (-36.2, 76.0, 81.0)),
+    "ta3": ((39.6, 45.0), None), "ta2": ((82.0, 89.0), None),
+    "tb4": ((35.5, 41.5), None), "tbb": ((63.1, 69.0), (36.2, 63.1, 74.25)),
+    "tb1": ((57.5, 62.5), None), "tb0": ((79.0, 84.0), (36.2, 79.0, 84.0)),
+    "tb3": ((102.8, 108.2), None), "tb2": ((108.8, 115.8), None),
 }
 # columns outside the core, from the core's edge outward, and their order in the channel
 TAIL_ORDER = ["0", "1", "b", "2", "3"]
@@ -350,14 +351,11 @@ def build():
     return m
 
 
-def dac_straps(q_dac):
-    """x spans of the DAC's full-height VSS straps on Metal5 and TopMetal1."""
-    spans = []
-    for polygon in q_dac.region("TopMetal1").each():
-        shape = polygon.bbox().to_dtype(0.001)
-        if shape.height() > 0.5 * q_dac.outline.height() and shape.width() < 10.0:
-            spans.append((shape.left, shape.right))
-    return sorted(spans)
+def dac_straps(q_dac, y):
+    """x spans of the DAC's VSS straps on TopMetal1 (Metal5 below them) where they cross y."""
+    cut = db.Region(box(q_dac.outline.left, y - 0.05, q_dac.outline.right, y + 0.05).to_itype(0.001))
+    spans = [polygon.bbox().to_dtype(0.001) for polygon in (q_dac.region("TopMetal1") & cut).each()]
+    return sorted((shape.left, shape.right) for shape in spans)
 
 
 def clear_span(straps, low, high, space=1.0):
@@ -390,7 +388,7 @@ def tails(m, q_dac, core):
     if level > core.outline.bottom - 1.0:
         raise SystemExit("the tail channel is too low for its tracks")
 
-    straps = dac_straps(q_dac)
+    straps = dac_straps(q_dac, q_dac.port("ta0")[2].top + 1.8)
     for side, prefix in ((-1, "ta"), (1, "tb")):
         x = abs(core.outline.left if side < 0 else core.outline.right) + 2.0
         columns = {}
