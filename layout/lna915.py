@@ -432,10 +432,7 @@ def tails(m, q_dac, core):
             _, _, full = q_dac.port(net)
             left, right = clear_span(straps, full.left, full.right)
             line = box(left, full.bottom, right, full.top)
-            segments += m.stack(line, "Metal2", "Metal3")
-            # the DAC's middle Metal3 lines start 0.5 um above the ta0 and tb0 lines
-            rise = 0.2 if key == "0" else 2.5
-            segments += m.stack(box(line.left, line.bottom, line.right, line.top + rise), "Metal3", "Metal4")
+            # the line is already a Metal2 and Metal4 track joined by the DAC's own cuts
 
             if key == "4":
                 # The widest tail comes down its column beside the DAC's array and joins the line's
@@ -456,8 +453,9 @@ def tails(m, q_dac, core):
             plate_box = box(line.left, line.bottom, line.right, line.top + 3.0)
             m.rect("Metal4", plate_box.left, plate_box.bottom, plate_box.right, plate_box.top)
             segments += m.stack(box(left, line.top + 0.6, right, line.top + 3.0), "Metal4", "Metal5")
-            drop_x = (left + right) / 2
+            # each drop keeps to the outer end of its gap, so that the ta0 and tb0 stacks stay 1.64 um apart
             drop_width = min(width, right - left)
+            drop_x = left + drop_width / 2 if side < 0 else right - drop_width / 2
             level = heights[key]
             m.wire("Metal5", [(drop_x, line.top + 1.8), (drop_x, level)], drop_width, net)
             segments += m.stack(box(drop_x - drop_width / 2, level - width / 2, drop_x + drop_width / 2,
@@ -482,7 +480,7 @@ def tank(m, core, buffer, kick, detector, bank):
 
         # core rail up to TopMetal1 and across to the axis track
         _, _, rail = core.port(net)
-        segments += m.stack(box(rail.left, rail.top - 19.5, rail.right, rail.top), "Metal5", "TopMetal1")
+        # the core's rail carries its own TopMetal1 and TopVia1 along its length
         low = rail.top - 12.0
         m.rect("TopMetal1", rail.left - 0.42 if side < 0 else rail.right + 0.42, low, side * inner, rail.top + 0.42)
         m.lengths.setdefault(net, []).append(("TopMetal1", 12.0, abs(rail.center().x) - inner))
@@ -716,12 +714,11 @@ def signals(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, enab
 
     # vbn to out_buffer (below it) and env_det (below it)
     # out_buffer's VSS plate wraps the foot of its vbn line on Metal3, so the line is reached on Metal4
-    _, _, port = buffer.port("vbn")
+    _, point, port = buffer.port("vbn")
     y = buffer.outline.bottom - 11.15
-    landing = port.bottom + 6.0
-    m.signal("vbn", [(column["vbn"], dac["vbn"]), (column["vbn"], y), (port.center().x, y)])
-    m.wire("Metal4", [(port.center().x, y), (port.center().x, landing)], WIRE, "vbn")
-    m.via_at(port.center().x, landing, "Metal3", "Metal4")
+    m.signal("vbn", [(column["vbn"], dac["vbn"]), (column["vbn"], y), (point.x, y)])
+    m.wire("Metal4", [(point.x, y), (point.x, point.y)], WIRE, "vbn")
+    m.via_at(point.x, point.y, "Metal3", "Metal4")
     channel = kick.outline.top
     rows = m.rows = {"kick": channel + 2.8, "vbn": channel + 4.0, "det": channel + 5.2, "vdd": channel + 6.4,
             "vss": channel + 8.2, "ten": channel + 9.6}
