@@ -90,10 +90,17 @@ DRAWN := $(sort $(basename $(notdir $(filter-out layout/drawing.py layout/plot_%
 FLOW_GDS := $(BUILD)/flow/results/ihp-sg13g2/test_ctrl/base/6_final.gds
 MACRO := $(BUILD)/macro
 
-.PHONY: layout layout-plot macro
+# BLOCKS narrows layout-blocks and extract-blocks to some blocks, without the macro (a planted fault
+# redraws only the block it patches)
+BLOCKS ?= $(DRAWN)
+
+.PHONY: layout layout-plot macro layout-blocks extract-blocks
 layout: $(FLOW_GDS)
-	@for block in $(DRAWN); do echo "$(KLAYOUT_PYTHON) layout/$$block.py"; $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done
+	@$(MAKE) --no-print-directory layout-blocks BLOCKS="$(DRAWN)"
 	$(KLAYOUT_PYTHON) layout/lna915.py
+
+layout-blocks:
+	@for block in $(BLOCKS); do echo "$(KLAYOUT_PYTHON) layout/$$block.py"; $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done
 
 $(FLOW_GDS):
 	$(PYTHON) flow/run.py
@@ -138,13 +145,7 @@ screen: cosim model
 
 # extracted blocks: Magic's netlist through signoff, then parallel fingers and units merged
 extract: layout
-	@for block in $(DRAWN); do \
-		config=signoff/$$block.toml; test $$block = lna_core && config=signoff/core.toml; \
-		unmerged=; test $$block = env_det && unmerged="-D netlist="; \
-		echo "signoff extract $$unmerged $$config $$block"; \
-		signoff extract $$unmerged $$config $$block || exit 1; \
-		$(PYTHON) -m lna915.merge $(BUILD)/extracted/$$block.spice $(BUILD)/extracted/$${block}_merged.spice || exit 1; \
-	done
+	@$(MAKE) --no-print-directory extract-blocks-only BLOCKS="$(DRAWN)"
 	$(PYTHON) -m lna915.pairs $(BUILD)/extracted/lna_core_merged.spice
 	$(MAKE) --no-print-directory macro
 
@@ -161,3 +162,16 @@ $(BUILD)/model/lna915.osdi: model/lna915.va
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run.py
+
+.PHONY: extract-blocks-only
+extract-blocks: layout-blocks
+	@$(MAKE) --no-print-directory extract-blocks-only
+
+extract-blocks-only:
+	@for block in $(BLOCKS); do \
+		config=signoff/$$block.toml; test $$block = lna_core && config=signoff/core.toml; \
+		unmerged=; test $$block = env_det && unmerged="-D netlist="; \
+		echo "signoff extract $$unmerged $$config $$block"; \
+		signoff extract $$unmerged $$config $$block || exit 1; \
+		$(PYTHON) -m lna915.merge $(BUILD)/extracted/$$block.spice $(BUILD)/extracted/$${block}_merged.spice || exit 1; \
+	done
