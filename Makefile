@@ -111,7 +111,6 @@ $(BUILD)/layout/lna915_macro.gds:
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_blocks.py
-	$(KLAYOUT_PYTHON) layout/plot_macro.py
 
 # the macro's extraction against its netlist with the logic at gate level, merged as the blocks are,
 # and the balance of its matched pairs (the tank sides simulated at the bank's two end codes)

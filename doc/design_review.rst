@@ -12,8 +12,7 @@ measured and one small deck run (N1 to N7). Every drawn block was then read with
 extraction (Q1 to Q6), and the plan for the stretch rows, power-down, the macro and the production
 screen had one more reading by one reader, with cases worked by hand and nothing simulated (S1 to
 S5). The plan was changed for every finding, and no limit of the specification was eased. Q1 to Q4,
-S1 and S2 are fixed in the plan's sections on the macro and on the production screen, which are not
-built yet, so they stay open here with that plan. The last column says
+S1 and S2 were then built with the macro and the production screen. The last column says
 whether the test or run that covers a finding exists in the project now.
 
 .. list-table::
@@ -308,10 +307,12 @@ whether the test or run that covers a finding exists in the project now.
      - Every cap_bank switch has its drains on tp and sources on tn with an even number of gates, so
        tn carries 11 fF more than tp at code 0 and 5.5 fF at codes 5 and 10 (schematic, tt).
      - medium
-     - Open, planned with the macro: an odd number of gates or two mirrored halves a switch, routed
-       alike on both sides.
-     - Planned: the macro's balance row (tp/tn within 1% or 0.5 fF) at codes 0 and 15.
-     - no
+     - The switches have 3, 5, 9 and 17 gates, drains to the left and sources to the right, every strip
+       up to one of two Metal2 buses. On the bank's merged extraction at tt tp and tn differ by 0.60 fF
+       at code 0 and 0.10 fF at code 15 (11 fF before).
+     - The macro's balance of tp/tn at codes 0 and 15 (``make extract``, tests/test_macro.py): 0.36 and
+       0.32 of the tolerance of 1% or 0.5 fF.
+     - yes
    * - Q4
      - The DAC's reference is one 6-finger device among 20-finger sinks, without abutted dummies, so
        diffusion-edge stress enters the 80/24 ratio that sets every tail current.
@@ -363,11 +364,14 @@ whether the test or run that covers a finding exists in the project now.
        onset up about 3 codes and the noise figure at ss_hot by about 0.3 dB, and no extraction
        here sees it.
      - high
-     - Open, planned with the macro: the inductor pins beside the bank's fixed MIMs, the tank loop
-       under 0.05 ohm a side and printed by the layout script, and the macro's own row on the bank
-       margin after trim.
-     - Planned: the macro's row and the printed loop resistance.
-     - no
+     - The tp and tn pins sit on the tank's axis at the macro's RF edge beside the bank's fixed MIMs, and
+       the layout script prints the loop from each pin to the bank's inner fixed-MIM plate: 37.2 um of
+       30 um TopMetal1, 26 mohm a side (the bank's own plates and spine are not in that figure). The
+       macro's row, bank margin after trim on its extraction, is met at tt (6) and ff_cold (3) and
+       missed at ss_cold and ss_hot (1 against 2), listed in signoff/pending.
+     - signoff/lna915_macro.toml's row macro_bank_margin at every corner, and the printed loop
+       resistance.
+     - yes, slow corners unmet
    * - S3
      - The input gates recharge through 44 kohm (ss_cold) into about 12.3 pF, so 1% takes 2.5 us and a
        2 us wake-up cannot be met at ss_cold.

@@ -76,6 +76,40 @@ from that run's build/signoff/lna/spec/values.csv.
 The project's own rows, each drawn block's own row, the CPU time of each bench, the production
 test and the response plots are in the datasheet (doc/datasheet.md).
 
+## The macro
+
+An integrator places lna915 as one drawn block, lna915_macro, 494.6 x 1082.9 um, with its LEF
+abstract (build/layout/lna915_macro.lef, from `make layout`). layout/lna915.py places the eight drawn
+blocks and the routed test logic from the flow's GDS on the tank's axis and writes out their
+wiring: tp and tn on mirrored tracks, the twelve tail lines as pairs, VDD and VSS as rings on
+TopMetal2 with straps. The six inductors stay off the macro, and their nets are pins on TopMetal1 at
+the RF edge, with tp and tn beside the bank's fixed MIMs (26 mohm a side from pin to the bank's
+plate, printed by the script). Digital pins are on the south edge and RF pins on the north edge.
+x is the pin's centre from the macro's lower-left corner.
+
+![lna915 macro](doc/macro_layout.png)
+
+| Pin | Direction | Layer | Edge | x (um) | Width (um) |
+|---|---|---|---|---|---|
+| ap, an | inout | TopMetal1 | north | 74.7, 174.7 | 16 |
+| inp, inn | inout | TopMetal1 | north | 99.7, 149.7 | 20 |
+| sp, gp, gn, sn | inout | TopMetal1 | north | 193.0, 201.4, 209.8, 218.2 | 4.5, 4, 4, 4.5 |
+| tp, tn | inout | TopMetal1 | north | 293.3, 340.7 | 30 |
+| outp, outn | output | Metal3 | north | 227.0, 407.0 | 0.3 |
+| sdo, clk | output, input | Metal3 | south | 27.8, 29.0 | 0.3 |
+| qcode4, qcode2 | input | Metal3 | south | 110.1, 112.0 | 0.3 |
+| fcode3 to fcode0 | input | Metal3 | south | 187.4 to 189.2 | 0.3 |
+| pd, test, iref | input, input, inout | Metal3 | south | 199.4, 200.0, 200.6 | 0.3 |
+| qcode0, qcode1, qcode3, done | input, output | Metal3 | south | 201.2, 201.8, 202.4, 203.0 | 0.3 |
+| vdd | inout | TopMetal2 | south | 365.0 | 16 |
+| vss | inout | TopMetal1 | south | 389.0 | 16 |
+
+signoff/lna915_macro.toml judges the macro: DRC, LVS against spice/lna915_macro.spice with the
+logic at gate level, the LEF check, and one row, the bank margin after trim on the macro's merged
+extraction with the inductors around it. That row is the one figure that includes the wiring
+between the blocks. It misses at the slow corners (signoff/pending), as does the balance of several
+matched pairs of the macro.
+
 ## Using it
 
 | Pin | Direction | Description |
@@ -114,12 +148,14 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws every block from its script in layout/ into build/layout (no GDS is kept in the repository) |
-| `make extract` | extracts every block through signoff, merges the parallel fingers of each, and prints the wiring of the core's matched pairs |
+| `make layout` | draws every block from its script in layout/ into build/layout, then the macro and its LEF (the flow runs first in a fresh clone; no GDS is kept in the repository) |
+| `make layout-blocks`, `make extract-blocks` | the drawn blocks alone, or those in BLOCKS, without the macro |
+| `make extract` | extracts every block and the macro through signoff, merges the parallel fingers of each, and prints the balance of the core's and the macro's matched pairs |
+| `make screen` | the production screen outside CI: escapes over the tank coils' Q and the trim's drift with temperature (doc/screen.md) |
 | `make flow` | the test logic through the kit's stock OpenROAD flow, then its routed netlist in Icarus |
 | `make iip3` | the transistor two-tone at all four corners, outside CI (doc/linearity.md) |
 | `make blocks`, `make crossings`, `make detector-mismatch` | each block's own short bench at CORNER, at the crossings of the ranges, and the detector under mismatch (doc/crossings.md) |
-| `make plots`, `make layout-plot` | the datasheet's plots, and doc/layout_blocks.png with every drawn block at one scale |
+| `make plots`, `make layout-plot` | the datasheet's plots, doc/layout_blocks.png with every drawn block at one scale, and doc/macro_layout.png |
 
 ## Sign-off
 
@@ -133,7 +169,10 @@ signoff/lna.toml holds every row of the specification and the project's rows on 
 at tt, ss_cold, ss_hot and ff_cold. signoff/core.toml and one configuration for each other drawn
 block (bias, cap_bank, env_det, input_pad, kick, out_buffer, q_dac) sign off that block alone: the
 kit's DRC, LVS against its schematic, its capacitance-only extraction, and one row of its own on the
-extracted netlist at every corner from a short deck in benches/blocks.
+extracted netlist at every corner from a short deck in benches/blocks. Each layout script prints a
+table of its high-current paths (current, layer, width, cuts, density over the kit's limit and IR
+drop from the tech LEF) and checks that the block's VSS is one metal net, and a test reads those
+tables. signoff/lna915_macro.toml signs off the macro (The macro, above).
 
 Every bench of lna.toml simulates the drawn blocks extracted, capacitance only. lna_core, cap_bank,
 q_dac, out_buffer and env_det are simulated from the project's merged netlist (make extract), in

@@ -462,11 +462,15 @@ nets.
 
 ## Redrawn blocks broke the macro's wiring
 The macro's script reads each block's outline and port labels, but its tracks assumed free metal
-where the redrawn blocks now have some: the TopMetal1 runs of gp, gn, sp and sn crossed the core's
-new TopMetal1 tank rails, the west tap of q_dac's old Metal1 VSS crossed the digital pins' Metal3
-columns, and out_buffer's VSS run, a Metal1 plate reaching down from the block, lay over the core.
-The input runs now hop the rail on TopMetal2, q_dac's VSS leaves its TopMetal1 foot bar down the
-axis to the VSS ring, and out_buffer's VSS runs west on Metal3 along the block's bottom edge.
+where the blocks, redrawn for current density, now have some. The digital pins shorted together
+where q_dac's old west VSS stack, from Metal1 to TopMetal2, landed on their Metal3 columns once
+q_dac grew. The supply straps above q_dac and their rail stacks crossed the grown core. The tail
+drops on TopMetal1 landed on q_dac's new full-height VSS straps, the tail bands' Metal4 crossed the
+core's own Metal4 tail straps and tank rows, and the gp, gn, sp and sn runs crossed the core's new
+TopMetal1 tank rail. q_dac's VSS now leaves its TopMetal1 foot bar down the axis to the VSS ring,
+the straps sit just above the core, the tails rise on Metal5 between the DAC's VSS straps, the
+bands keep 0.6 um from the core's Metal4 rows, and the input runs hop the rail on TopMetal2. The
+tail bands no longer share one height a pair, which leaves five tail pairs over their tolerance.
 
 ## Tail bands of different heights unbalanced tab and tbb
 The macro's first tail bands on the core's spines had the heights that each spine left free, and
