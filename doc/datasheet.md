@@ -160,13 +160,13 @@ OPEN on that mismatch row, listed in signoff/pending.
 
 | Block | Size (um) | Matching drawn | Simulated from |
 |---|---|---|---|
-| lna_core | 96.4 x 192.3 | input pair ABBA with end dummies; Q-cell units common-centroid by group, half of each group mirrored, bus order balanced, dummy ring | merged netlist |
-| cap_bank | 171.0 x 186.5 | tp and tn halves mirrored, each switch on the axis between its two MIMs, LSB nearest | merged netlist |
-| q_dac | 166.7 x 220.3 | unit sinks in one common-centroid array around the reference, dummies around, each cascode switch beside its sinks | merged netlist |
+| lna_core | 121.0 x 194.3 | input pair ABBA with end dummies; Q-cell units common-centroid by group, half of each group mirrored, bus order balanced, dummy ring | merged netlist |
+| cap_bank | 170.2 x 186.1 | tp and tn halves mirrored, each switch on the axis between its two MIMs with an odd number of gates (3, 5, 9, 17), LSB nearest | merged netlist |
+| q_dac | 219.6 x 290.2 | unit sinks in one common-centroid array around the reference, which is drawn from the same unit, an abutted dummy finger at both ends of every sink and of the reference, each cascode switch beside its sinks, VSS on six TopMetal1 straps | merged netlist |
 | input_pad | 124.6 x 149.0 | the two sides mirrored; each 10 pF DC block as two MIMs | Magic's netlist |
 | env_det | 89.9 x 164.6 | preamp pair and loads and comparator pair ABBA, replica rectifier mirrored beside the main one, tracks written out | merged netlist |
 | bias | 76.2 x 54.0 | each mirror one ABBA device | Magic's netlist |
-| out_buffer | 46.2 x 49.8 | followers mirrored, each in its own isolbox, sinks mirrored, power-down pull-ups in one row | merged netlist |
+| out_buffer | 46.2 x 49.9 | followers mirrored, each in its own isolbox, sinks mirrored, power-down pull-ups in one row | merged netlist |
 | kick | 46.2 x 15.8 | the driver, pull-up and MIM on tp mirrored by a tied-off copy on tn | Magic's netlist |
 
 | Block | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
@@ -201,6 +201,50 @@ for b2, 4 and 4 for b3 and 8 and 8 for b4 (b0 is one unit). The extraction's mat
 | ta2 / tb2 | 97.47 / 97.66 | -0.19 |
 | ta3 / tb3 | 160.85 / 160.97 | -0.12 |
 | ta4 / tb4 | 203.64 / 203.20 | +0.44 |
+
+### DC paths
+
+Every DC path is sized for the largest current it carries at any code and corner, taken from one
+operating point of the extracted blocks at QCODE 31 at every corner (ff_cold is the largest: 1.64 mA
+in ta4, 4.55 mA a tank side, 1.49 mA a follower). Each layout script prints its high-current paths
+with the density over the limit of the SG13G2 process specification (Maximum Current Densities,
+11 years at 105 C) and the IR drop from the tech LEF's sheet and cut resistance, and checks that the
+block's VSS is one piece on metal alone. `make layout` on this edition gave:
+
+| Block | Worst density | Worst tail drop (mV) | VSS on metal |
+|---|---|---|---|
+| lna_core | 0.796 | 9.18 (ta4) | one piece |
+| q_dac | 0.205 | 5.43 (ta4) | one piece |
+| out_buffer | 0.828 | | one piece |
+| env_det | 0.975 | | one piece |
+| bias | 0.280 | | one piece |
+| kick | 0.033 | | one piece |
+| cap_bank, input_pad | no DC path | | one piece |
+| macro wiring | 0.956 (q_dac's VSS, TopVia2) | 3.49 (tbb) | |
+
+Every density is within the kit's limit. The tail paths are not within their 3 mV budget: the core's
+straps inside the Q cell's array stay narrow, because wider ones raised the Q step at ff_cold past its
+limit (signoff/pending). The macro's tank paths drop 1.9 mV a side at 5.2 mA.
+
+### The macro
+
+The macro (README, The macro) is signed off by signoff/lna915_macro.toml: DRC, LVS with the logic at
+gate level, the LEF check and the bank margin after trim on its merged extraction with the
+inductors around it. In `signoff sim signoff/lna915_macro.toml macro_rf` at each corner on this
+edition:
+
+| Corner | Centre code | Bank margin | QCODE | Onset | Gain (dB) | Bandwidth (MHz) | NF (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 6 | 10 | 15 | 23.95 | 30.87 | 4.28 |
+| ss_cold | 1 | 1 | 10 | 15 | 23.61 | 29.35 | 3.97 |
+| ss_hot | 1 | 1 | 12 | 18 | 23.57 | 27.58 | 5.63 |
+| ff_cold | 12 | 3 | 8 | 13 | 23.53 | 34.73 | 3.35 |
+
+The row asks for two codes, so it is missed at the slow corners (signoff/pending). The macro's tank
+tracks add about one code of capacitance, and the whole circuit on the leaf blocks, without them,
+already sits two codes from the top of the bank at ff_cold. `make extract` prints the balance of the
+macro's matched pairs against 1% or 0.5 fF: tp/tn at bank codes 0 and 15 are within it (0.36 and
+0.32 of the tolerance), while gp/gn, sp/sn, outp/outn and five tail pairs are not (listed).
 
 ### CPU time
 
