@@ -9,7 +9,7 @@ the rule by which a system re-trims in the field.
 ## How the figures were made
 
 Every figure here comes from `make screen` (`python3 -m lna915.screen all --jobs 3`), outside CI,
-with the screen's code of this edition on the extracted blocks of the CI build of 0e1ec42, that is, before the blocks were redrawn for current density (on the redrawn blocks the rf bench at tt trims to the same QCODE 10 with the same five codes of margin, and the slow corners keep two codes of bank margin). Each point is a bench process of its own, at one corner, with mismatch seed 1 and
+with the screen's code of this edition on the extracted blocks of the CI build of 0e1ec42. The blocks redrawn since then were not simulated here. Each point is a bench process of its own, at one corner, with mismatch seed 1 and
 no mismatch samples. Every analog block is simulated from its extraction, capacitance only, as in
 the sign-off runs: the netlists under build/extracted were copied from the build of the last CI run
 and were not made again here (lna_core, cap_bank, q_dac, out_buffer and env_det merged, input_pad,
