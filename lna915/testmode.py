@@ -34,9 +34,11 @@ DECAY_CHECK = 300e-9
 DECAY_WINDOW = 50e-9
 DECAY_LEVEL = 1e-3
 DECAY_FRACTION = 0.1
-# The run above onset stops this long after DET rises, when the swing has passed 200 mVpp
-# at every corner, and reads the swing over its last cycles.
+# The run above onset stops this long after DET rises and reads the swing over its last cycles.
+# A tank that grows slowly (one mismatch sample at tt, with a carry step of 0.012 mS) has not
+# passed 200 mVpp by then, so such a run goes on to the end of its window.
 DET_HOLD = 50e-9
+HOLD_SWING = 0.2
 LAST_CYCLES = 10e-9
 LOAD_SETTLE = 10e-9
 QSEL = [f"v(xdut.s{bit})" for bit in range(5)]
@@ -105,6 +107,12 @@ def transient(run_dir, fcode, hold, load, stop, det_hold=None, cshift=0.0, decay
             ng.command("delete all")
             ng.command(f"stop when {condition or f'time > {now + det_hold:.4e}'}")
             ng.command("resume")
+        time = ng.scale().real
+        if time[-1] < stop * (1 - 1e-9):
+            out = ng.vector("v(outp)").real - ng.vector("v(outn)").real
+            if measure.peak_to_peak(time, out, time[-1] - LAST_CYCLES, time[-1]) < HOLD_SWING:
+                ng.command("delete all")
+                ng.command("resume")
     save_waves(ng, SAVED, run_dir)
     ng.close()
 

@@ -442,6 +442,13 @@ one more diffusion strip, 11 fF more than tp at code 0 on the schematic. The swi
 9 and 17 gates, drains to the left and sources to the right, and tp and tn differ by 0.60 fF at code
 0 and 0.10 fF at code 15 on the merged extraction at tt.
 
+## A lossy tank coil runs the bank out at the slow corner
+In the production screen's sweep of the tank coils' Q, the first row to fail is not the onset
+window but the bank margin at ss_hot. A coil's series R looks like more inductance at resonance,
+and the higher Q code turns on more Q-cell units with their capacitance, so the slow corner's
+centre code falls from 2 to 1 at Q 6.56 and the bank saturates at Q 4.5. The test's pass window now
+ends at code 19, which fails those dies at room temperature.
+
 ## Wider tank rails moved the slow corners off the bank
 The core's tank rails, widened for their 4.55 mA, added about 35 fF a side and left the slow corners
 one code from the end of the bank. The fixed MIMs are now 36.1 um a side, 89 fF less, and every
@@ -475,3 +482,10 @@ tail bands no longer share one height a pair, which leaves five tail pairs over 
 ## Tail bands of different heights unbalanced tab and tbb
 The macro's first tail bands on the core's spines had the heights that each spine left free, and
 tab and tbb differed by 3.4 fF. Each pair now has one band height.
+
+## The run above onset stopped before a slow tank had grown
+The test bench stops the run two codes above onset 50 ns after DET rises, which had always left
+the swing past 200 mVpp. On the redrawn blocks mismatch sample 8 at tt has a 15-to-16 carry of only
+0.012 mS, so code 17 grows slowly: DET rose at 794 ns and the swing 50 ns later was 162 mVpp, and
+test_above_swing_mismatch failed in the CI of d13ed88. The run now goes on to the end of its window
+whenever the swing at the stop is still under 200 mVpp.
