@@ -28,12 +28,13 @@ logic, which runs as RTL in d_cosim, are not.
 
 ## Results
 
-The table comes from one whole CI run (.ci/run) in a fresh clone of commit 0e1ec42 with an empty
-HOME, on eight cores: exit 0, 1231 s wall and 107.8 CPU minutes. Every configuration gave
-SIGNOFF PASS except env_det.toml and lna.toml, which gave SIGNOFF OPEN on rows listed in
-signoff/pending: the detector's threshold under mismatch, and in lna.toml onset_search (at tt and
-ss_cold), test_below_detect_mismatch (one sample) and qcell_tail_change (ss_hot). Every planted
-fault was caught and 344 tests passed. Every analog block is simulated from its extraction
+The table comes from one whole CI run (.ci/run) in a fresh clone of commit 29c14a3 with an empty
+HOME, on eight cores: exit 0, 1657 s wall and 125.3 CPU minutes. Every configuration gave
+SIGNOFF PASS except env_det.toml, lna.toml and lna915_macro.toml, which gave SIGNOFF OPEN on rows
+listed in signoff/pending: the detector's threshold under mismatch, in lna.toml onset_search (at tt
+and ss_cold), test_below_detect_mismatch (one sample) and qcell_tail_change (ss_hot), and the
+macro's bank margin at the slow corners. Every planted fault was caught, and 388 tests passed with
+10 listed misses. Every analog block is simulated from its extraction
 (Sign-off, below); the inductors are lumped models and the test logic is RTL in d_cosim. The model
 rows come from the Verilog-A model fitted at each corner to the same netlists, and onset_search
 from the logic's whole search on that model. All figures are after trim. Typical is tt (1.2 V,
@@ -44,28 +45,28 @@ from that run's build/signoff/lna/spec/values.csv.
 
 | Row | Limit | Typical (tt) | Worst | Worst at | Bench | From |
 |---|---|---|---|---|---|---|
-| gain_915 | >= 18 dB | 23.91 | 23.62 | ss_hot | rf | every block extracted (signoff: schematic) |
-| gain_band | >= 15 dB | 21.47 | 21.05 | ss_hot | rf | every block extracted (signoff: schematic) |
-| bandwidth | <= 45 MHz | 31.71 | 34.21 | ff_cold | rf | every block extracted (signoff: schematic) |
-| s11 | <= -8 dB | -19.14 | -11.62 | ff_cold | rf | every block extracted (signoff: schematic) |
-| noise_figure | <= 8 dB | 4.057 | 5.252 | ss_hot | rf | every block extracted (signoff: schematic) |
-| noise_figure_stretch (stretch) | <= 6 dB | 4.057 | 5.252 | ss_hot | rf | every block extracted (signoff: schematic) |
-| rejection_775 (stretch) | >= 18 dB | 19.34 | 19.12 | ss_cold | rf | every block extracted (signoff: schematic) |
+| gain_915 | >= 18 dB | 24.24 | 23.73 | ff_cold | rf | every block extracted (signoff: schematic) |
+| gain_band | >= 15 dB | 22.07 | 21.73 | ss_hot | rf | every block extracted (signoff: schematic) |
+| bandwidth | <= 45 MHz | 31.12 | 34.74 | ff_cold | rf | every block extracted (signoff: schematic) |
+| s11 | <= -8 dB | -19.1 | -11.7 | ff_cold | rf | every block extracted (signoff: schematic) |
+| noise_figure | <= 8 dB | 4.054 | 5.25 | ss_hot | rf | every block extracted (signoff: schematic) |
+| noise_figure_stretch (stretch) | <= 6 dB | 4.054 | 5.25 | ss_hot | rf | every block extracted (signoff: schematic) |
+| rejection_775 (stretch) | >= 18 dB | 19.6 | 19.07 | ff_cold | rf | every block extracted (signoff: schematic) |
 | tank_margin | >= 4 codes | 5 | 5 | ff_cold | rf | every block extracted (signoff: schematic) |
-| main_typical | >= 18 dB | 23.73 | 23.73 | tt | main | every block extracted (signoff: schematic) |
-| main | >= 18 dB | 23.73 | 23.46 | ss_hot | main | every block extracted (signoff: schematic) |
-| ringdown | >= 20 dB | 101.1 | 93.06 | ss_hot | main | every block extracted (signoff: schematic) |
+| main_typical | >= 18 dB | 24.11 | 24.11 | tt | main | every block extracted (signoff: schematic) |
+| main | >= 18 dB | 24.11 | 23.6 | ff_cold | main | every block extracted (signoff: schematic) |
+| ringdown | >= 20 dB | 99.01 | 90.8 | ss_hot | main | every block extracted (signoff: schematic) |
 | power | <= 18 mW | 9.335 | 9.335 | tt | main | every block extracted (signoff: schematic) |
-| test_above_swing | >= 200 mVpp | 298.7 | 263.8 | ss_cold | test | every block extracted (signoff: schematic) |
+| test_above_swing | >= 200 mVpp | 356.3 | 319.6 | ss_cold | test | every block extracted (signoff: schematic) |
 | test_above_detect | >= 1  | 1 | 1 | ff_cold | test | every block extracted (signoff: schematic) |
-| test_below_swing | <= 20 mVpp | 6.444 | 6.607 | ff_cold | test | every block extracted (signoff: schematic) |
+| test_below_swing | <= 20 mVpp | 6.466 | 6.541 | ff_cold | test | every block extracted (signoff: schematic) |
 | test_below_detect | <= 0  | 0 | 0 | tt | test | every block extracted (signoff: schematic) |
-| test_above_swing_mismatch | >= 200 mVpp |  | 354.1 | tt sample 2 | test | every block extracted (signoff: schematic) |
+| test_above_swing_mismatch | >= 200 mVpp |  | 277.9 | tt sample 1 | test | every block extracted (signoff: schematic) |
 | test_above_detect_mismatch | >= 1  |  | 1 | tt sample 1 | test | every block extracted (signoff: schematic) |
-| test_below_swing_mismatch | <= 20 mVpp |  | 6.704 | tt sample 4 | test | every block extracted (signoff: schematic) |
+| test_below_swing_mismatch | <= 20 mVpp |  | 6.763 | tt sample 3 | test | every block extracted (signoff: schematic) |
 | test_below_detect_mismatch | <= 0  |  | 1 | tt sample 8 | test | every block extracted (signoff: schematic) |
-| iip3 | >= -22 dBm | -16.18 | -16.52 | ss_cold | model | model, fitted to the extracted blocks |
-| model_gain | <= 1.5 dB | 0.0234 | 0.3875 | ff_cold | model | model against extracted blocks |
+| iip3 | >= -22 dBm | -16.64 | -16.86 | ss_cold | model | model, fitted to the extracted blocks |
+| model_gain | <= 1.5 dB | 0.02333 | 0.3766 | ff_cold | model | model against extracted blocks |
 | onset_search | <= 1 LSB | 2 | 2 | tt | search | logic on the model |
 | logic_bench | <= 0  | 0 | 0 | tt | logic | RTL |
 | logic_reset | <= 0  | 0 | 0 | tt | logic | RTL |

@@ -250,19 +250,19 @@ macro's matched pairs against 1% or 0.5 fF: tp/tn at bank codes 0 and 15 are wit
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| rf | 4 | 128 |
-| main | 4 | 806 |
-| test | 12 | 2147 |
-| qcell | 4 | 153 |
-| model | 4 | 259 |
-| search | 4 | 628 |
+| rf | 4 | 152 |
+| main | 4 | 924 |
+| test | 12 | 2305 |
+| qcell | 4 | 130 |
+| model | 4 | 219 |
+| search | 4 | 536 |
 | logic | 1 | not printed |
-| power_down | 4 | 149 |
-| kick_edges | 2 | 281 |
-| flow | 1 | 79 |
+| power_down | 4 | 142 |
+| kick_edges | 2 | 264 |
+| flow | 1 | 68 |
 
 Each figure is the sum of the cpu_s that the bench printed over its runs, which counts its ngspice
-processes and their children; logic prints none. The whole CI took 107.8 CPU minutes, including make
+processes and their children; logic prints none. The whole CI of 29c14a3 took 125.3 CPU minutes (and 89.8 on d13ed88, the same benches but for the test bench's longer run in one sample), including make
 main (its main bench again at tt), the tests, the builds, every block's configuration (env_det's 25
 mismatch seeds among them) and the planted faults. That is over the 100 CPU minutes set for it
 (signoff/pending). The same benches cost less alone: test 132 and main 162 CPU seconds at tt on a
