@@ -401,3 +401,10 @@ whether the test or run that covers a finding exists in the project now.
        for a second stage.
      - CI prints its CPU minutes, and the datasheet's table gives CPU time per bench.
      - yes
+   * - D1
+     - The datasheet omitted the trim's response band and the test temperature, and gave the LSB's
+       MIM as the bank's step.
+     - low
+     - Normal operation and Set-up state them.
+     - None; every bench gives 700 MHz to 1.14 GHz.
+     - no

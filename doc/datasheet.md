@@ -38,18 +38,22 @@ tester uses to screen each die's tank quality.
 ## Normal operation
 
 With TEST low the test logic is held in reset, the detector and the kick are off, and QSEL follows
-QCODE. FCODE switches the tank's 4-bit MIM bank, 0.18 pF per side a code, and a higher code lowers
-the peak by about 0.9%. QCODE switches the tails of the Q cell's binary-weighted groups of unit
-doublets, which add negative conductance to that of an always-on base group. The onset is the lowest
-QCODE at which the real part of the tank's differential admittance at resonance is negative. At and
-above it the tank oscillates, so the operating code is always held at least four codes below it.
+QCODE. FCODE switches the tank's 4-bit MIM bank, whose LSB is a 0.18 pF MIM per side. Each bit adds
+less than its MIM, because an off branch keeps part of its capacitance through its switch's
+parasitics: a higher code lowers the peak by at most 7.88 MHz (0.86% of 915 MHz) at tt and
+8.76 MHz at ss_hot (row bank_step under The drawn blocks, on cap_bank alone in a 3 nH tank with each
+step carried to 915 MHz, in the CI run named under Results). QCODE switches the tails of the Q
+cell's binary-weighted groups of unit doublets, which add negative conductance to that of an
+always-on base group. The onset is the lowest QCODE at which the real part of the tank's
+differential admittance at resonance is negative. At and above it the tank oscillates, so the
+operating code is always held at least four codes below it.
 
 Both codes are picked per die by the Python trim (lna915.trim), which runs on the die's own AC
 response in this order:
 
 1. At QCODE 0, FCODE is set to the code whose peak lies nearest 915 MHz. Two runs seven codes
-   apart give the slope, since 1/f^2 is linear in the bank's capacitance, and the neighbours are
-   then tried until the nearest is found.
+   apart, at FCODE 4 and 11, give the slope, since 1/f^2 is linear in the bank's capacitance, and
+   the neighbours are then tried until the nearest is found.
 2. The onset is found by bisection on the sign of the tank's conductance.
 3. Among the codes at least four below onset whose 3-dB bandwidth is at most 38 MHz, QCODE is the
    lowest whose rejection at 775 MHz is at least 19 dB, since the widest bandwidth gives the best
@@ -59,10 +63,16 @@ response in this order:
 4. FCODE is centred again at that QCODE. Because the tank's loss moves with frequency, the onset
    is found again at the final FCODE and QCODE is lowered if it is then less than four codes below.
 
+Each response must be given to the trim from 700 MHz to 1.14 GHz in 1 MHz steps, as the project's
+benches give it (the macro's bench in 2 MHz steps), because the trim reads the rejection of every
+run, the slope's two included, at 775 MHz scaled by that run's peak over 915 MHz, and stops when a
+response does not reach that frequency.
+
 The trim takes at most 30 AC runs. It stops with an error, and prints the runs it made, when no
-legal code gives a bandwidth of 45 MHz or less, or when FCODE saturates with the peak more than
-4.1 MHz from 915 MHz. With every block extracted at tt it picks FCODE 7 and QCODE 10, with the
-onset at QCODE 15 (make plots, commit e7632bc).
+legal code gives a bandwidth of 45 MHz or less, when FCODE saturates with the peak more than
+4.1 MHz from 915 MHz, or when a response does not reach 775 MHz scaled by its peak. With every
+block extracted at tt it picks FCODE 7 and QCODE 10, with the onset at QCODE 15 (make plots, commit
+e7632bc).
 
 ## Power-down
 
@@ -332,9 +342,10 @@ weak Q cell or a dead detector all move or lose that code.
 
 ### Set-up
 
-The die is powered at VDD with 50 uA sunk at IREF, and CLK runs at 10 MHz. The inputs carry no
-signal and the outputs see their usual load. FCODE is set to the die's centre code from its trim,
-or to the typical centre, code 8, when the test runs before the trim.
+The die is tested at room temperature, at which the pass window below was set. It is powered at
+VDD with 50 uA sunk at IREF, and CLK runs at 10 MHz. The inputs carry no signal and the outputs see
+their usual load. FCODE is set to the die's centre code from its trim, or to the typical centre,
+code 8, when the test runs before the trim.
 
 ### Start code
 
