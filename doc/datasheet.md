@@ -65,8 +65,7 @@ response in this order:
 
 Each response must be given to the trim from 700 MHz to 1.14 GHz in 1 MHz steps, as the project's
 benches give it (the macro's bench in 2 MHz steps), because the trim reads the rejection of every
-run, the slope's two included, at 775 MHz scaled by that run's peak over 915 MHz, and stops when a
-response does not reach that frequency.
+run, the slope's two included, at 775 MHz scaled by that run's peak over 915 MHz.
 
 The trim takes at most 30 AC runs. It stops with an error, and prints the runs it made, when no
 legal code gives a bandwidth of 45 MHz or less, when FCODE saturates with the peak more than
