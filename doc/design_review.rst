@@ -12,7 +12,8 @@ measured and one small deck run (N1 to N7). Every drawn block was then read with
 extraction (Q1 to Q6), and the plan for the stretch rows, power-down, the macro and the production
 screen had one more reading by one reader, with cases worked by hand and nothing simulated (S1 to
 S5). The plan was changed for every finding, and no limit of the specification was eased. Q1 to Q4,
-S1 and S2 were then built with the macro and the production screen. The last column says
+S1 and S2 were then built with the macro and the production screen. D2 to D4 are breaches of the
+kit's layout rules in the drawn layouts that signoff's DRC run passed. The last column says
 whether the test or run that covers a finding exists in the project now.
 
 .. list-table::
@@ -365,8 +366,8 @@ whether the test or run that covers a finding exists in the project now.
        here sees it.
      - high
      - The tp and tn pins sit on the tank's axis at the macro's RF edge beside the bank's fixed MIMs, and
-       the layout script prints the loop from each pin to the bank's inner fixed-MIM plate: 37.2 um of
-       30 um TopMetal1, 26 mohm a side (the bank's own plates and spine are not in that figure). The
+       the layout script prints the loop from each pin to the bank's inner fixed-MIM plate: 41.2 um of
+       30 um TopMetal1, 29 mohm a side (the bank's own plates and spine are not in that figure). The
        macro's row, bank margin after trim on its extraction, is met at tt (6) and ff_cold (3) and
        missed at ss_cold and ss_hot (1 against 2), listed in signoff/pending.
      - signoff/lna915_macro.toml's row macro_bank_margin at every corner, and the printed loop
@@ -408,3 +409,30 @@ whether the test or run that covers a finding exists in the project now.
      - Normal operation and Set-up state them.
      - None; every bench gives 700 MHz to 1.14 GHz.
      - no
+   * - D2
+     - The output buffer's vdd spine, 0.95 um of Metal3, drawn 0.22 um from the 0.4 um tank spine over
+       about 10 um, breaks Mn.e (0.24 um beside a line wider than 0.39 um), in the block and the macro.
+     - low
+     - The vdd spine keeps 0.25 um from the tank spine.
+     - tests/test_layout_rules.py checks Mn.e on Metal2 to Metal5 of every drawn layout and the macro,
+       and finds M3.e in a copy with the spine 0.22 um away (a deliberate test bug).
+     - yes
+   * - D3
+     - Without a tie over the Q DAC's switches, whose fingers are 10 um tall, the top of the right-hand
+       switches lies more than 20 um from every substrate tie, where the control row's n-well is above
+       them, which breaks LU.b and raises the risk of latch-up.
+     - medium
+     - A p+ tie across the block over the switches' gate tracks, joined to VSS on Metal1 at the ring
+       and through via stacks to the VSS straps.
+     - tests/test_layout_rules.py checks LU.b on every drawn layout and the macro, and finds it in a
+       copy of q_dac without the tie (a deliberate test bug).
+     - yes
+   * - D4
+     - The macro's VDD and VSS rings, 6 um of TopMetal2 each, 3 um apart all round, break TM2.bR (5 um
+       beside a line wider than 5 um over a run of more than 50 um).
+     - low
+     - The rings are 5 um apart, and the blocks stay at least 18 um inside the inner one; the macro is
+       502.6 x 1088.7 um.
+     - tests/test_layout_rules.py checks TM2.bR on every drawn layout and the macro, and finds it in a
+       copy of the macro with the rings 3 um apart (a deliberate test bug).
+     - yes

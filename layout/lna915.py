@@ -40,9 +40,16 @@ SOURCE_SIDE = SPREAD * INPUT_DEVICE
 DAC_RETURN = SPREAD * 2 * UNIT_TAIL * sum(TAIL_UNITS.values())
 
 # floorplan, um
+# The two supply rings are TopMetal2 lines wider than 5 um side by side all round, so they keep 5 um
+# apart (TM2.bR). EDGE is the band they take with room inside them: every block keeps at least 18 um
+# from the inner ring.
 RING_WIDTH = 6.0
-RING_GAP = 3.0
+RING_GAP = 5.0
+VDD_INSET = 1.0
+VSS_INSET = VDD_INSET + RING_WIDTH + RING_GAP
 EDGE = 2 * RING_WIDTH + 2 * RING_GAP + 2.0
+# q_dac's bottom above the digital edge: the rings, then room for the routes to the south pins
+AXIS_BOTTOM = 60.0
 CHANNEL = 14.0
 TANK_TRACK = (8.86, 30.0)
 PIN_DEPTH = 2.0
@@ -320,8 +327,7 @@ def build():
     m = Macro()
 
     # the tank's axis, from the digital edge up to the RF edge
-    y = EDGE + 40.0
-    q_dac = m.place("q_dac", "build/layout/q_dac.gds", y)
+    q_dac = m.place("q_dac", "build/layout/q_dac.gds", AXIS_BOTTOM)
     core = m.place("lna_core", "build/layout/lna_core.gds", q_dac.outline.top + 34.0)
     buffer = m.place("out_buffer", "build/layout/out_buffer.gds", core.outline.top + CHANNEL)
     kick = m.place("kick", "build/layout/kick.gds", buffer.outline.top + CHANNEL, db.DTrans.M90, ("tp", "tn"))
@@ -800,10 +806,10 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
 
     # q_dac: VSS from the foot bar of its TopMetal1 straps down the axis to the VSS ring
     _, point, _ = q_dac.port("vss", "TopMetal1")
-    ring_top = m.south + 10.0 + RING_WIDTH
+    ring_top = m.south + VSS_INSET + RING_WIDTH
     foot = box(-10.0, point.y - 2.3, 10.0, point.y + 2.3)
     cuts = m.stack(foot, "TopMetal1", "TopMetal2")
-    m.rect("TopMetal2", foot.left, m.south + 10.0, foot.right, foot.top)
+    m.rect("TopMetal2", foot.left, m.south + VSS_INSET, foot.right, foot.top)
     m.paths.append(("q_dac_vss", "supply", DAC_RETURN, cuts + [("TopMetal2", 20.0, point.y - ring_top)]))
     # VDD from its Metal1 bar under the gate strips up to the strap across them, east of the
     # tb2 and tb3 drops and clear of the DAC's VSS strap beside it
@@ -910,31 +916,32 @@ def supplies(m, q_dac, core, buffer, kick, detector, bank, pad, logic, bias, ena
     m.stack(box(45.0, top_bar - 0.25, 75.0, top_bar + 0.25), "Metal1", "Metal2")
     m.rect("Metal2", 45.0, top_bar - 0.25, 75.0, bank.outline.top + 9.0)
     m.stack(box(45.0, bank.outline.top + 3.0, 75.0, bank.outline.top + 9.0), "Metal2", "TopMetal2")
-    m.rect("TopMetal2", 45.0, bank.outline.top + 3.0, 75.0, m.north - 10.0)
+    m.rect("TopMetal2", 45.0, bank.outline.top + 3.0, 75.0, m.north - VSS_INSET)
 
     # input_pad: VSS at its bottom, west on Metal2 to the VSS ring
     _, _, bar = pad.port("vss")
     m.stack(bar, "Metal1", "Metal2")
     m.rect("Metal2", bar.left, bar.bottom - 3.0, bar.right, bar.top)
-    m.rect("Metal2", m.west + 10.0, bar.bottom - 3.0, bar.right, bar.bottom - 2.5)
-    m.stack(box(m.west + 10.0, bar.bottom - 6.0, m.west + 16.0, bar.bottom - 2.5), "Metal2", "TopMetal2")
+    ring = m.west + VSS_INSET
+    m.rect("Metal2", ring, bar.bottom - 3.0, bar.right, bar.bottom - 2.5)
+    m.stack(box(ring, bar.bottom - 6.0, ring + RING_WIDTH, bar.bottom - 2.5), "Metal2", "TopMetal2")
 
 
 def rings(m):
     """VDD outside, VSS inside, on TopMetal2; VDD straps pass under the VSS ring on TopMetal1."""
-    for net, inset in (("vdd", 1.0), ("vss", 10.0)):
+    for net, inset in (("vdd", VDD_INSET), ("vss", VSS_INSET)):
         x1, y1, x2, y2 = m.west + inset, m.south + inset, m.east - inset, m.north - inset
         for area in (box(x1, y1, x2, y1 + RING_WIDTH), box(x1, y2 - RING_WIDTH, x2, y2),
                      box(x1, y1, x1 + RING_WIDTH, y2), box(x2 - RING_WIDTH, y1, x2, y2)):
             m.rect("TopMetal2", area.left, area.bottom, area.right, area.top)
     for y1, y2 in STRAPS["vss"]:
-        m.rect("TopMetal2", STRAP_START.get((y1, y2), m.west + 10.0), y1, m.east - 10.0, y2)
+        m.rect("TopMetal2", STRAP_START.get((y1, y2), m.west + VSS_INSET), y1, m.east - VSS_INSET, y2)
     for y1, y2 in STRAPS["vdd"]:
         inner_west, inner_east = m.west + EDGE - 1.0, m.east - EDGE + 1.0
         m.rect("TopMetal2", STRAP_START.get((y1, y2), inner_west), y1, inner_east, y2)
-        ends = [(inner_east, m.east - 1.0)]
+        ends = [(inner_east, m.east - VDD_INSET)]
         if (y1, y2) not in STRAP_START:
-            ends.append((inner_west, m.west + 1.0))
+            ends.append((inner_west, m.west + VDD_INSET))
         for x_in, x_out in ends:
             lo, hi = min(x_in, x_out), max(x_in, x_out)
             m.rect("TopMetal1", lo, y1, hi, y2)
@@ -946,12 +953,12 @@ def rings(m):
             m.stack(outside, "TopMetal1", "TopMetal2")
 
     # supply pins at the digital edge: VDD on its ring's TopMetal2, VSS brought out on TopMetal1
-    vdd = box(40.0, m.south, 56.0, m.south + 1.0 + RING_WIDTH)
+    vdd = box(40.0, m.south, 56.0, m.south + VDD_INSET + RING_WIDTH)
     m.rect("TopMetal2", vdd.left, vdd.bottom, vdd.right, vdd.top)
     m.pin("TopMetal2", box(vdd.left, m.south, vdd.right, m.south + PIN_DEPTH), "vdd")
-    vss = box(64.0, m.south, 80.0, m.south + 16.0)
+    vss = box(64.0, m.south, 80.0, m.south + VSS_INSET + RING_WIDTH)
     m.rect("TopMetal1", vss.left, vss.bottom, vss.right, vss.top)
-    m.stack(box(vss.left, m.south + 10.0, vss.right, m.south + 16.0), "TopMetal1", "TopMetal2")
+    m.stack(box(vss.left, m.south + VSS_INSET, vss.right, vss.top), "TopMetal1", "TopMetal2")
     m.pin("TopMetal1", box(vss.left, m.south, vss.right, m.south + PIN_DEPTH), "vss")
     m.top.shapes(m.layout.layer(189, 4)).insert(box(m.west, m.south, m.east, m.north))
 

@@ -33,9 +33,10 @@ TAP = 0.5
 # Largest DC current of one follower and its sink, mA: the operating point of every block at
 # ff_cold and Q code 31 (2.98 mA from vdd for both sides).
 SIDE_CURRENT = 1.49
-# spines that carry it, um wide
+# spines that carry it, um wide; the vdd spine, wider than 0.39 um, keeps 0.25 um from the 0.4 um tank
+# spine beside it (Mn.e asks 0.24 um beside a wide line)
 POWER_SPINE = 0.9
-VDD_SPINE = (TANK_X + 0.42, AXIS_X + HALF_GAP)
+VDD_SPINE = (TANK_X + 0.45, AXIS_X + HALF_GAP)
 
 
 class Side:

@@ -446,8 +446,13 @@ def main():
     for gate, (low, high) in gate_reach.items():
         dac.track("Metal2", low - PAD / 2, high + PAD / 2, gate_y[gate])
 
+    # a tie across the block over the switches' gate tracks: without it the top of the switches, 10 um
+    # tall, lies more than 20 um from every tie where the control row's well is above them (LU.b)
+    guard = max(gate_y.values()) + 1.0
+    dac.tap_bar("ptap1", inner_left, inner_right, guard)
+
     # control row: local reference and bit drivers over one bus
-    base = max(gate_y.values()) + 1.0
+    base = guard + TAP + 1.0
     dy = base + TAP + 1.0
     bus = ["vbn", "pd", "pdb", "pr", "vbq", "vcas", "dq", "xc"]
     bus += [f"s{k}" for k in range(5)] + [f"sb{k}" for k in range(5)] + [f"g{k}" for k in range(5)]

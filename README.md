@@ -79,12 +79,12 @@ test and the response plots are in the datasheet (doc/datasheet.md).
 
 ## The macro
 
-An integrator places lna915 as one drawn block, lna915_macro, 494.6 x 1082.9 um, with its LEF
+An integrator places lna915 as one drawn block, lna915_macro, 502.6 x 1088.7 um, with its LEF
 abstract (build/layout/lna915_macro.lef, from `make layout`). layout/lna915.py places the eight drawn
 blocks and the routed test logic from the flow's GDS on the tank's axis and writes out their
 wiring: tp and tn on mirrored tracks, the twelve tail lines as pairs, VDD and VSS as rings on
 TopMetal2 with straps. The six inductors stay off the macro, and their nets are pins on TopMetal1 at
-the RF edge, with tp and tn beside the bank's fixed MIMs (26 mohm a side from pin to the bank's
+the RF edge, with tp and tn beside the bank's fixed MIMs (29 mohm a side from pin to the bank's
 plate, printed by the script). Digital pins are on the south edge and RF pins on the north edge.
 x is the pin's centre from the macro's lower-left corner.
 
@@ -92,18 +92,18 @@ x is the pin's centre from the macro's lower-left corner.
 
 | Pin | Direction | Layer | Edge | x (um) | Width (um) |
 |---|---|---|---|---|---|
-| ap, an | inout | TopMetal1 | north | 74.7, 174.7 | 16 |
-| inp, inn | inout | TopMetal1 | north | 99.7, 149.7 | 20 |
-| sp, gp, gn, sn | inout | TopMetal1 | north | 193.0, 201.4, 209.8, 218.2 | 4.5, 4, 4, 4.5 |
-| tp, tn | inout | TopMetal1 | north | 293.3, 340.7 | 30 |
-| outp, outn | output | Metal3 | north | 227.0, 407.0 | 0.3 |
-| sdo, clk | output, input | Metal3 | south | 27.8, 29.0 | 0.3 |
-| qcode4, qcode2 | input | Metal3 | south | 110.1, 112.0 | 0.3 |
-| fcode3 to fcode0 | input | Metal3 | south | 187.4 to 189.2 | 0.3 |
-| pd, test, iref | input, input, inout | Metal3 | south | 199.4, 200.0, 200.6 | 0.3 |
-| qcode0, qcode1, qcode3, done | input, output | Metal3 | south | 201.2, 201.8, 202.4, 203.0 | 0.3 |
-| vdd | inout | TopMetal2 | south | 365.0 | 16 |
-| vss | inout | TopMetal1 | south | 389.0 | 16 |
+| ap, an | inout | TopMetal1 | north | 78.7, 178.7 | 16 |
+| inp, inn | inout | TopMetal1 | north | 103.7, 153.7 | 20 |
+| sp, gp, gn, sn | inout | TopMetal1 | north | 197.0, 205.4, 213.8, 222.2 | 4.5, 4, 4, 4.5 |
+| tp, tn | inout | TopMetal1 | north | 297.3, 344.7 | 30 |
+| outp, outn | output | Metal3 | north | 231.0, 411.0 | 0.3 |
+| sdo, clk | output, input | Metal3 | south | 31.8, 33.0 | 0.3 |
+| qcode4, qcode2 | input | Metal3 | south | 114.1, 116.0 | 0.3 |
+| fcode3 to fcode0 | input | Metal3 | south | 191.4 to 193.2 | 0.3 |
+| pd, test, iref | input, input, inout | Metal3 | south | 203.4, 204.0, 204.6 | 0.3 |
+| qcode0, qcode1, qcode3, done | input, output | Metal3 | south | 205.2, 205.8, 206.4, 207.0 | 0.3 |
+| vdd | inout | TopMetal2 | south | 369.0 | 16 |
+| vss | inout | TopMetal1 | south | 393.0 | 16 |
 
 signoff/lna915_macro.toml judges the macro: DRC, LVS against spice/lna915_macro.spice with the
 logic at gate level, the LEF check, and one row, the bank margin after trim on the macro's merged
@@ -174,6 +174,15 @@ extracted netlist at every corner from a short deck in benches/blocks. Each layo
 table of its high-current paths (current, layer, width, cuts, density over the kit's limit and IR
 drop from the tech LEF) and checks that the block's VSS is one metal net, and a test reads those
 tables. signoff/lna915_macro.toml signs off the macro (The macro, above).
+
+signoff's DRC passed the output buffer, the Q DAC and the macro while they broke three of the kit's
+rules, and the kit's own run_drc.py reported none of them on those layouts either: Mn.e (0.24 um
+beside a Metal2 to Metal5 line wider than 0.39 um over a run of more than 1 um), TM2.bR (5 um beside
+a TopMetal2 line wider than 5 um over a run of more than 50 um) and LU.b (every part of N+ Activ
+outside NWell within 20 um of a substrate tie). The layouts keep them now. lna915/layout_rules.py
+checks these three rules on every drawn layout and the macro, and tests/test_layout_rules.py runs it
+in `make test`, with a deliberate test bug for each rule; it stands in for signoff on these three
+rules only (a tool row in signoff/pending).
 
 Every bench of lna.toml simulates the drawn blocks extracted, capacitance only. lna_core, cap_bank,
 q_dac, out_buffer and env_det are simulated from the project's merged netlist (make extract), in

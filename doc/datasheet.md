@@ -171,7 +171,7 @@ OPEN on that mismatch row, listed in signoff/pending.
 |---|---|---|---|
 | lna_core | 121.0 x 194.3 | input pair ABBA with end dummies; Q-cell units common-centroid by group, half of each group mirrored, bus order balanced, dummy ring | merged netlist |
 | cap_bank | 170.2 x 186.1 | tp and tn halves mirrored, each switch on the axis between its two MIMs with an odd number of gates (3, 5, 9, 17), LSB nearest | merged netlist |
-| q_dac | 219.6 x 290.2 | unit sinks in one common-centroid array around the reference, which is drawn from the same unit, an abutted dummy finger at both ends of every sink and of the reference, each cascode switch beside its sinks, VSS on six TopMetal1 straps | merged netlist |
+| q_dac | 219.6 x 292.0 | unit sinks in one common-centroid array around the reference, which is drawn from the same unit, an abutted dummy finger at both ends of every sink and of the reference, each cascode switch beside its sinks, VSS on six TopMetal1 straps | merged netlist |
 | input_pad | 124.6 x 149.0 | the two sides mirrored; each 10 pF DC block as two MIMs | Magic's netlist |
 | env_det | 89.9 x 164.6 | preamp pair and loads and comparator pair ABBA, replica rectifier mirrored beside the main one, tracks written out | merged netlist |
 | bias | 76.2 x 54.0 | each mirror one ABBA device | Magic's netlist |
@@ -229,7 +229,7 @@ block's VSS is one piece on metal alone. `make layout` on this edition gave:
 | bias | 0.280 | | one piece |
 | kick | 0.033 | | one piece |
 | cap_bank, input_pad | no DC path | | one piece |
-| macro wiring | 0.956 (q_dac's VSS, TopVia2) | 3.49 (tbb) | |
+| macro wiring | 0.956 (q_dac's VSS, TopVia2) | 3.53 (tbb) | |
 
 Every density is within the kit's limit. The tail paths are not within their 3 mV budget: the core's
 straps inside the Q cell's array stay narrow, because wider ones raised the Q step at ff_cold past its
