@@ -1,8 +1,9 @@
-"""Three of the kit's layout rules that signoff's DRC run passes on layouts that break them.
+"""Three of the kit's layout rules whose breaches in the project's layouts signoff's DRC run misses.
 
     python -m lna915.layout_rules build/layout/q_dac.gds [...]
 
-The rules, with the kit's values (SG13G2 Layout Rules, sections Metal(n), TopMetal2 and Latch-up):
+The rules, with the values of the kit's KLayout DRC rule deck (sections Metal(n), TopMetal2 and
+Latch-up):
 
     Mn.e    Metal2 to Metal5: space of at least 0.24 um beside a line wider than 0.39 um, where the two
             run side by side for more than 1.0 um

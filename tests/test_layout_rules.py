@@ -1,8 +1,8 @@
 """The kit's rules Mn.e, TM2.bR and LU.b on every drawn layout (lna915.layout_rules).
 
-signoff's DRC run passed the output buffer, the Q DAC and the macro while they broke these three
-rules, so this check stands in for them: on the layouts that make layout drew, on small layouts
-drawn here, and on copies of the layout scripts with a deliberate test bug (tests/faults/layout_*).
+signoff's DRC run misses breaches of these three rules in the project's layouts, so this check
+stands in for them: on the layouts that make layout drew, on small layouts drawn here, and on copies of the
+layout scripts with a deliberate test bug (tests/faults/layout_*).
 """
 
 import os

@@ -175,14 +175,13 @@ table of its high-current paths (current, layer, width, cuts, density over the k
 drop from the tech LEF) and checks that the block's VSS is one metal net, and a test reads those
 tables. signoff/lna915_macro.toml signs off the macro (The macro, above).
 
-signoff's DRC passed the output buffer, the Q DAC and the macro while they broke three of the kit's
-rules, and the kit's own run_drc.py reported none of them on those layouts either: Mn.e (0.24 um
-beside a Metal2 to Metal5 line wider than 0.39 um over a run of more than 1 um), TM2.bR (5 um beside
-a TopMetal2 line wider than 5 um over a run of more than 50 um) and LU.b (every part of N+ Activ
-outside NWell within 20 um of a substrate tie). The layouts keep them now. lna915/layout_rules.py
-checks these three rules on every drawn layout and the macro, and tests/test_layout_rules.py runs it
-in `make test`, with a deliberate test bug for each rule; it stands in for signoff on these three
-rules only (a tool row in signoff/pending).
+signoff's DRC and the kit's own run_drc.py miss breaches of three of the kit's rules in these
+layouts (a tool row in signoff/pending): Mn.e (0.24 um beside a Metal2 to Metal5 line wider than
+0.39 um over a run of more than 1 um), TM2.bR (5 um beside a TopMetal2 line wider than 5 um over a
+run of more than 50 um) and LU.b (every part of N+ Activ outside NWell within 20 um of a substrate
+tie). lna915/layout_rules.py checks these three, and tests/test_layout_rules.py runs it in
+`make test` on every drawn layout and the macro, which keep all three, and on copies of the output
+buffer, the Q DAC and the macro with a deliberate test bug that breaks one rule each.
 
 Every bench of lna.toml simulates the drawn blocks extracted, capacitance only. lna_core, cap_bank,
 q_dac, out_buffer and env_det are simulated from the project's merged netlist (make extract), in

@@ -239,15 +239,15 @@ limit (signoff/pending). The macro's tank paths drop 1.9 mV a side at 5.2 mA.
 
 The macro (README, The macro) is signed off by signoff/lna915_macro.toml: DRC, LVS with the logic at
 gate level, the LEF check and the bank margin after trim on its merged extraction with the
-inductors around it. In `signoff sim signoff/lna915_macro.toml macro_rf` at each corner on this
-edition:
+inductors around it. Its macro_rf bench at each corner, in the CI run of 232254a, on the extracted
+macro:
 
 | Corner | Centre code | Bank margin | QCODE | Onset | Gain (dB) | Bandwidth (MHz) | NF (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 6 | 6 | 10 | 15 | 23.95 | 30.87 | 4.28 |
-| ss_cold | 1 | 1 | 10 | 15 | 23.61 | 29.35 | 3.97 |
-| ss_hot | 1 | 1 | 12 | 18 | 23.57 | 27.58 | 5.63 |
-| ff_cold | 12 | 3 | 8 | 13 | 23.53 | 34.73 | 3.35 |
+| tt | 6 | 6 | 10 | 15 | 23.94 | 30.88 | 4.28 |
+| ss_cold | 1 | 1 | 10 | 15 | 23.60 | 29.35 | 3.97 |
+| ss_hot | 1 | 1 | 12 | 18 | 23.56 | 27.59 | 5.63 |
+| ff_cold | 12 | 3 | 8 | 13 | 23.53 | 34.74 | 3.35 |
 
 The row asks for two codes, so it is missed at the slow corners (signoff/pending). The macro's tank
 tracks add about one code of capacitance, and the whole circuit on the leaf blocks, without them,
