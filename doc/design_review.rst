@@ -410,7 +410,7 @@ whether the test or run that covers a finding exists in the project now.
      - None; every bench gives 700 MHz to 1.14 GHz.
      - no
    * - D2
-     - The output buffer's vdd spine, 0.95 um of Metal3, drawn 0.22 um from the 0.4 um tank spine over
+     - The output buffer's vdd spine, 0.98 um of Metal3, drawn 0.22 um from the 0.4 um tank spine over
        about 10 um, breaks Mn.e (0.24 um beside a line wider than 0.39 um), in the block and the macro.
      - low
      - The vdd spine keeps 0.25 um from the tank spine.
