@@ -1,8 +1,8 @@
 """The kit's rules Mn.e, TM2.bR and LU.b on every drawn layout (lna915.layout_rules).
 
 signoff's DRC run misses breaches of these three rules in the project's layouts, so this check
-stands in for them: on the layouts that make layout drew, on small layouts drawn here, and on copies of the
-layout scripts with a deliberate test bug (tests/faults/layout_*).
+stands in for them: on the layouts that make layout drew, on small layouts drawn here, and on copies
+of the layout scripts with a deliberate test bug (tests/faults/layout_*).
 """
 
 import os
@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lna915.layout_rules import check, main
+from lna915.layout_rules import ACTIV, METALS, NWELL, PSD, TOPMETAL2, check, main
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPTS = ROOT / "layout"
@@ -27,8 +27,9 @@ BLOCKS = sorted(path.stem for path in SCRIPTS.glob("*.py")
 
 
 def broken(path):
-    _, results = check(str(path))
-    return {rule: places for rule, places in results if places}
+    """The cell's name, and the places of each rule it breaks."""
+    name, results = check(str(path))
+    return name, {rule: places for rule, places in results if places}
 
 
 # the layouts as drawn by make layout
@@ -38,9 +39,9 @@ def test_drawn_layout_keeps_the_rules(cell):
     path = DRAWN / f"{cell}.gds"
     if not path.exists():
         pytest.fail(f"{path} is missing: make layout draws it")
-    name, _ = check(str(path))
+    name, found = broken(path)
     assert name == cell
-    assert broken(path) == {}
+    assert found == {}
 
 
 # the check on small layouts
@@ -59,9 +60,7 @@ def draw(tmp_path, shapes):
     return path
 
 
-M3 = (30, 0)
-TM2 = (134, 0)
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+M3 = METALS["M3"]
 
 
 @pytest.mark.parametrize("space, wide, run, found", [
@@ -72,13 +71,13 @@ ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 ])
 def test_wide_space_on_metal3(tmp_path, space, wide, run, found):
     path = draw(tmp_path, {M3: [(0.0, 0.0, wide, run), (wide + space, 0.0, wide + space + 0.2, run)]})
-    assert ("M3.e" in broken(path)) == found
+    assert ("M3.e" in broken(path)[1]) == found
 
 
 @pytest.mark.parametrize("space, run, found", [(3.0, 60.0, True), (5.0, 60.0, False), (3.0, 50.0, False)])
 def test_wide_space_on_topmetal2(tmp_path, space, run, found):
-    path = draw(tmp_path, {TM2: [(0.0, 0.0, 6.0, run), (6.0 + space, 0.0, 12.0 + space, run)]})
-    assert ("TM2.bR" in broken(path)) == found
+    path = draw(tmp_path, {TOPMETAL2: [(0.0, 0.0, 6.0, run), (6.0 + space, 0.0, 12.0 + space, run)]})
+    assert ("TM2.bR" in broken(path)[1]) == found
 
 
 @pytest.mark.parametrize("distance, in_well, found", [(25.0, False, True), (15.0, False, False), (25.0, True, False)])
@@ -87,7 +86,7 @@ def test_tie_distance(tmp_path, distance, in_well, found):
               PSD: [(-0.1, -0.1, 1.1, 1.1)]}
     if in_well:
         shapes[NWELL] = [(distance, -1.0, 4.0 + distance, 2.0)]
-    assert ("LU.b" in broken(draw(tmp_path, shapes))) == found
+    assert ("LU.b" in broken(draw(tmp_path, shapes))[1]) == found
 
 
 def test_command_counts_and_fails(tmp_path, capsys):
@@ -128,17 +127,17 @@ def drawn_with(tmp_path, patch, script, blocks_needed=False):
 
 
 def test_buffer_spine_too_close_is_found(tmp_path):
-    found = broken(drawn_with(tmp_path, "layout_buffer_spine_close.patch", "out_buffer") / "out_buffer.gds")
+    _, found = broken(drawn_with(tmp_path, "layout_buffer_spine_close.patch", "out_buffer") / "out_buffer.gds")
     assert list(found) == ["M3.e"]
 
 
 def test_dac_without_switch_tie_is_found(tmp_path):
-    found = broken(drawn_with(tmp_path, "layout_dac_switch_tie.patch", "q_dac") / "q_dac.gds")
+    _, found = broken(drawn_with(tmp_path, "layout_dac_switch_tie.patch", "q_dac") / "q_dac.gds")
     assert list(found) == ["LU.b"]
 
 
 def test_macro_rings_too_close_are_found(tmp_path):
-    found = broken(drawn_with(tmp_path, "layout_ring_gap.patch", "lna915", blocks_needed=True)
-                   / "lna915_macro.gds")
+    _, found = broken(drawn_with(tmp_path, "layout_ring_gap.patch", "lna915", blocks_needed=True)
+                      / "lna915_macro.gds")
     assert list(found) == ["TM2.bR"]
     assert len(found["TM2.bR"]) == 4
