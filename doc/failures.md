@@ -489,3 +489,13 @@ the swing past 200 mVpp. On the redrawn blocks mismatch sample 8 at tt has a 15-
 0.012 mS, so code 17 grows slowly: DET rose at 794 ns and the swing 50 ns later was 162 mVpp, and
 test_above_swing_mismatch failed in the CI of d13ed88. The run now goes on to the end of its window
 whenever the swing at the stop is still under 200 mVpp.
+
+## Three of the kit's layout rules broken in layouts that signoff's DRC passed
+Found on the drawn GDS by the kit's rules, outside signoff, whose DRC and the kit's own run_drc.py
+reported none of them. The output buffer's vdd spine (0.98 um of Metal3) sat 0.22 um from the tank
+spine, under the 0.24 um Mn.e asks beside a line wider than 0.39 um; it now keeps 0.25 um. The Q
+DAC's cascode switches, 10 um tall, had a tie only below their source tracks and the control row's
+n-well above, so their top right lay more than 20 um from any tie (LU.b); a p+ tie now crosses the
+block over their gate tracks, tied to VSS on metal. The macro's 6 um TopMetal2 rings were 3 um
+apart against the 5 um TM2.bR asks; they are now 5 um apart, and the macro grew by 8 um in x and
+5.8 um in y. lna915/layout_rules.py checks the three rules in make test.
